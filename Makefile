@@ -1,0 +1,71 @@
+# CDS column readout
+
+SIGNOFF ?= signoff
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+
+# The bench post scripts call python3, so the venv comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
+VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp
+COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
+
+.PHONY: all venv gmid rtl column signoff test check plots clean
+
+all: venv gmid rtl
+
+# pinned packages in a venv of the build, with no pip cache, so an empty HOME serves
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+gmid: build/gmid/gmid.csv
+
+build/gmid/gmid.csv: readout/gmid.py $(VENV)/.installed
+	$(PYTHON) -m readout.gmid --out build/gmid --plot build/gmid/gmid.png
+
+rtl: $(VVP)
+
+build/rtl/cds_sequencer.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# held TRANSFER windows for the settling and range benches
+build/rtl/cds_sequencer_transfer5us.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P cds_sequencer_cosim.TRANSFER_COUNTS=510 -o $@ $(RTL)
+
+build/rtl/cds_sequencer_transfer20us.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P cds_sequencer_cosim.TRANSFER_COUNTS=2000 -o $@ $(RTL)
+
+# main job: the whole column reading the bench pixel at typical, both ranges
+column: venv rtl
+	$(SIGNOFF) sim signoff/cds.toml column --corner tt
+	$(PYTHON) -m readout.plot_column $(COLUMN_RUN)/column.dat build/column_tt.png
+
+signoff: all
+	$(SIGNOFF) run signoff/cds.toml
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# both halves run, and either one failing fails the check
+check: all
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@status=0; \
+	$(SIGNOFF) run signoff/cds.toml || status=1; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
+
+# committed pictures, generated here
+plots: column gmid
+	cp build/column_tt.png doc/column_tt.png
+	cp build/gmid/gmid.png doc/gmid.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* Bench clock, sequencer and phase lines with a driver's source resistance
+.subckt frame_drive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q
+vclock clk 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
+vreset rst_n 0 pwl(0 0 20n 0 21n {vdd})
+xsequencer clk rst_n range_in ph_rst ph_sel ph_az ph_trk ph_cfr ph_fb ph_adc ph_rng sequencer
+
+* row driver at the pixel rail
+erow row 0 ph_rst 0 {vrst/vdd}
+rrow row pixel_reset 1k
+crow pixel_reset 0 50f
+
+* phase line drivers
+rsel ph_sel pixel_select 1k
+csel pixel_select 0 50f
+raz ph_az az 1k
+rtrk ph_trk in_track 1k
+rcfr ph_cfr cf_reset 1k
+rfb ph_fb fb 1k
+radc ph_adc adc_track 1k
+rrng ph_rng range_q 1k
+.ends frame_drive

@@ -1,0 +1,46 @@
+CDS column gain from a stepped column source, three steps in each range
+.include frame_drive.spice
+.include sequencer.spice
+.include column_line.spice
+.include adc_load.spice
+.include ../circuits/cds_column.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
+
+* Frame k starts at t0 + k*frame. The column steps down by dk in HOLD of frame k.
+* Frames 0 to 3 at gain 1, frames 4 to 6 at gain 4; the middle gain-4 step ends near 0.9 V.
+.param t0=25.5n frame=4.52u step_at=1.55u back_at=4.51u
+.param d1=0.1 d2=0.2 d3=0.3 d4=0.075 d5=0.175 d6=0.3
+.param level=0.55
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvcm vcm_source 0 0.2
+rvcm vcm_source vcm_in 10k
+
+vrange range_in 0 pwl(0 0 {t0+4*frame-0.5u} 0 {t0+4*frame-0.499u} {vdd})
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+
+* pixel follower stand-in with its output resistance
+vcolumn source 0 pwl(0 {level}
++ {t0+1*frame+step_at} {level} {t0+1*frame+step_at+20n} {level-d1} {t0+1*frame+back_at} {level-d1} {t0+1*frame+back_at+20n} {level}
++ {t0+2*frame+step_at} {level} {t0+2*frame+step_at+20n} {level-d2} {t0+2*frame+back_at} {level-d2} {t0+2*frame+back_at+20n} {level}
++ {t0+3*frame+step_at} {level} {t0+3*frame+step_at+20n} {level-d3} {t0+3*frame+back_at} {level-d3} {t0+3*frame+back_at+20n} {level}
++ {t0+4*frame+step_at} {level} {t0+4*frame+step_at+20n} {level-d4} {t0+4*frame+back_at} {level-d4} {t0+4*frame+back_at+20n} {level}
++ {t0+5*frame+step_at} {level} {t0+5*frame+step_at+20n} {level-d5} {t0+5*frame+back_at} {level-d5} {t0+5*frame+back_at+20n} {level}
++ {t0+6*frame+step_at} {level} {t0+6*frame+step_at+20n} {level-d6} {t0+6*frame+back_at} {level-d6} {t0+6*frame+back_at+20n} {level})
+rsource source pixel_col 6k
+xline pixel_col col column_line
+
+xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xadc out adc_track vdd 0 adc_load
+
+.control
+save col xadc.sample xcolumn.vcm az adc_track range_q
+tran 2n 31.7u
+let sample = v(xadc.sample)
+let vcm = v(xcolumn.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata gain.dat col sample vcm az adc_track range_q
+.endc
+.end

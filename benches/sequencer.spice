@@ -1,0 +1,14 @@
+* Sequencer under co-simulation with bridges at the corner's supply
+.subckt sequencer clk rst_n range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q
+
+* Equal thresholds: an unknown band would give Icarus two posedges per clock edge
+aadc [range_in rst_n clk] [d_range d_rst d_clk] sequencer_in
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* d_cosim maps vectors most significant bit first. The deck gives the model
+* sequencer_rtl, which names the compiled RTL of its frame timing.
+acosim [d_range d_rst d_clk] [d7 d6 d5 d4 d3 d2 d1 d0] sequencer_rtl
+
+adac [d0 d1 d2 d3 d4 d5 d6 d7] [pixel_reset pixel_select az in_track cf_reset fb adc_track range_q] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.ends sequencer

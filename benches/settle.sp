@@ -1,0 +1,40 @@
+CDS column gain-4 settling of a 1 V output step with TRANSFER held for 5 us
+.include frame_drive.spice
+.include sequencer.spice
+.include column_line.spice
+.include adc_load.spice
+.include ../circuits/cds_column.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer_transfer5us.vvp"]
+
+* The bound is 1 mV on 1 V, so the default tolerances are too coarse
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7
+
+* Frame 0 leaves a dark sample on the ADC capacitor, frame 1 steps the column by 0.25 V
+.param t0=25.5n frame=8.62u step_at=1.55u
+.param level=0.55 step=0.25
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvcm vcm_source 0 0.2
+rvcm vcm_source vcm_in 10k
+
+vrange range_in 0 {vdd}
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+
+vcolumn source 0 pwl(0 {level} {t0+frame+step_at} {level} {t0+frame+step_at+20n} {level-step})
+rsource source pixel_col 6k
+xline pixel_col col column_line
+
+xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xadc out adc_track vdd 0 adc_load
+
+.control
+save col xadc.sample xcolumn.vcm az adc_track range_q
+tran 2n 17.3u
+let sample = v(xadc.sample)
+let vcm = v(xcolumn.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat col sample vcm az adc_track range_q
+.endc
+.end

@@ -1,0 +1,105 @@
+* CDS capacitor network with its switches and drivers
+
+.subckt cds_network col sum out vcm range az in_track cf_reset fb vdd vss
+
+* Phase complements
+* minimum inverter, drives the S_az pmos and dummy
+xaz_inv_n az_bar az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the n width for even edges
+xaz_inv_p az_bar az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum inverter, 3 um lvt gate load
+xin_inv_n in_track_bar in_track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the n width for even edges
+xin_inv_p in_track_bar in_track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum inverter
+xcfr_inv_n cf_reset_bar cf_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the n width for even edges
+xcfr_inv_p cf_reset_bar cf_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum inverter, 6 um lvt gate load
+xfb_inv_n fb_bar fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the n width for even edges
+xfb_inv_p fb_bar fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* static, minimum size
+xrange_inv_n range_bar range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* static, minimum size
+xrange_inv_p range_bar range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* S_in, column to input plate
+* A standard-Vt gate has both halves off near 0.85 V at ss_cold (0.4 MOhm), inside
+* the column's 0.2 to 1 V, so S_in uses lvt devices. Its charge is not kept.
+* L min, 1.0 kOhm at 0.2 V, ss_cold
+xin_n col in_track input_plate vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L min lvt, 9.9 kOhm worst (0.82 V) at ss_cold
+xin_p col in_track_bar input_plate vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* S_az, sum to out
+* L min, 1.27 kOhm at 0.2 V and ss_hot, the loop allows 1.5 kOhm
+xaz_n sum az out vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* minimum, never conducts at 0.2 V
+xaz_p sum az_bar out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The dummy takes back the electrons that xaz_n leaves on sum when az falls.
+* Without it the dark offset at gain 4 is +2.5 to +3.0 mV, with it under 0.6 mV
+* at every corner (ideal 16 MHz amplifier, 50 Ohm output).
+* minimum width, gives the least dark offset
+xaz_dummy sum az_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* S_cfr, Cf plate to vcm
+* minimum, 3.6 kOhm at 0.2 V and ss_cold resets 1 pF well inside RESET
+xcfr_n cfb cf_reset vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, off at 0.2 V
+xcfr_p cfb cf_reset_bar vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* S_fb, Cf plate to out
+* Sized for 4.8 kOhm worst (0.82 V) at ss_cold, well under the 20 kOhm that gain-4
+* settling needs. At gain 1 the range units see S_fb and the range switch in
+* series, and half this width gave 25 degrees of lag in the feedback factor
+* at 10 MHz with out at 0.8 V.
+* L min lvt, 0.6 kOhm at 0.2 V, ss_cold
+xfb_n cfb fb out vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* L min lvt, pmos half carries 0.6 to 1.47 V
+xfb_p cfb fb_bar out vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Capacitor units, top plate first
+* Cin, four units, 0.25 pF each at w = l = 11.03 (kit edge bias 0.15 um)
+xcin1 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin2 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin3 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin4 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* Cf, one unit in both ranges
+xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* range units, join Cf at gain 1
+xcr1 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcr2 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcr3 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* Range switches
+* Both plates of the range units go to vcm at gain 4 (range = 1). The top
+* switch keeps them off sum, and the bottom switch keeps their 0.75 pF off cfb,
+* which S_fb ties to out during transfer. Holding both plates at vcm also
+* leaves the units discharged for a later gain-1 frame.
+* top plate to sum at gain 1, only ever at 0.2 V, 3.6 kOhm at ss_cold, small junction on sum
+xrange_sum range_top range_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* top plate to vcm at gain 4, no signal current, minimum
+xrange_top_vcm range_top range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bottom plate to vcm at gain 4, no signal current, minimum
+xrange_bottom_vcm range_bottom range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bottom plate to cfb at gain 1 swings with out, same lvt gate as S_fb
+xrange_cfb_n range_bottom range_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* same as S_fb, 4.8 kOhm worst at ss_cold
+xrange_cfb_p range_bottom range cfb vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Wire loads
+* sum, top-plate strap over the array and the run to the OTA input
+csum_wire sum vss 25f
+* range top plates, strap inside the array
+crange_top_wire range_top vss 8f
+* input plate, four bottom plates (met3 to substrate) and wire
+cinput_plate_wire input_plate vss 30f
+* Cf bottom plate and wire
+ccfb_wire cfb vss 10f
+* three range bottom plates and wire
+crange_bottom_wire range_bottom vss 20f
+* out, run to the ADC and S_az
+cout_wire out vss 20f
+
+.ends cds_network

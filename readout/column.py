@@ -1,0 +1,71 @@
+"""Figures of the whole-column bench."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from readout import frames, waves
+
+FULL_SCALE = 0.3
+SINK_COMPLIANCE = 0.15
+
+
+def indices(text):
+    return [int(item) for item in text.split(",")]
+
+
+def supply_current(record, frame, following):
+    """Mean supply current over one whole frame, in A."""
+    time = waves.column(record, "time")
+    return waves.mean_between(time, waves.column(record, "idd"), frame.reset_sample,
+                              following.reset_sample)
+
+
+def sink_margin(record, readings):
+    """Lowest column level in any reading window, above the sink's compliance."""
+    time = waves.column(record, "time")
+    col = waves.column(record, "col")
+    lowest = min(np.min(col[(time >= f.reset_sample) & (time <= f.adc_sample)]) for f in readings)
+    return lowest - SINK_COMPLIANCE
+
+
+def report(record, readings_at, bright_at):
+    found = frames.find(record)
+    readings = frames.pick(found, readings_at)
+    waves.figure("error_pct", frames.worst_error(readings, FULL_SCALE))
+
+    gain4 = [k for k in readings_at if found[k].gain == 4 and k + 1 < len(found)]
+    if not gain4:
+        raise waves.WaveError("no gain-4 reading with a frame after it")
+    waves.figure("idd_ua", supply_current(record, found[gain4[0]], found[gain4[0] + 1]) * 1e6)
+
+    lit = max(readings, key=lambda f: f.col_reset - f.col_signal)
+    waves.figure("col_reset_v", lit.col_reset)
+    waves.figure("col_lit_v", lit.col_signal)
+    waves.figure("sink_margin_mv", sink_margin(record, readings) * 1e3)
+    for k, frame in zip(readings_at, readings):
+        waves.figure(f"frame{k}_g{frame.gain}_error_pct", frame.error_pct(FULL_SCALE))
+    if bright_at is not None:
+        bright = frames.pick(found, [bright_at])[0]
+        waves.figure("bright_out_v", bright.output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default="column.dat")
+    parser.add_argument("--readings", type=indices, default=[1, 2, 3, 4],
+                        help="frames judged, counted from 0")
+    parser.add_argument("--bright", type=int, default=5)
+    args = parser.parse_args(argv)
+    try:
+        record = waves.load(waves.run_dir() / args.data)
+        report(record, args.readings, args.bright)
+    except waves.WaveError as error:
+        print(f"column post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

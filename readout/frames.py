@@ -1,0 +1,83 @@
+"""CDS frames found from the sequencer's phases in a transient record."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from readout import waves
+
+# The ADC value is read this long after adc_track falls, once its switch is off
+READ_DELAY = 5e-9
+
+
+@dataclass
+class Frame:
+    reset_sample: float     # az falls
+    transfer: float         # adc_track rises
+    adc_sample: float       # adc_track falls
+    gain: int
+    col_reset: float
+    col_signal: float
+    out: float
+    vcm: float
+
+    @property
+    def expected(self):
+        return self.gain * (self.col_reset - self.col_signal)
+
+    @property
+    def output(self):
+        return self.out - self.vcm
+
+    def error_pct(self, full_scale):
+        return abs(self.output - self.expected) / (self.gain * full_scale) * 100
+
+
+def logic_level(signal):
+    return 0.5 * (np.max(signal) + np.min(signal))
+
+
+def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track", gain_pin="range_q"):
+    """Every complete frame: reset sample at az falling, ADC sample at adc_track falling."""
+    time = waves.column(record, "time")
+    az_wave = waves.column(record, az)
+    adc_wave = waves.column(record, adc)
+    range_wave = waves.column(record, gain_pin)
+    if np.ptp(az_wave) < 0.5 or np.ptp(adc_wave) < 0.5:
+        raise waves.WaveError("az or adc_track never switches")
+    # az swings rail to rail in every record, so it sets the threshold of every
+    # phase, including a range pin that never changes
+    threshold = logic_level(az_wave)
+    resets = waves.crossings(time, az_wave, threshold, -1)
+    starts = waves.crossings(time, adc_wave, threshold, 1)
+    stops = waves.crossings(time, adc_wave, threshold, -1)
+    frames = []
+    for reset in resets:
+        later_starts = starts[starts > reset]
+        later_stops = stops[stops > reset]
+        if not len(later_starts) or not len(later_stops):
+            break
+        transfer, sample = later_starts[0], later_stops[0]
+        if sample < transfer or sample + READ_DELAY > time[-1]:
+            break
+        gain = 4 if waves.at(time, range_wave, reset) > threshold else 1
+        frames.append(Frame(
+            reset_sample=reset, transfer=transfer, adc_sample=sample, gain=gain,
+            col_reset=waves.at(time, waves.column(record, col), reset),
+            col_signal=waves.at(time, waves.column(record, col), sample),
+            out=waves.at(time, waves.column(record, out), sample + READ_DELAY),
+            vcm=waves.at(time, waves.column(record, vcm), sample),
+        ))
+    return frames
+
+
+def pick(frames, indices):
+    if max(indices) >= len(frames):
+        raise waves.WaveError(f"frame {max(indices)} asked for, {len(frames)} found")
+    return [frames[k] for k in indices]
+
+
+def worst_error(frames, full_scale):
+    if not frames:
+        raise waves.WaveError("no frames to judge")
+    return max(frame.error_pct(full_scale) for frame in frames)

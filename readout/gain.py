@@ -1,0 +1,44 @@
+"""Gain error from frames at several column steps in each range."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from readout import frames, waves
+
+
+def gain_errors(readings):
+    """Percent error of the fitted slope of output against input step, by range."""
+    errors = {}
+    for gain in (1, 4):
+        group = [f for f in readings if f.gain == gain]
+        steps = np.array([f.col_reset - f.col_signal for f in group])
+        if len(group) < 2 or np.ptp(steps) < 0.02:
+            raise waves.WaveError(f"gain {gain}: need two or more distinct steps, have {len(group)}")
+        outputs = np.array([f.output for f in group])
+        slope = np.polyfit(steps, outputs, 1)[0]
+        errors[gain] = abs(slope / gain - 1) * 100
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default="gain.dat")
+    parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
+    args = parser.parse_args(argv)
+    try:
+        record = waves.load(waves.run_dir() / args.data)
+        readings = frames.find(record)[args.skip:]
+        errors = gain_errors(readings)
+        waves.figure("error_g1_pct", errors[1])
+        waves.figure("error_g4_pct", errors[4])
+        waves.figure("top_out_v", max(f.out for f in readings))
+    except waves.WaveError as error:
+        print(f"gain post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""Waveforms of the whole-column bench as a PNG."""
+
+import argparse
+import sys
+
+from readout import waves
+
+
+def draw(record, png, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves.column(record, "time") * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(9, 6.5), dpi=80, sharex=True,
+                                gridspec_kw={"height_ratios": [2, 2, 1]})
+    axes[0].plot(time, waves.column(record, "col"), label="column at the readout")
+    axes[0].set_ylabel("V")
+    axes[1].plot(time, waves.column(record, "sample"), label="ADC sample")
+    axes[1].plot(time, waves.column(record, "vcm"), "--", label="VCM")
+    axes[1].set_ylabel("V")
+    axes[2].plot(time, waves.column(record, "az"), label="az")
+    axes[2].plot(time, waves.column(record, "adc_track"), label="adc_track")
+    axes[2].plot(time, waves.column(record, "range_q"), ":", label="range (1: gain 4)")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="upper right")
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="Column bench at tt, schematic: dark and lit frames at gain 1, "
+                        "then gain 4, then a bright frame")
+    args = parser.parse_args(argv)
+    try:
+        draw(waves.load(args.data), args.png, args.title)
+    except waves.WaveError as error:
+        print(f"plot: {error}", file=sys.stderr)
+        return 1
+    print(f"drew {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,11 @@
+# Follower noise from the cascode bias lines
+
+Seen: the OTA as a follower gave 1.03 mV rms at its output, integrated from
+1 Hz to 1 GHz at tt.
+
+Cause: noise on vcasp and vcasn couples into the folded-cascode nodes and
+reaches the output above the GBW, where the loop no longer suppresses it.
+
+Fix: 0.4 pF of MIM decoupling on each line in the bias block, referred to the
+rail its cascodes sit on. The follower noise fell to 0.37 mV rms. It is still
+the largest term of the noise row, which stays open (signoff/pending).
