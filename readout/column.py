@@ -58,13 +58,12 @@ def main(argv=None):
                         help="frames judged, counted from 0")
     parser.add_argument("--bright", type=int, default=5)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         record = waves.load(waves.run_dir() / args.data)
         report(record, args.readings, args.bright)
-    except waves.WaveError as error:
-        print(f"column post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("column", measure)
 
 
 if __name__ == "__main__":

@@ -27,17 +27,16 @@ def main(argv=None):
     parser.add_argument("--data", default="gain.dat")
     parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         record = waves.load(waves.run_dir() / args.data)
         readings = frames.find(record)[args.skip:]
         errors = gain_errors(readings)
         waves.figure("error_g1_pct", errors[1])
         waves.figure("error_g4_pct", errors[4])
         waves.figure("top_out_v", max(f.out for f in readings))
-    except waves.WaveError as error:
-        print(f"gain post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("gain", measure)
 
 
 if __name__ == "__main__":

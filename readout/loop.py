@@ -40,7 +40,8 @@ def main(argv=None):
     parser.add_argument("--worst", action="append", default=[],
                         help="FIGURE=NAME,NAME: print the smallest margin of those loops")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         margins = {}
         for item in args.loops:
             name, _, path = item.partition("=")
@@ -56,10 +57,8 @@ def main(argv=None):
         for item in args.worst:
             figure, _, names = item.partition("=")
             waves.figure(figure, min(margins[n] for n in names.split(",")))
-    except (waves.WaveError, KeyError) as error:
-        print(f"loop post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("loop", measure, KeyError)
 
 
 if __name__ == "__main__":

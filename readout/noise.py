@@ -45,7 +45,8 @@ def main(argv=None):
     parser.add_argument("--cp", type=float, default=0.15e-12)
     parser.add_argument("--gain", type=int, default=4)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         log = waves.run_dir() / "run.log"
         if not log.is_file():
             raise waves.WaveError(f"no {log}")
@@ -54,10 +55,8 @@ def main(argv=None):
         for name, value in parts.items():
             waves.figure(f"{name}_input_uv", value)
         waves.figure("input_uv", total)
-    except waves.WaveError as error:
-        print(f"noise post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("noise", measure)
 
 
 if __name__ == "__main__":

@@ -11,16 +11,15 @@ def main(argv=None):
     parser.add_argument("--data", default="offset.dat")
     parser.add_argument("--frame", type=int, default=1)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         frame = frames.pick(frames.find(waves.load(waves.run_dir() / args.data)), [args.frame])[0]
         if frame.gain != 4:
             raise waves.WaveError(f"frame {args.frame} is at gain {frame.gain}, not 4")
         waves.figure("offset_mv", frame.output * 1e3)
         waves.figure("column_step_mv", (frame.col_reset - frame.col_signal) * 1e3)
-    except waves.WaveError as error:
-        print(f"offset post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("offset", measure)
 
 
 if __name__ == "__main__":

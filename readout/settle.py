@@ -29,14 +29,13 @@ def main(argv=None):
     parser.add_argument("--data", default="settle.dat")
     parser.add_argument("--frame", type=int, default=1)
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         error, step = settling_error(waves.load(waves.run_dir() / args.data), args.frame)
         waves.figure("error_pct", error)
         waves.figure("step_v", step)
-    except waves.WaveError as error:
-        print(f"settle post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("settle", measure)
 
 
 if __name__ == "__main__":

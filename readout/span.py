@@ -45,7 +45,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.5e-6, help="ramp read from, after transfer starts")
     parser.add_argument("--stop", type=float, default=19.2e-6, help="ramp read until, after transfer starts")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         record = waves.load(waves.run_dir() / args.data)
         time = waves.column(record, "time")
         adc = waves.column(record, "adc_track")
@@ -59,10 +60,8 @@ def main(argv=None):
         waves.figure("span_v", span(col, out, vcm, args.gain))
         waves.figure("out_max_v", float(np.max(out)))
         waves.figure("ramp_us", float(np.ptp(time[ramp]) * 1e6))
-    except waves.WaveError as error:
-        print(f"range post: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return waves.post("range", measure)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Waveform access for ngspice wrdata files."""
 
 import os
+import sys
 import warnings
 from pathlib import Path
 
@@ -74,6 +75,16 @@ def mean_between(time, value, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
     return float(np.trapezoid(v, t) / (stop - start))
+
+
+def post(name, report, *errors):
+    """Run a bench's report; a measurement that cannot be made is an exit status of 1."""
+    try:
+        report()
+    except (WaveError,) + errors as error:
+        print(f"{name} post: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def figure(name, number):
