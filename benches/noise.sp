@@ -29,7 +29,10 @@ if abs(v(o2) - v(m2)) > 0.01
   quit 1
 end
 
-* CDS removes what drifts slower than a frame, so the integrals start at 1 kHz
+* CDS removes what drifts slower than a frame, so the integrals start at 1 kHz.
+* The switches' kT/C noise is part of each integral. The transfer integral also
+* holds the VCM and sink noise, which the post script counts again, so the
+* estimate errs high.
 noise v(s1, m1) vnoise_input dec 20 1k 1g
 let az_sum_uv = 1e6*onoise_total
 echo "az_sum_uv = $&az_sum_uv"

@@ -1,6 +1,6 @@
 # Loop bench read a negative loop gain
 
-Seen: the first loop run stopped in the post script ("loop gain is not
+Seen: the first loop run at tt (schematic) stopped in the post script ("loop gain is not
 positive at low frequency") on the gain-4 loop held at mid-scale.
 
 Cause: the sweep started at 1 kHz. In the transfer states the 1 GOhm that

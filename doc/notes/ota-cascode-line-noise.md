@@ -1,7 +1,8 @@
 # Follower noise from the cascode bias lines
 
 Seen: the OTA as a follower gave 1.03 mV rms at its output, integrated from
-1 Hz to 1 GHz at tt.
+1 Hz to 1 GHz at tt (.noise of the OTA and bias block bench, schematic, not
+kept in the project).
 
 Cause: noise on vcasp and vcasn couples into the folded-cascode nodes and
 reaches the output above the GBW, where the loop no longer suppresses it.

@@ -1,7 +1,8 @@
 # Column reset level too high for S_in
 
 Seen: with a wide follower (W 20, L 1) the column reset sat at 0.79 V at
-ss_cold and 0.96 V at tt, where both halves of a standard-Vt S_in are off at
+ss_cold and 0.96 V at tt (pixel, column line and sink bench, schematic, not
+kept in the project), where both halves of a standard-Vt S_in are off at
 1.62 V.
 
 Cause: a 1 us soft reset with the gate at vrst leaves the photodiode at 1.36 V
