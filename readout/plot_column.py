@@ -38,13 +38,12 @@ def main(argv=None):
     parser.add_argument("--title", default="Column bench at tt, schematic: dark and lit frames at gain 1, "
                         "then gain 4, then a bright frame")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         draw(waves.load(args.data), args.png, args.title)
-    except waves.WaveError as error:
-        print(f"plot: {error}", file=sys.stderr)
-        return 1
-    print(f"drew {args.png}")
-    return 0
+        print(f"drew {args.png}")
+
+    return waves.post("plot", measure)
 
 
 if __name__ == "__main__":
