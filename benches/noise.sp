@@ -1,7 +1,6 @@
 CDS core noise at gain 4 in the auto-zero and transfer states
-.include open_core.spice
-.include ../circuits/ota.spice
-.include ../circuits/cds_network.spice
+.include open_column.spice
+.include ../circuits/cds_core.spice
 .include ../circuits/bias.spice
 .include ../circuits/column_sink.spice
 .include adc_load.spice
@@ -15,11 +14,11 @@ vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k noisy=0
 
 * auto-zero at gain 4
-xaz o1 o1 s1 m1 hi hi hi hi lo lo vdd 0 open_column
+xaz o1 o1 m1 hi hi hi hi lo lo vdd 0 open_column
 
 * transfer at gain 4, ADC tracking; 1 GOhm gives sum its DC level
-xtr o2 o2 s2 m2 hi lo hi lo hi hi vdd 0 open_column
-rdc2 o2 s2 1g noisy=0
+xtr o2 o2 m2 hi lo hi lo hi hi vdd 0 open_column
+rdc2 o2 xtr.xcore.sum 1g noisy=0
 
 .control
 op
@@ -33,7 +32,7 @@ end
 * The switches' kT/C noise is part of each integral. The transfer integral also
 * holds the VCM and sink noise, which the post script counts again, so the
 * estimate errs high.
-noise v(s1, m1) vnoise_input dec 20 1k 1g
+noise v(xaz.xcore.sum, m1) vnoise_input dec 20 1k 1g
 let az_sum_uv = 1e6*onoise_total
 echo "az_sum_uv = $&az_sum_uv"
 noise v(xaz.col) vnoise_input dec 20 1k 1g

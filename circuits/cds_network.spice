@@ -1,6 +1,6 @@
 * CDS capacitor network with its switches and drivers
 
-.subckt cds_network col sum out vcm range az in_track cf_reset fb vdd vss
+.subckt cds_network col sum input_plate cfb out vcm range az in_track cf_reset fb vdd vss
 
 * Phase complements
 * minimum inverter, drives the S_az pmos and dummy

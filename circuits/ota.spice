@@ -1,7 +1,6 @@
 * Two-stage folded-cascode OTA with floating class-AB output
 
-.subckt ota inp inn out vbp vbn vcasp vcasn vabp vabn vdd vss
-* vbn is not used inside, because the folding mirror biases itself.
+.subckt ota inp inn out vbp vcasp vcasn vabp vabn vdd vss
 
 * input pair and tail
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=6 $ 15 uA, six bias units at gm/ID 12, Vsd 0.31 V at ss_cold
