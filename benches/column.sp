@@ -9,7 +9,7 @@ CDS column reading the bench pixel, dark and lit frames in both ranges
 
 * Frame k starts at t0 + k*frame: 0 and 1 gain 1 dark, 2 gain 1 lit, 3 gain 4 dark,
 * 4 gain 4 lit, 5 gain 4 under continuous light at ten times full scale
-.param t0=25.5n frame=4.52u
+.param t0=25.5n frame=4.51u
 .param iph=2.59n
 .param light_on=1.52u light_off=3.48u
 
@@ -34,13 +34,16 @@ xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
-save col out xadc.sample xcolumn.vcm az adc_track range_q vdd#branch pixel_col
+save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd#branch pixel_col
+save xcolumn.xcore.cfb xcolumn.xcore.sum
 tran 2n 27.15u
 let sample = v(xadc.sample)
 let vcm = v(xcolumn.vcm)
 let idd = -i(vdd)
+let cfb = v(xcolumn.xcore.cfb)
+let sum = v(xcolumn.xcore.sum)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat col sample vcm az adc_track range_q idd
+wrdata column.dat col sample vcm az adc_track range_q fb cfb sum idd
 .endc
 .end

@@ -8,7 +8,7 @@ CDS column gain from a stepped column source, three steps in each range
 
 * Frame k starts at t0 + k*frame. The column steps down by dk in HOLD of frame k.
 * Frames 0 to 3 at gain 1, frames 4 to 6 at gain 4; the middle gain-4 step ends near 0.9 V.
-.param t0=25.5n frame=4.52u step_at=1.55u back_at=4.51u
+.param t0=25.5n frame=4.51u step_at=1.55u back_at=4.51u
 .param d1=0.1 d2=0.2 d3=0.3 d4=0.075 d5=0.175 d6=0.3
 .param level=0.55
 

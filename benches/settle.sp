@@ -10,7 +10,7 @@ CDS column gain-4 settling of a 1 V output step with TRANSFER held for 5 us
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7
 
 * Frame 0 leaves a dark sample on the ADC capacitor, frame 1 steps the column by 0.25 V
-.param t0=25.5n frame=8.62u step_at=1.55u
+.param t0=25.5n frame=8.61u step_at=1.55u
 .param level=0.55 step=0.25
 
 vdd vdd 0 {vdd}

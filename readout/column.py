@@ -9,6 +9,7 @@ from readout import frames, waves
 
 FULL_SCALE = 0.3
 SINK_COMPLIANCE = 0.15
+KICK_WINDOW = 1.0e-6
 
 
 def indices(text):
@@ -30,6 +31,30 @@ def sink_margin(record, readings):
     return lowest - SINK_COMPLIANCE
 
 
+def vcm_kick(record, frame, window=KICK_WINDOW):
+    """Largest move of VCM in the RESET that follows a frame's ADC sample, in V."""
+    time = waves.column(record, "time")
+    vcm = waves.column(record, "vcm")
+    if frame.adc_sample + window > time[-1]:
+        raise waves.WaveError("the record ends inside the RESET after the frame")
+    inside = (time >= frame.adc_sample) & (time <= frame.adc_sample + window)
+    deviation = vcm[inside] - waves.at(time, vcm, frame.adc_sample)
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def plate_residue(record, frame):
+    """v(cfb) - v(sum) where fb falls in the RESET after a frame, in V."""
+    time = waves.column(record, "time")
+    fb = waves.column(record, "fb")
+    threshold = frames.logic_level(waves.column(record, "az"))
+    edges = waves.crossings(time, fb, threshold, -1)
+    edges = edges[edges > frame.adc_sample]
+    if not len(edges):
+        raise waves.WaveError("fb never falls after the frame")
+    cfb = waves.at(time, waves.column(record, "cfb"), edges[0])
+    return cfb - waves.at(time, waves.column(record, "sum"), edges[0])
+
+
 def report(record, readings_at, bright_at):
     found = frames.find(record)
     readings = frames.pick(found, readings_at)
@@ -44,6 +69,11 @@ def report(record, readings_at, bright_at):
     waves.figure("col_reset_v", lit.col_reset)
     waves.figure("col_lit_v", lit.col_signal)
     waves.figure("sink_margin_mv", sink_margin(record, readings) * 1e3)
+
+    # a lit gain-4 frame leaves the most charge on Cf for the next RESET
+    lit4 = max((f for f in readings if f.gain == 4), key=lambda f: f.col_reset - f.col_signal)
+    waves.figure("vcm_kick_mv", vcm_kick(record, lit4) * 1e3)
+    waves.figure("cf_residue_mv", plate_residue(record, lit4) * 1e3)
     for k, frame in zip(readings_at, readings):
         waves.figure(f"frame{k}_g{frame.gain}_error_pct", frame.error_pct(FULL_SCALE))
     if bright_at is not None:

@@ -8,10 +8,10 @@ import numpy as np
 from readout import frames, waves
 
 
-def gain_errors(readings):
+def gain_errors(readings, gains=(1, 4)):
     """Percent error of the fitted slope of output against input step, by range."""
     errors = {}
-    for gain in (1, 4):
+    for gain in gains:
         group = [f for f in readings if f.gain == gain]
         steps = np.array([f.col_reset - f.col_signal for f in group])
         if len(group) < 2 or np.ptp(steps) < 0.02:
@@ -26,14 +26,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default="gain.dat")
     parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
+    parser.add_argument("--gains", type=lambda text: [int(g) for g in text.split(",")],
+                        default=[1, 4])
     args = parser.parse_args(argv)
 
     def measure():
         record = waves.load(waves.run_dir() / args.data)
         readings = frames.find(record)[args.skip:]
-        errors = gain_errors(readings)
-        waves.figure("error_g1_pct", errors[1])
-        waves.figure("error_g4_pct", errors[4])
+        errors = gain_errors(readings, args.gains)
+        for gain in args.gains:
+            waves.figure(f"error_g{gain}_pct", errors[gain])
         waves.figure("top_out_v", max(f.out for f in readings))
 
     return waves.post("gain", measure)

@@ -3,8 +3,10 @@
 // SAMPLE, HOLD and TRANSFER and decodes every switch phase from the count, so
 // each edge lands on a fixed count and the ordering never depends on driver skew.
 // The range input is latched at the start of RESET and only takes effect from
-// that frame on. Outputs are registered and the asynchronous reset parks them in
-// the RESET state.
+// that frame on. A frame ends on the count where adc_track falls, and fb stays on
+// into the next RESET so the OTA clears the feedback capacitor inside its own
+// loop before cf_reset ties its plate to VCM. Outputs are registered and the
+// asynchronous reset parks them in the RESET state.
 
 `timescale 1ns / 1ps
 
@@ -31,7 +33,8 @@ module cds_sequencer #(
     localparam int S = RESET_COUNTS + SAMPLE_COUNTS;
     localparam int T = S + HOLD_COUNTS;
     localparam int N = T + TRANSFER_COUNTS;
-    localparam int FRAME = N + 2;
+    localparam int FRAME = N + 1;
+    localparam int FB_RELEASE = 25;
     localparam int WIDTH = $clog2(FRAME + 1);
 
     logic [WIDTH-1:0] count;
@@ -60,8 +63,8 @@ module cds_sequencer #(
         next_pixel_reset = next_count < WIDTH'(RESET_COUNTS);
         next_az          = next_count < WIDTH'(S);
         next_in_track    = (next_count < WIDTH'(S + 2)) || (next_count >= WIDTH'(T));
-        next_cf_reset    = next_count < WIDTH'(S + 2);
-        next_fb          = (next_count >= WIDTH'(S + 3)) && (next_count < WIDTH'(N + 1));
+        next_cf_reset    = (next_count > WIDTH'(FB_RELEASE)) && (next_count < WIDTH'(S + 2));
+        next_fb          = (next_count < WIDTH'(FB_RELEASE)) || (next_count >= WIDTH'(S + 3));
         next_adc_track   = (next_count >= WIDTH'(T)) && (next_count < WIDTH'(N));
     end
 
@@ -72,8 +75,8 @@ module cds_sequencer #(
             pixel_select <= 1'b0;
             az           <= 1'b1;
             in_track     <= 1'b1;
-            cf_reset     <= 1'b1;
-            fb           <= 1'b0;
+            cf_reset     <= 1'b0;
+            fb           <= 1'b1;
             adc_track    <= 1'b0;
             range_q      <= 1'b0;
         end else begin

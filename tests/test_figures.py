@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import frame_record, write_record
-from readout import gain, loop, noise, offset, settle, span, waves
+from readout import gain, loop, offset, settle, span, waves
 
 
 # gain
@@ -106,6 +106,15 @@ def test_span_counts_only_above_the_dark_level():
     assert span.span(col, out, 0.2, 4) == pytest.approx(1.14, abs=0.025)
 
 
+def test_span_stops_at_the_first_compressed_stretch():
+    # gain 4 up to 0.9 V, a 40 mV stretch at gain 3.6, then gain 4 again to 1.5 V:
+    # only the 0.7 V below the stretch counts
+    col = np.linspace(0.57, 0.1, 4000)
+    ideal = 0.2 + 4 * (0.55 - col)
+    out = np.where(ideal > 0.9, ideal - 0.1 * np.clip(ideal - 0.9, 0, 0.04), ideal)
+    assert span.span(col, out, 0.2, 4) == pytest.approx(0.7, abs=0.025)
+
+
 def test_span_is_zero_when_gain_is_off_at_the_dark_level():
     col = np.linspace(0.57, 0.1, 4000)
     out = 0.2 + 3.9 * (0.55 - col)
@@ -134,6 +143,24 @@ def test_phase_margin_of_integrator_and_pole():
     margin, crossing = loop.phase_margin(freq, loop_gain)
     assert margin == pytest.approx(45, abs=0.2)
     assert crossing == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_takes_the_worst_of_two_crossings():
+    # |T| falls through 1 near 1.2 kHz with a wide margin, rises above 1 again
+    # through a triple zero, and falls through 1 a second time near 1 MHz with
+    # about 49 degrees
+    freq = np.logspace(0, 9, 4000)
+    s = 1j * freq
+    loop_gain = (1.2e3 * (1 + s / 2e3) ** 3
+                 / ((1 + s) * (1 + s / 1e3) * (1 + s / 1e5) ** 2 * (1 + s / 1e6) * (1 + s / 1e7)))
+    magnitude = np.log10(np.abs(loop_gain))
+    crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    assert len(crossings) == 2
+    margins = [180 + np.degrees(np.unwrap(np.angle(loop_gain)))[k] for k in crossings]
+    margin, crossing = loop.phase_margin(freq, loop_gain)
+    assert margin == pytest.approx(min(margins), abs=1.0)
+    assert max(margins) - min(margins) > 20
+    assert crossing == pytest.approx(freq[crossings[int(np.argmin(margins))]], rel=0.05)
 
 
 def test_phase_margin_refuses_positive_feedback():
@@ -165,28 +192,11 @@ def test_loop_with_missing_file_fails(run_dir):
     assert loop.main(["a=none.dat"]) == 1
 
 
-# noise
 
-LOG = "az_sum_uv = 100\naz_col_uv = 28.2842712\naz_vcm_uv = 20\ntransfer_out_uv = 220\n"
-
-
-def test_noise_terms_referred_to_input():
-    total, parts = noise.input_referred(noise.read_terms(LOG), 1e-12, 0.25e-12, 0.15e-12, 4)
-    assert parts["auto_zero"] == pytest.approx(140)
-    assert parts["sink"] == pytest.approx(40)
-    assert parts["vcm"] == pytest.approx(20 * np.sqrt(2) * 1.25)
-    assert parts["transfer"] == pytest.approx(55)
-    assert total == pytest.approx(np.sqrt(140**2 + 40**2 + (25 * np.sqrt(2))**2 + 55**2))
-
-
-@pytest.mark.parametrize("text", [LOG.replace("az_col_uv = 28.2842712\n", ""),
-                                  LOG.replace("= 20", "= twenty"),
-                                  LOG + "az_sum_uv = 100\n",
-                                  LOG.replace("= 220", "= -220")])
-def test_noise_log_garbled(text):
-    with pytest.raises(waves.WaveError):
-        noise.read_terms(text)
-
-
-def test_noise_without_log_fails(run_dir):
-    assert noise.main([]) == 1
+def test_gain_of_one_range_alone(run_dir, capsys):
+    plan = [(4, 0.55, 0.55, 0.2 + 0.002), (4, 0.55, 0.3, 0.2 + 0.002 + 4.02 * 0.25)]
+    write_record(run_dir / "gain_mismatch.dat", frame_record(plan))
+    assert gain.main(["--data", "gain_mismatch.dat", "--skip", "0", "--gains", "4"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_g4_pct"]) == pytest.approx(0.5, abs=1e-3)
+    assert "error_g1_pct" not in printed

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import PERIOD, frame_record, write_record
+from conftest import PERIOD, VDD, frame_record, write_record
 from readout import column, frames, waves
 
 
@@ -41,6 +41,15 @@ def test_worst_frame_in_either_order(order):
     assert frames.worst_error(found, 0.3) == pytest.approx(0.7, abs=1e-3)
 
 
+def test_adc_value_is_read_once_its_switch_is_off():
+    # the switch's charge lifts the held sample 2 mV as adc_track falls
+    record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])
+    local = np.mod(record["time"], PERIOD)
+    record["sample"] = record["sample"] + 0.002 * ((local >= 4.5e-6) & (record["time"] < PERIOD))
+    found = frames.find(record)
+    assert found[0].out == pytest.approx(1.402, abs=1e-6)
+
+
 def test_pick_beyond_record_fails():
     found = frames.find(frame_record([(1, 0.5, 0.4, 0.3)]))
     with pytest.raises(waves.WaveError):
@@ -59,6 +68,10 @@ def test_column_report(run_dir, capsys):
             (4, 0.5, 0.5, 0.2), (4, 0.5, 0.2, 1.4 - 0.006), (4, 0.3, 0.1, 0.25)]
     # 100 uA with a 40 uA pulse for a quarter of each frame: mean 110 uA
     record = frame_record(plan, idd=lambda t: 100e-6 + 40e-6 * (np.mod(t, PERIOD) < PERIOD / 4))
+    # after the lit gain-4 frame: VCM up 3 mV, and 2 mV left on Cf when fb opens
+    next_reset = (record["time"] - 5 * PERIOD)
+    record["vcm"] += 0.003 * ((next_reset > 0.27e-6) & (next_reset < 0.4e-6))
+    record["cfb"] += 0.002 * ((next_reset > 0) & (next_reset < 0.3e-6))
     write_record(run_dir / "column.dat", record)
     assert column.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -67,6 +80,37 @@ def test_column_report(run_dir, capsys):
     assert float(printed["col_lit_v"]) == pytest.approx(0.2)
     assert float(printed["sink_margin_mv"]) == pytest.approx(50, abs=0.1)
     assert float(printed["bright_out_v"]) == pytest.approx(0.05)
+    assert float(printed["vcm_kick_mv"]) == pytest.approx(3.0, abs=1e-6)
+    assert float(printed["cf_residue_mv"]) == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bumps", [(0.003, -0.005), (-0.005, 0.003)])
+def test_vcm_kick_is_the_largest_move_with_its_sign(bumps):
+    record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])
+    later = record["time"] - PERIOD
+    record["vcm"] += bumps[0] * ((later > 0.1e-6) & (later < 0.2e-6))
+    record["vcm"] += bumps[1] * ((later > 0.3e-6) & (later < 0.4e-6))
+    # a larger move after the window is not counted
+    record["vcm"] += 0.05 * (later > 0.7e-6 + column.KICK_WINDOW)
+    frame = frames.find(record)[0]
+    assert column.vcm_kick(record, frame) == pytest.approx(-0.005)
+
+
+def test_plate_residue_is_read_where_fb_falls():
+    record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])
+    later = record["time"] - PERIOD
+    # 1 mV, then 4 mV from 100 to 300 ns: the fb edge at 250 ns reads 4 mV
+    record["cfb"] += np.where((later > 0.1e-6) & (later < 0.3e-6), 0.004, 0.001) * (later > 0)
+    frame = frames.find(record)[0]
+    assert column.plate_residue(record, frame) == pytest.approx(0.004, abs=2e-4)
+
+
+def test_plate_residue_needs_an_fb_edge():
+    record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])
+    record["fb"] = np.full_like(record["fb"], VDD)
+    frame = frames.find(record)[0]
+    with pytest.raises(waves.WaveError):
+        column.plate_residue(record, frame)
 
 
 def test_column_report_without_file_fails(run_dir):

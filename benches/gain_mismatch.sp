@@ -1,0 +1,37 @@
+CDS column gain 4 from a dark and a lit frame, for the mismatch run
+.include frame_drive.spice
+.include sequencer.spice
+.include column_line.spice
+.include adc_load.spice
+.include ../circuits/cds_column.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
+
+* Frame 0 is dark, frame 1 steps the column down by 0.25 V in HOLD (1 V out)
+.param t0=25.5n frame=4.51u step_at=1.55u
+.param level=0.55 step=0.25
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvcm vcm_source 0 0.2
+rvcm vcm_source vcm_in 10k
+
+vrange range_in 0 {vdd}
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+
+vcolumn source 0 pwl(0 {level} {t0+frame+step_at} {level} {t0+frame+step_at+20n} {level-step})
+rsource source pixel_col 6k
+xline pixel_col col column_line
+
+xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xadc out adc_track vdd 0 adc_load
+
+.control
+save col xadc.sample xcolumn.vcm az adc_track range_q
+tran 2n 9.08u
+let sample = v(xadc.sample)
+let vcm = v(xcolumn.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata gain_mismatch.dat col sample vcm az adc_track range_q
+.endc
+.end
