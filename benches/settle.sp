@@ -3,6 +3,8 @@ CDS column gain-4 settling of a 1 V output step with TRANSFER held for 5 us
 .include sequencer.spice
 .include column_line.spice
 .include adc_load.spice
+.include ../circuits/bias.spice
+.include ../circuits/column_sink.spice
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer_transfer5us.vvp"]
 

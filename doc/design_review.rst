@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan of the column readout was reviewed before any circuit was drawn, by
-working concrete cases through it by hand: headroom, range, stability and
-start-up at the worst corner with real loads, the sequencer's edge order and
-the run time of the longest bench. A second reading of the plan and the
-specification added case R1. Each row gives the failing case, how bad it is,
-what was changed (or why nothing was), and the bench or test that now covers
-it. Later findings of our own go at the end, numbered D1 onwards.
+The plan of the column readout was reviewed before any circuit was drawn.
+The reviewers read the specification and the plan only, and worked concrete
+cases through it step by step: headroom, range, stability and start-up at the
+worst corner with real loads, the sequencer's edge order and the run time of
+the longest bench. A second reading of the plan and the specification added
+case R1. Once the first cut had landed, its netlists, the waveforms of a whole
+sign-off run, operating points at the four corners and a breakdown of the
+noise by device were read in the same way, which gave cases 12 to 22. Each
+row gives the failing case, how bad it is, what was changed (or why nothing
+was), and the bench or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +70,7 @@ it. Later findings of our own go at the end, numbered D1 onwards.
      - major
      - The model is to take the effective ratio from a block simulation and
        split injection into fixed and proportional parts.
-     - model bench (not built yet, listed in signoff/pending); model_agreement
+     - model_agreement, once the model bench is built (signoff/pending)
    * - 7
      - Continuous light at 3 to 4 times full scale discharges the pixel
        during SAMPLE, so the reset sample drops and the frame reads dark.
@@ -87,15 +90,17 @@ it. Later findings of our own go at the end, numbered D1 onwards.
      - End of TRANSFER. The order of adc_track, fb and the next RESET was
        undefined, so the ADC sampling before S_az closes rested on driver skew.
      - minor
-     - adc_track falls at N, fb at N+1, az, cf_reset and the pixel reset rise
-       at N+2, each on a register.
-     - sequencer bench (not built yet, listed); column bench
+     - adc_track falls at N, and az and the pixel reset rise at N+1, each on a
+       register. Case 14 later moved fb and cf_reset.
+     - column bench; the sequencer's own bench is not built yet
+       (signoff/pending)
    * - 10
      - Range pin changed during HOLD. The range units' plates float and that
        frame reads off by -0.15 to +1.07 V.
      - minor
      - The sequencer latches the range at the start of RESET.
-     - sequencer bench case with a mid-frame change (not built yet, listed)
+     - a mid-frame range change in the sequencer's own bench, which is not
+       built yet (signoff/pending)
    * - 11
      - Input pair at ss_cold. The pfet_01v8 Vsg is near 1.15 V, which leaves
        about 0.1 V for the tail.
@@ -113,3 +118,91 @@ it. Later findings of our own go at the end, numbered D1 onwards.
        stands.
      - range bench; tests/test_figures.py (span counted only above the dark
        level); output_range
+   * - 12
+     - Noise estimate at tt. The deck added the sum, column and VCM integrals
+       of auto-zero as if they were independent (432 uV), while the charge
+       really stored on sum gives 310 uV, and the v(sum) integral still grew
+       above 1 GHz.
+     - major
+     - The auto-zero term is the charge stored on sum, read through a
+       noiseless probe of sum, input_plate and cfb and divided by Cin, with
+       Cp taken from the circuit. Every integral runs until it converges and
+       each source is counted once.
+     - noise bench; noise_g4
+   * - 13
+     - Noise of the first cut at tt (340 uV on the stored charge). The folding
+       mirror, its cascode and the top sources carry as much gm as the input
+       pair, so the excess factor is near 3 over a 30 MHz noise bandwidth.
+       More Miller capacitance alone costs settling at ss_hot.
+     - major
+     - Mirror and top sources at low gm/ID, every bias line that gates them
+       decoupled, more Miller capacitance with more input-pair gm.
+     - noise bench; noise_g4, noise_g4_stretch; settle_g4 and the loop rows at
+       every corner
+   * - 14
+     - End of TRANSFER on a lit gain-4 frame. S_cfr closed onto a Cf that
+       still held the output level, so each column put up to 0.37 pC on the
+       shared VCM line (+129 to +222 mV on the bench's 2 pF).
+     - major
+     - az and the pixel reset rise on the count after adc_track falls, with fb
+       still on, so the OTA clears Cf. fb falls 250 ns into RESET and cf_reset
+       rises one count later.
+     - column bench's vcm_kick_mv and cf_residue_mv at every corner
+   * - 15
+     - Clearing Cf in one count at ss_cold. S_az's nmos half cuts off near
+       0.8 V and the OTA slews 0.08 to 0.13 V a count, so charge is left when
+       fb opens.
+     - minor
+     - fb stays on for 250 ns of RESET.
+     - column bench's cf_residue_mv at ss_cold and ss_hot
+   * - 16
+     - Loop and noise benches on a drawn core. The loop was broken, and sum,
+       input_plate and cfb were reached, inside a second copy of the core in
+       the benches, which an extraction would not follow.
+     - major
+     - The OTA output is a pin of cds_core of its own (ota_out), joined to out
+       in cds_column. sum, input_plate and cfb are nets of cds_core, labelled
+       in the layout, and the decks reach them by name and stop if one is
+       missing.
+     - loop and noise benches on the extracted core
+   * - 17
+     - Unit array. Cin's centroid, Cf alone and Cf with the three range units
+       cannot all share one centre with eight units unless dummies sit inside
+       the array.
+     - major
+     - The gain-4 ratio is exactly common-centroid, and the gain-1 group sits
+       within a quarter of a unit pitch of the same centre.
+     - layout picture; gain_error_g1 and gain_error_g4 on the extracted core
+   * - 18
+     - Matched devices written with m alone. The kit divides its mismatch by
+       mult, and copies made with m share one draw, so each draw came out
+       too large by the square root of m.
+     - minor
+     - Matched devices are separate instances.
+     - offset_sigma
+   * - 19
+     - Dark offset at gain 4 of 1.5 to 2.3 mV, against the 0.6 mV that the
+       S_az dummy was sized for with an ideal amplifier.
+     - minor
+     - Dummy retuned against the real OTA, and the mean of the mismatch run is
+       printed.
+     - offset bench
+   * - 20
+     - Start-up. The bias start-up run that a note named was not kept.
+     - minor
+     - Start-up bench with a 10 us supply ramp, the reference on time and
+       5 us late, at every corner.
+     - start_up
+   * - 21
+     - Bright frame at ten times full scale reads 17 mV at ss_cold and 0.14
+       to 0.30 V elsewhere, near black.
+     - major for a product, no row
+     - Anti-eclipse clamp once the specification asks for it.
+     - column bench's bright_out_v; the note on bright light
+   * - 22
+     - vbp, vabp and vabn ran the column's height with no wire load, and vbp
+       had no decoupling.
+     - minor
+     - Wire loads as for vbn and vbc, and decoupling where the noise design
+       needs it.
+     - noise and loop benches
