@@ -33,14 +33,8 @@ iinj4 0 b4 dc 0 ac 0
 rdc4 b4 xg4.xcore.sum 1g noisy=0
 imid4 xg4.xcore.sum 0 0.6n
 
-* OTA alone as a follower into the ADC's 2 pF
-iref5 vdd iref5 10u
-vvcm5 vcm_source5 0 0.2
-rvcm5 vcm_source5 vcm_in5 10k noisy=0
-xbias5 iref5 vcm_in5 m5 vbn5 vbc5 vbp5 vcasn5 vcasp5 vabn5 vabp5 vdd 0 bias
-xota5 m5 b5 a5 vbp5 vcasp5 vcasn5 vabp5 vabn5 vdd 0 ota
-cwire5 b5 0 25f
-xadc5 b5 hi vdd 0 adc_load
+* OTA as a follower into the ADC's 2 pF: auto-zero at gain 1 with the ADC tracking
+xfollower a5 b5 m5 lo hi hi hi lo hi vdd 0 open_column
 vinj5 b5 a5 dc 0 ac 0
 iinj5 0 b5 dc 0 ac 0
 
@@ -52,6 +46,16 @@ let offsets[1] = abs(v(b2) - v(m2))
 let offsets[2] = abs(v(b3) - v(m3))
 let offsets[3] = abs(v(b5) - v(m5))
 echo "g4_mid_out_v = $&v(b4)"
+* sum is reached by name, so a core without that net leaves the resistor and the
+* current source on a node of their own and the held output at a rail
+let sum_levels = vector(2)
+let sum_levels[0] = v(xg1.xcore.sum)
+let sum_levels[1] = v(xg4.xcore.sum)
+if v(b4) < 0.4 or v(b4) > 1.4 or vecmax(abs(sum_levels - v(m1))) > 0.01
+  echo "operating point: the gain-4 loop is not held near mid-scale, or sum was not reached"
+  print v(b4) sum_levels
+  quit 1
+end
 if vecmax(offsets) > 0.01
   echo "operating point: an output is more than 10 mV from VCM, so a loop is not linear"
   print v(b1) v(m1) v(b2) v(m2) v(b3) v(m3) v(b5) v(m5)
