@@ -11,9 +11,9 @@ RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
 VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp
 COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
 
-.PHONY: all venv gmid rtl column signoff test check plots clean
+.PHONY: all venv gmid rtl layout column signoff test check plots crossed clean
 
-all: venv gmid rtl
+all: venv gmid rtl layout
 
 # pinned packages in a venv of the build, with no pip cache, so an empty HOME serves
 venv: $(VENV)/.installed
@@ -43,6 +43,12 @@ build/rtl/cds_sequencer_transfer20us.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P cds_sequencer_cosim.TRANSFER_COUNTS=2000 -o $@ $(RTL)
 
+layout: build/layout/cds_core.gds
+
+build/layout/cds_core.gds: layout/cds_core.py $(VENV)/.installed
+	@mkdir -p build/layout
+	$(PYTHON) layout/cds_core.py --gds $@
+
 # main job: the whole column reading the bench pixel at typical, both ranges
 column: venv rtl
 	$(SIGNOFF) sim signoff/cds.toml column --corner tt
@@ -61,6 +67,18 @@ check: all
 	$(SIGNOFF) run signoff/cds.toml || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+# The transistor benches at crossed corners, outside CI. The configuration is
+# the benches of signoff/cds.toml under the corners of benches/crossed_corners.toml.
+CROSSED_BENCHES = startup loop offset settle range gain column
+crossed: all
+	@mkdir -p build/crossed
+	{ cat benches/crossed_corners.toml; echo; \
+	  awk '/^\[library\]/ {on = 1} /^# Project rows/ {on = 0} on' signoff/cds.toml; } > build/crossed/crossed.toml
+	rm -f build/crossed/results.txt
+	for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim build/crossed/crossed.toml $$bench >> build/crossed/results.txt 2>&1 || status=1; \
+	done; cat build/crossed/results.txt; exit $${status:-0}
 
 # committed pictures, generated here
 plots: column gmid

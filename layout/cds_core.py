@@ -1,0 +1,578 @@
+#!/usr/bin/env python3
+"""Layout of cds_core: MIM unit array, network switches with their drivers, room for the OTA."""
+
+import argparse
+import pathlib
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+NETWORK_PORTS = ["col", "sum", "input_plate", "cfb", "out", "vcm", "range", "az",
+                 "in_track", "cf_reset", "fb", "vdd", "vss"]
+CORE_PORTS = ["col", "ota_out", "out", "vcm", "range", "az", "in_track", "cf_reset", "fb",
+              "vbp", "vcasp", "vcasn", "vabp", "vabn", "vdd", "vss"]
+BIAS_LINES = ["vbp", "vcasp", "vcasn", "vabp", "vabn"]
+
+# MIM unit: 0.25 pF at w = l = 11.03 um
+CAP = 11.03
+PITCH_X = CAP + 2.4
+PITCH_Y = CAP + 2.6         # room for the via tab on the south side of each plate
+TAB = 0.8                   # met3 below the capm that carries via2 or the dummy tie
+
+# transistor geometry
+SD = 0.565                  # diffusion from gate centre to its edge
+CONTACT = 0.42              # gate centre to source and drain contact column
+GATE_PAD = 0.4              # diffusion edge to gate contact centre
+LOWER_Y = 1.0               # first phase track, between the substrate tap and the devices
+NMOS_Y = 2.5                # bottom of every nmos diffusion
+WELL_Y = 2.0
+PMOS_Y = 3.34               # bottom of every pmos diffusion
+TAP_HEIGHT = 0.41
+TRACK_PITCH = 0.6
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    """A gdstk cell plus the vertical met2 runs, kept to check them for shorts."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.verticals = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        layer_number, texttype = LABEL_LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number,
+                                  texttype=texttype))
+
+    def vertical(self, net, x, y0, y1, width):
+        self.rect("met2", x - width / 2, y0, x + width / 2, y1)
+        self.verticals.append((net, x - width / 2, x + width / 2, min(y0, y1), max(y0, y1)))
+
+    def check_verticals(self):
+        runs = self.verticals
+        for i, (net, left, right, bottom, top) in enumerate(runs):
+            for other, left2, right2, bottom2, top2 in runs[i + 1:]:
+                if net == other:
+                    continue
+                if left < right2 + 0.14 and left2 < right + 0.14 \
+                        and bottom < top2 + 0.14 and bottom2 < top + 0.14:
+                    raise SystemExit(f"met2 runs of {net} and {other} touch near x = {left:.2f}")
+
+
+# Contacts and via stacks
+
+def li_to_met2(cv, x, y):
+    """mcon, met1 pad and via1 on a li point, leaving met2 to the caller."""
+    cv.square("mcon", x, y, 0.17)
+    cv.rect("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    cv.square("via", x, y, 0.15)
+
+
+def via_array(cv, layer, x0, y0, x1, y1, size, space):
+    """Fill a box with cuts, centred, at the minimum pitch."""
+    pitch = size + space
+    columns = int((x1 - x0 + space) / pitch)
+    rows = int((y1 - y0 + space) / pitch)
+    start_x = x0 + (x1 - x0 - (columns * pitch - space)) / 2 + size / 2
+    start_y = y0 + (y1 - y0 - (rows * pitch - space)) / 2 + size / 2
+    for i in range(columns):
+        for j in range(rows):
+            cv.square(layer, start_x + i * pitch, start_y + j * pitch, size)
+
+
+def drop_to_met1(cv, net, x, y_top, y_track, width=0.8):
+    """met2 from y_top down to a met1 track, with one via1 on the track."""
+    cv.vertical(net, x, y_track - 0.16, y_top, width)
+    cv.square("via", x, y_track, 0.15)
+
+
+# Devices
+
+def mos(cv, x, w, l, kind, drain, gate, source, spread=0.0):
+    """One transistor, diffusion left edge at x, gate contact below the diffusion.
+
+    Returns the gate point, whose met2 run goes down to the phase tracks, and the
+    source and drain points, whose runs go up. spread moves the source and drain
+    runs that much further out, to keep a sensitive pair apart.
+    """
+    y = PMOS_Y if kind.startswith("p") else NMOS_Y
+    gx = x + SD + spread
+    cv.rect("diff", gx - SD, y, gx + SD, y + w)
+
+    pad_y = y - GATE_PAD
+    half = max(l, 0.33) / 2
+    cv.rect("poly", gx - l / 2, pad_y, gx + l / 2, y + w + 0.13)
+    cv.rect("poly", gx - half, pad_y - 0.165, gx + half, pad_y + 0.165)
+    cv.square("licon", gx, pad_y, 0.17)
+    cv.square("npc", gx, pad_y, 0.37)
+    cv.rect("li", gx - 0.085, pad_y - 0.175, gx + 0.085, pad_y + 0.175)
+    li_to_met2(cv, gx, pad_y)
+
+    contacts = max(1, int((w - 0.29) / 0.36) + 1)
+    first = y + w / 2 - (contacts - 1) * 0.18
+    last = first + (contacts - 1) * 0.36
+    runs = []
+    for side in (-1, 1):
+        cx = gx + side * CONTACT
+        rx = cx + side * spread
+        for k in range(contacts):
+            cv.square("licon", cx, first + k * 0.36, 0.17)
+            cv.square("mcon", cx, first + k * 0.36, 0.17)
+            cv.square("via", rx, first + k * 0.36, 0.15)
+        cv.rect("li", cx - 0.085, first - 0.175, cx + 0.085, last + 0.175)
+        cv.rect("met1", min(cx, rx) - 0.13, first - 0.17, max(cx, rx) + 0.13, last + 0.17)
+        runs.append(rx)
+
+    if kind.endswith("lvt"):
+        cv.rect("lvtn", gx - SD - 0.18, y - 0.18, gx + SD + 0.18, y + w + 0.18)
+    return {"gate": (gate, gx, pad_y + 0.17),
+            "source": (source, runs[0], first - 0.17),
+            "drain": (drain, runs[1], first - 0.17),
+            "drain_low": (drain, runs[1], first + 0.17)}
+
+
+def tap_strip(cv, x0, x1, y, implant, net, stubs):
+    """A tap with contacts along it and met2 stubs at the given x."""
+    middle = y + TAP_HEIGHT / 2
+    cv.rect("tap", x0, y, x1, y + TAP_HEIGHT)
+    cv.rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
+    count = int((x1 - x0 - 0.17) / 0.5) + 1
+    start = x0 + (x1 - x0 - (count - 1) * 0.5) / 2
+    for k in range(count):
+        cv.square("licon", start + k * 0.5, middle, 0.17)
+    cv.rect("li", start - 0.165, middle - 0.12, start + (count - 1) * 0.5 + 0.165, middle + 0.12)
+    points = []
+    for x in stubs:
+        li_to_met2(cv, x, middle)
+        points.append((net, x, middle - 0.17))
+    return points
+
+
+# Capacitor array
+
+def mim_unit(cv, x, y, lanes=(), tie=None):
+    """One cap_mim_m3_1 unit with capm's lower left at (x, y).
+
+    lanes: x of the met2 runs that this unit's bottom plate drops to through via2.
+    tie: "south" or "north" ties both plates together through via3 (dummy units).
+    """
+    cv.rect("capm", x, y, x + CAP, y + CAP)
+    north = TAB - 0.2 if tie == "north" else 0.0
+    cv.rect("met3", x - 0.2, y - TAB, x + CAP + 0.2, y + CAP + 0.2 + north)
+    # Top plate contacted along a centre cross only. Magic counts met4 over the
+    # capm as extra met4 to met3 capacitance, so a full plate would add about
+    # 10 fF to every unit that the cap model already holds.
+    middle_x, middle_y = x + CAP / 2, y + CAP / 2
+    count = int((CAP - 0.2) / 0.4)
+    first = (CAP - (count - 1) * 0.4) / 2
+    for i in range(count):
+        for j in range(count):
+            if abs(i - count // 2) <= 1 or abs(j - count // 2) <= 1:
+                cv.square("via3", x + first + i * 0.4, y + first + j * 0.4, 0.2)
+    cv.rect("met4", x + 0.12, middle_y - 0.6, x + CAP - 0.12, middle_y + 0.6)
+    cv.rect("met4", middle_x - 0.6, y + 0.12, middle_x + 0.6, y + CAP - 0.12)
+
+    for lane in lanes:
+        for dx in (-0.2, 0.2):
+            cv.square("via2", lane + dx, y - 0.5, 0.2)
+
+    if tie:
+        tab_y = y - 0.5 if tie == "south" else y + CAP + 0.5
+        for k in range(8):
+            cv.square("via3", middle_x - 1.4 + k * 0.4, tab_y, 0.2)
+        cv.rect("met4", middle_x - 1.6, min(tab_y - 0.2, middle_y), middle_x + 1.6,
+                max(tab_y + 0.2, middle_y))
+
+
+def draw_array(cv, x0, y0):
+    """Eight units and sixteen dummies on a 5 x 5 grid; returns exit points below it.
+
+    The 3 x 3 centre holds Cf in the middle, Cin above and below it and at two
+    opposite corners, and the range units at the other two corners and on the
+    right, with a dummy on the left. Cin's centroid sits exactly on Cf, so the
+    gain-4 ratio is common-centroid. Cf with the range units has its centroid a
+    quarter pitch right of the centre. Both nets stay on met4 without crossing:
+    sum runs up the middle column and out to its two corners, range_top goes
+    round the outside. A ring of dummies gives every active unit the same
+    neighbours on all sides.
+    """
+    def corner(i, j):
+        return x0 + (i + 2) * PITCH_X, y0 + (j + 2) * PITCH_Y
+
+    def lane(i, name):
+        x, _ = corner(i, 0)
+        return {"a": x + 2.0, "b": x + CAP - 2.0}[name]
+
+    roles = {(0, 0): "cfb", (0, 1): "input_plate", (0, -1): "input_plate",
+             (1, 1): "input_plate", (-1, -1): "input_plate",
+             (-1, 1): "range_bottom", (1, 0): "range_bottom", (1, -1): "range_bottom"}
+    # bottom plates reach the switches through met2 lanes under the array
+    lanes = {("input_plate", -1): "b", ("range_bottom", -1): "a",
+             ("input_plate", 0): "a", ("cfb", 0): "b",
+             ("input_plate", 1): "b", ("range_bottom", 1): "a"}
+
+    for i in range(-2, 3):
+        for j in range(-2, 3):
+            x, y = corner(i, j)
+            net = roles.get((i, j))
+            if net:
+                mim_unit(cv, x, y, lanes=[lane(i, lanes[(net, i)])])
+            elif (i, j) == (-2, -2):
+                mim_unit(cv, x, y, lanes=[lane(i, "a")], tie="south")
+            else:
+                mim_unit(cv, x, y, tie="north" if j == 2 else "south")
+
+    # dummy plates joined on met3 into one vss ring
+    dummies = [(i, j) for i in range(-2, 3) for j in range(-2, 3) if (i, j) not in roles]
+    for i, j in dummies:
+        x, y = corner(i, j)
+        if (i + 1, j) in dummies:
+            cv.rect("met3", x + CAP, y + 2.0, x + PITCH_X, y + CAP - 2.0)
+        if (i, j + 1) in dummies:
+            cv.rect("met3", x + 2.0, y + CAP, x + CAP - 2.0, y + PITCH_Y - 0.2)
+
+    # Every active unit has met4 crossing its own plate edge on all four sides,
+    # so each sees the same top-to-bottom fringe, whether a bridge or a stub.
+    for i, j in roles:
+        x, y = corner(i, j)
+        cv.rect("met4", x - 0.4, y + CAP / 2 - 0.5, x + 1, y + CAP / 2 + 0.5)
+        cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.5, x + CAP + 0.4, y + CAP / 2 + 0.5)
+        cv.rect("met4", x + CAP / 2 - 0.5, y - TAB - 0.2, x + CAP / 2 + 0.5, y + 1)
+        cv.rect("met4", x + CAP / 2 - 0.5, y + CAP - 1, x + CAP / 2 + 0.5, y + CAP + 0.4)
+
+    # sum: Cf bridged on met4 to the Cin units above and below, and those out
+    # to their corner units
+    cx, cy = corner(0, 0)
+    gap_x = PITCH_X - CAP
+    gap_y = PITCH_Y - CAP
+    cv.rect("met4", cx + CAP / 2 - 0.5, cy - gap_y - 1, cx + CAP / 2 + 0.5, cy + 1)
+    cv.rect("met4", cx + CAP / 2 - 0.5, cy + CAP - 1, cx + CAP / 2 + 0.5, cy + PITCH_Y + 1)
+    for (i, j), (ci, cj) in (((0, 1), (1, 1)), ((-1, -1), (0, -1))):
+        x, y = corner(i, j)
+        cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.5, x + PITCH_X + 1, y + CAP / 2 + 0.5)
+
+    # sum leaves down the gap right of the lower Cin unit
+    bottom = y0 - TAB
+    exit_y = bottom - 2.0
+    sum_x = cx + CAP + gap_x / 2
+    x, y = corner(0, -1)
+    cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.4, sum_x + 0.4, y + CAP / 2 + 0.4)
+    cv.rect("met4", sum_x - 0.4, exit_y - 0.5, sum_x + 0.4, y + CAP / 2 + 0.4)
+
+    # range_top: the three range units joined around the outside of the centre
+    range_x = corner(1, 0)[0] + CAP + gap_x / 2
+    x, y = corner(-1, 1)
+    strap_y = y + CAP + 1.6
+    cv.rect("met4", x + CAP / 2 - 0.4, y + CAP - 1, x + CAP / 2 + 0.4, strap_y + 0.4)
+    cv.rect("met4", x + CAP / 2 - 0.4, strap_y - 0.4, range_x + 0.4, strap_y + 0.4)
+    for j in (0, -1):
+        x, y = corner(1, j)
+        cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.4, range_x + 0.4, y + CAP / 2 + 0.4)
+    cv.rect("met4", range_x - 0.4, exit_y - 0.5, range_x + 0.4, strap_y + 0.4)
+
+    # met4 exits down to met2
+    exits = []
+    for net, x in (("sum", sum_x), ("range_top", range_x)):
+        via_array(cv, "via3", x - 0.4, exit_y - 0.4, x + 0.4, exit_y + 0.4, 0.2, 0.2)
+        cv.rect("met3", x - 0.45, exit_y - 0.45, x + 0.45, exit_y + 0.45)
+        via_array(cv, "via2", x - 0.4, exit_y - 0.4, x + 0.4, exit_y + 0.4, 0.2, 0.2)
+        exits.append((net, x, exit_y + 0.45))
+
+    # bottom-plate lanes run from the highest tab they serve to below the array
+    for (net, i), name in lanes.items():
+        rows = [j for (ii, j), role in roles.items() if ii == i and role == net]
+        top = corner(i, max(rows))[1] - 0.2
+        exits.append((net, lane(i, name), top))
+    exits.append(("vss", lane(-2, "a"), corner(-2, -2)[1] - 0.2))
+
+    width = 5 * PITCH_X - gap_x + 0.4
+    height = 5 * PITCH_Y - gap_y + TAB + 0.2
+    return exits, width, height
+
+
+# Switches and drivers
+
+# One cluster per switch: nmos devices, then pmos devices in their own n-well.
+# Each entry is (name, kind, w, l, drain, gate, source, spread), sized as in the
+# schematic. Source is drawn on the left. Devices on sum have a quiet net or sum
+# itself beside each sum run, and the S_az pair keeps its sum and out runs 2.8 um
+# apart, because every femtofarad from out to sum adds to Cf.
+CLUSTERS = [
+    ([("in_inv_n", "n", 0.42, 0.15, "in_track_bar", "in_track", "vss", 0),
+      ("in_n", "nlvt", 1.0, 0.15, "col", "in_track", "input_plate", 0)],
+     [("in_inv_p", "p", 0.84, 0.15, "in_track_bar", "in_track", "vdd", 0),
+      ("in_p", "plvt", 3.0, 0.35, "col", "in_track_bar", "input_plate", 0)]),
+    ([("cfr_inv_n", "n", 0.42, 0.15, "cf_reset_bar", "cf_reset", "vss", 0),
+      ("cfr_n", "n", 0.42, 0.15, "cfb", "cf_reset", "vcm", 0)],
+     [("cfr_inv_p", "p", 0.84, 0.15, "cf_reset_bar", "cf_reset", "vdd", 0),
+      ("cfr_p", "p", 0.42, 0.15, "cfb", "cf_reset_bar", "vcm", 0)]),
+    ([("az_n", "n", 1.2, 0.15, "sum", "az", "out", 1.0),
+      ("az_dummy", "n", 0.42, 0.15, "sum", "az_bar", "sum", 0),
+      ("az_inv_n", "n", 0.42, 0.15, "az_bar", "az", "vss", 0)],
+     [("az_inv_p", "p", 0.84, 0.15, "az_bar", "az", "vdd", 0),
+      ("az_p", "p", 0.42, 0.15, "sum", "az_bar", "out", 1.0)]),
+    ([("fb_inv_n", "n", 0.42, 0.15, "fb_bar", "fb", "vss", 0),
+      ("fb_n", "nlvt", 1.68, 0.15, "cfb", "fb", "out", 0)],
+     [("fb_inv_p", "p", 0.84, 0.15, "fb_bar", "fb", "vdd", 0),
+      ("fb_p", "plvt", 6.0, 0.35, "cfb", "fb_bar", "out", 0)]),
+    ([("range_inv_n", "n", 0.42, 0.15, "range_bar", "range", "vss", 0),
+      ("range_sum", "n", 0.42, 0.15, "range_top", "range_bar", "sum", 0),
+      ("range_top_vcm", "n", 0.42, 0.15, "range_top", "range", "vcm", 0),
+      ("range_bottom_vcm", "n", 0.42, 0.15, "range_bottom", "range", "vcm", 0),
+      ("range_cfb_n", "nlvt", 1.68, 0.15, "range_bottom", "range_bar", "cfb", 0)],
+     [("range_inv_p", "p", 0.84, 0.15, "range_bar", "range", "vdd", 0),
+      ("range_cfb_p", "plvt", 6.0, 0.35, "range_bottom", "range", "cfb", 0)]),
+]
+
+# Track rows, nearest the devices first. Phase lines run below the devices and
+# everything else above. sum lies between vss and range_top, which is at vcm or
+# joined to sum, and out never runs beside it.
+LOWER_ROWS = [["in_track", "cf_reset", "az", "fb", "range"],
+              ["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"]]
+UPPER_ROWS = [["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"],
+              ["vdd"], ["col", "vcm"], ["input_plate"], ["out"], ["cfb"],
+              ["range_bottom"], ["vss"], ["sum"], ["range_top"]]
+
+
+def clear_of(x, width, keepout):
+    """First position from x where [x, x + width] misses every keep-out interval."""
+    for low, high in sorted(keepout):
+        if x < high and low < x + width:
+            x = high
+    return x
+
+
+def device_group(cv, x, devices, implant, keepout):
+    """Devices side by side from x; returns low and high points and the right edge."""
+    low, high = [], []
+    left = x
+    tallest = 0.0
+    previous = None
+    for name, kind, w, l, drain, gate, source, spread in devices:
+        if previous is not None:
+            # lvt and standard devices sit further apart to clear the lvtn edge
+            x += 0.3 if kind.endswith("lvt") == previous.endswith("lvt") else 0.7
+        x = clear_of(x, 2 * (SD + spread), keepout)
+        terminals = mos(cv, x, w, l, kind, drain, gate, source, spread)
+        low.append(terminals["gate"])
+        high += [terminals["source"], terminals["drain"]]
+        # an inverter's output also meets the gate it drives below the row
+        if name.endswith("_inv_n"):
+            low.append(terminals["drain_low"])
+        x += 2 * (SD + spread)
+        tallest = max(tallest, w)
+        previous = kind
+    y = PMOS_Y if implant == "psdm" else NMOS_Y
+    cv.rect(implant, left - 0.125, y - 0.125, x + 0.125, y + tallest + 0.125)
+    return low, high, x, tallest
+
+
+def draw_switches(cv, x0, keepout):
+    """Every transistor of the network in one row.
+
+    keepout holds the x intervals of the met2 lanes that come down from the array.
+    Returns the points for the lower and upper tracks and the row's right edge.
+    """
+    low, high = [], []
+    x = x0 + 1.0
+    for nmos, pmos in CLUSTERS:
+        found_low, found_high, x, _ = device_group(cv, x, nmos, "nsdm", keepout)
+        low += found_low
+        high += found_high
+
+        well_left = clear_of(x + 0.5, 1.2, keepout)
+        tap_left = well_left + 0.18
+        found_low, found_high, right, tallest = device_group(cv, tap_left + 0.8, pmos, "psdm",
+                                                             keepout)
+        low += found_low
+        high += found_high
+        high += tap_strip(cv, tap_left, right, WELL_Y + 0.18, "nsdm", "vdd", [tap_left + 0.25])
+        cv.rect("nwell", well_left, WELL_Y, right + 0.18, PMOS_Y + tallest + 0.18)
+        x = right + 0.18 + 0.5
+
+    right = x + 0.5
+    high += tap_strip(cv, x0, right, 0.0, "psdm", "vss", [x0 + 0.4, right - 0.4])
+    return low, high, right
+
+
+def draw_tracks(cv, points, rows, y0):
+    """met1 tracks, one row per list in rows, each as long as its net's points."""
+    spans = {}
+    for net, x, _ in points:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+
+    track_y = {}
+    for row, nets in enumerate(rows):
+        y = y0 + row * TRACK_PITCH
+        used = sorted(spans[net] + (net,) for net in nets)
+        for (_, high, net), (low, _, other) in zip(used, used[1:]):
+            if high + 0.9 > low:
+                raise SystemExit(f"tracks of {net} and {other} overlap in row {row}")
+        for low, high, net in used:
+            track_y[net] = y
+            cv.rect("met1", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+    return track_y
+
+
+def connect(cv, points, track_y):
+    for net, x, y in points:
+        end = track_y[net] + (0.16 if track_y[net] > y else -0.16)
+        cv.vertical(net, x, y, end, 0.26)
+        cv.square("via", x, track_y[net], 0.15)
+
+
+# OTA
+
+def draw_ota(cv, x0, y0, width, height, feeds, labels):
+    """Reserved region for the OTA, below the switch row.
+
+    The network delivers sum (inn), vcm (inp), vdd and vss on met2 runs that end
+    at the region's top edge, at the x given in feeds. The OTA output and the
+    five bias lines leave on their own met2 pins along the same edge. The OTA
+    output pin sits beside out, and nothing inside the cell joins the two.
+    """
+    top = y0 + height
+    pins = {"ota_out": feeds["out"] + 1.2}
+    for k, net in enumerate(BIAS_LINES):
+        pins[net] = x0 + 1.0 + k * 1.2
+    for net, x in pins.items():
+        cv.rect("met2", x - 0.2, top - 2.0, x + 0.2, top)
+        if labels:
+            cv.label("met2", net, x, top - 1.0)
+    return pins
+
+
+# Cell
+
+def build(network_only):
+    name = "cds_network" if network_only else "cds_core"
+    cv = Canvas(name)
+
+    # array exits are known relative to the array origin, and the switch row keeps clear of them
+    probe = Canvas("probe")
+    exits, array_width, array_height = draw_array(probe, 0.2, 0.0)
+    keepout = [(x - 0.6, x + 0.6) for _, x, _ in exits]
+    low, high, row_right = draw_switches(cv, 0.0, keepout)
+
+    # feeds to the OTA region, right of the switch row
+    feed_nets = ["sum", "vcm", "vdd", "vss", "out"]
+    feeds = {net: row_right + 1.0 + k * 1.2 for k, net in enumerate(feed_nets)}
+    ota_top = -1.0
+    high += [(net, x, ota_top) for net, x in feeds.items()]
+
+    lower_y = LOWER_Y
+    upper_y = PMOS_Y + 6.0 + 0.8
+    track_y = draw_tracks(cv, low, LOWER_ROWS, lower_y)
+    upper_points = high + [(net, x, 0.0) for net, x, _ in exits]
+    upper_y_of = draw_tracks(cv, upper_points, UPPER_ROWS, upper_y)
+    channel_top = upper_y + (len(UPPER_ROWS) - 1) * TRACK_PITCH
+
+    array_y = channel_top + 3.2
+    exits, _, _ = draw_array(cv, 0.2, array_y + TAB)
+    connect(cv, low, track_y)
+    connect(cv, high, upper_y_of)
+    for net, x, y in exits:
+        drop_to_met1(cv, net, x, y, upper_y_of[net])
+    cv.check_verticals()
+
+    ota_height = 60.0
+    width = max(array_width + 0.4, max(feeds.values()) + 3.0)
+    cv.ota_region = None
+    if not network_only:
+        draw_ota(cv, 0.0, ota_top - ota_height, width, ota_height, feeds, labels=True)
+        cv.ota_region = (0.0, ota_top - ota_height, width, ota_top)
+        cv.rect("boundary", 0.0, ota_top - ota_height, width, array_y + array_height)
+
+    # port labels on the tracks
+    ports = NETWORK_PORTS if network_only else CORE_PORTS + ["sum", "input_plate", "cfb"]
+    for net in ports:
+        for points, rows in ((upper_points, upper_y_of), (low, track_y)):
+            if net in rows:
+                left = min(x for n, x, _ in points if n == net)
+                cv.label("met1", net, left, rows[net])
+                break
+    return cv
+
+
+def plot(cell, path, title, ota_region=None):
+    import matplotlib
+    import matplotlib.patches
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = {(64, 20): "#b0d0b0", (65, 20): "#40a040", (65, 44): "#208080",
+               (66, 20): "#d04040", (67, 20): "#a060c0", (68, 20): "#4060e0",
+               (69, 20): "#e0a020", (70, 20): "#20b0d0", (71, 20): "#808080",
+               (89, 44): "#f0e060", (125, 44): "#f0a0a0"}
+    order = [(64, 20), (125, 44), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20),
+             (69, 20), (70, 20), (89, 44), (71, 20)]
+    figure, axes = plt.subplots(figsize=(6, 8), dpi=110)
+    for key in order:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == key]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colours[key],
+                                               edgecolors="none", alpha=0.55))
+    for text in cell.labels:
+        axes.text(*text.origin, text.text, fontsize=5)
+    if ota_region:
+        x0, y0, x1, y1 = ota_region
+        axes.add_patch(matplotlib.patches.Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False,
+                                                    linestyle="--", edgecolor="black"))
+        axes.text((x0 + x1) / 2, (y0 + y1) / 2, "reserved for the OTA", ha="center")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--png")
+    parser.add_argument("--network", action="store_true",
+                        help="write the network alone as top cell cds_network")
+    args = parser.parse_args()
+
+    cv = build(args.network)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cv.cell)
+    pathlib.Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.gds)
+
+    (x0, y0), (x1, y1) = cv.cell.bounding_box()
+    print(f"{cv.cell.name}: width {x1 - x0:.2f} um, height {y1 - y0:.2f} um")
+    if args.png:
+        plot(cv.cell, args.png, f"{cv.cell.name}, generated by layout/cds_core.py",
+             cv.ota_region)
+
+
+if __name__ == "__main__":
+    main()
