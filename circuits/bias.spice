@@ -3,41 +3,52 @@
 .subckt bias iref vcm_in vcm vbn vbc vbp vcasn vcasp vabn vabp vdd vss
 
 * reference, a cascoded copy of two sink cells
-xref refmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 $ two sink bottom devices at 5 uA each
-xrefc iref vbc refmid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 $ two sink cascodes, hold refmid near the sink's 0.11 V
+xref1 refmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two sink bottom devices at 5 uA each
+xref2 refmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrefc1 iref vbc refmid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two sink cascodes, hold refmid near the sink's 0.11 V
+xrefc2 iref vbc refmid vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrbn iref vbn sky130_fd_pr__res_generic_po w=1 l=20 $ about 1 kOhm link from the reference drain to the sink gates
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds vbn against column kicks
 
 * tail and top-source bias
 * The vbp sink has no cascode. vbc is made from vbp, so a vbc-gated cascode
 * here would let every branch start with zero current.
-xsbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=2 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 2.5 uA, half a sink device narrowed 12% for its higher Vds
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, unit of the OTA tail at gm/ID 12
+xsbp vbp_source vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=2 nf=1 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ 2.5 uA, half a sink device narrowed 12% for its higher Vds
+xbp vbp_source vbp_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, unit of the OTA tail at gm/ID 12
 
 * branch sinks
 xscp scpmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA, half a sink bottom device
-xscpc vcasp vbc scpmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half a sink cascode, matches the reference Vds
+xscpc vcasp_source vbc scpmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half a sink cascode, matches the reference Vds
 xsabp sabpmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA, half a sink bottom device
 xsabpc vabp vbc sabpmid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half a sink cascode, matches the reference Vds
 
 * branch sources
-xscn vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
-xsabn vabn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
-xsbc vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
+xscn vcasn_source vbp_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
+xsabn vabn vbp_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
+xsbc vbc vbp_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 2.5 uA, copy of xbp
 
 * sink cascode bias
 xbc vbc vbc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2.5 uA diode, puts the sink's mid node near 0.11 V
 
 * OTA cascode bias
-xcpt cpmid vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets about 0.22 V across the top sources
-xcpc vcasp vcasp cpmid vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ unit of the OTA PMOS cascode
-xcnb cnmid vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets about 0.33 V across the folding mirror
-xcnc vcasn vcasn cnmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the OTA NMOS cascode
+xcpt cpmid vcasp_source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets about 0.22 V across the top sources
+xcpc vcasp_source vcasp_source cpmid vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ unit of the OTA PMOS cascode
+xcnb cnmid vcasn_source vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, L 4 sets about 0.39 V across the folding mirror for its Vdsat of 0.32 V
+xcnc vcasn_source vcasn_source cnmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the OTA NMOS cascode
 
-* The OTA's cascode gates couple to its output above the GBW, so their lines
-* are decoupled to the rail each is referred to.
-xcvcasp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pF, follower output noise falls from 1.0 to 0.37 mV rms
-xcvcasn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pF, as for vcasp
+* OTA bias lines
+* Each line that gates a noise-carrying OTA device is filtered, so the noise of
+* the branch that makes it falls off well below the OTA's bandwidth. No DC
+* current flows in the resistors. The cascode gates also couple to the output
+* above the GBW, which the capacitors hold.
+xrvbp vbp_source vbp vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kOhm, 1.6 MHz with xcvbp
+xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2.0 pF, referred to the sources' rail
+xrvcasp vcasp_source vcasp vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kOhm, 3.2 MHz with xcvcasp
+xcvcasp vcasp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF
+xrvcasn vcasn_source vcasn vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kOhm, 3.2 MHz with xcvcasn
+xcvcasn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF
+xcvabp vabp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, class-AB lines are diode-driven and only decoupled
+xcvabn vabn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * class-AB P stack
 xopr abpmid abpmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ unit of the output PMOS

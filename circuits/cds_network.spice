@@ -38,10 +38,9 @@ xaz_n sum az out vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348
 * minimum, never conducts at 0.2 V
 xaz_p sum az_bar out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The dummy takes back the electrons that xaz_n leaves on sum when az falls.
-* Without it the dark offset at gain 4 is +2.5 to +3.0 mV, with it under 0.6 mV
-* at every corner (ideal 16 MHz amplifier, 50 Ohm output).
-* minimum width, gives the least dark offset
-xaz_dummy sum az_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.57 um brings the mean dark offset at gain 4 nearest zero over the four
+* corners with the real OTA (see the note on the dummy width).
+xaz_dummy sum az_bar sum vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 nf=1 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * S_cfr, Cf plate to vcm
 * minimum, 3.6 kOhm at 0.2 V and ss_cold resets 1 pF well inside RESET

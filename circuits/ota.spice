@@ -2,38 +2,95 @@
 
 .subckt ota inp inn out vbp vcasp vcasn vabp vabn vdd vss
 
+* Currents, gm/ID and Vds below are from the noise bench's operating point at tt
+* and ss_cold (schematic).
+
 * input pair and tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=6 $ 15 uA, six bias units at gm/ID 12, Vsd 0.31 V at ss_cold
-xinn foldl inn tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 16 at 7.5 uA, L 0.5 keeps Cgg near 45 fF on sum
-xinp foldr inp tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xinn
+xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 22 uA, nine bias units at gm/ID 12, Vsd 0.32 V at ss_cold
+xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtail9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xinn1 foldl inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three 10 um fingers a side, about 175 uS at gm/ID 16 against the folding devices' noise
+xinn2 foldl inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn3 foldl inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp1 foldr inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinn
+xinp2 foldr inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp3 foldr inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * top current sources and cascodes
-xtopl cascl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4 $ 10 uA, four bias units
-xtopr cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 m=4 $ 10 uA, four bias units
-xcasl mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=4 $ gm/ID 14, vdsat 0.11 V fits under the output Vsg
-xcasr gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 m=4 $ gm/ID 14, vdsat 0.11 V fits under the output Vsg
+xtopl1 cascl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 10 uA, four bias units, gm/ID 12 as set by vbp for the tail
+xtopl2 cascl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtopl3 cascl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtopl4 cascl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtopr1 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ matched to xtopl
+xtopr2 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtopr3 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xtopr4 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xcasl1 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ gm/ID 14, vdsat 0.11 V fits under the output Vsg
+xcasl2 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasl3 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasl4 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasr1 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matched to xcasl
+xcasr2 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasr3 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasr4 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * folding mirror and cascodes
-xbotl foldl mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 17 uA at gm/ID 9, L 2 for low noise and matching
-xbotr foldr mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 17 uA at gm/ID 9, L 2 for low noise and matching
-xncasl mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 10 uA at gm/ID 16, lvt for headroom under the output Vgs
-xncasr gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 10 uA at gm/ID 16, lvt for headroom under the output Vgs
+xbotl1 foldl mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20.6 uA at gm/ID 5 for low noise gm, L 4 for flicker noise, Vdsat 0.32 V
+xbotr1 foldr mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xbotl
+xncasl1 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA at gm/ID 16, lvt for headroom under the output Vgs
+xncasl2 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasl3 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasl4 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasr1 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xncasl
+xncasr2 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasr3 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncasr4 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * floating class-AB control
-xabp gaten vabp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=2 $ 5 uA at gm/ID 14, own n-well on its source to drop body effect
-xabn gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 $ 3 to 5 uA at gm/ID 20, keeps vabn below VDD - 0.2 V at ss_cold
+xabp1 gaten vabp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA at gm/ID 14, own n-well on its source to drop body effect
+xabp2 gaten vabp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xabn1 gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3 to 5 uA at gm/ID 20, keeps vabn below VDD - 0.2 V at ss_cold
+xabn2 gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output stage
-xoutp out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 m=12 $ 12 bias units, 33 to 41 uA over the output range at gm/ID 11
-xoutn out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 12 bias units at gm/ID 15, Vgs 0.67 V at ss_cold leaves room for the floating pair
+xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 12 bias units, 33 to 41 uA over the output range at gm/ID 11
+xoutp2 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp3 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp4 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp5 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp6 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp7 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp8 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp9 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp10 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp11 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp12 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutn1 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 bias units at gm/ID 15, Vgs 0.67 V at ss_cold leaves room for the floating pair
+xoutn2 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn3 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn4 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn5 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn6 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn7 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn8 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn9 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn10 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn11 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn12 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascoded Miller compensation
-xccp cascr out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 $ 0.54 pF, half of Cc for GBW = gm1 / Cc near 16 MHz
-xccn foldr out sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 $ 0.54 pF, half of Cc for GBW = gm1 / Cc near 16 MHz
+xccp cascr out sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.81 pF, half of Cc, 1.5 times the first cut with the input gm raised to match
+xccn foldr out sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.81 pF, half of Cc, 1.5 times the first cut with the input gm raised to match
 
 * wire loads
-cwgp gatep vss 5f $ wire
-cwgn gaten vss 5f $ wire
-cwout out vss 10f $ wire
+cwgp gatep vss 5f
+cwgn gaten vss 5f
+cwout out vss 10f
 
 .ends ota

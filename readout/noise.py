@@ -1,4 +1,4 @@
-"""Input-referred noise of one CDS readout from .noise integrals of its two states."""
+"""Input-referred noise of one CDS readout from the .noise integrals of its two samples."""
 
 import argparse
 import re
@@ -8,50 +8,71 @@ import numpy as np
 
 from readout import waves
 
-TERMS = ("az_sum_uv", "az_col_uv", "az_vcm_uv", "transfer_out_uv")
+# integration stops that the deck prints, by their ngspice suffix
+STOPS = {"100meg": 1e8, "1g": 1e9, "10g": 1e10, "100g": 1e11}
+TERMS = ("az_charge_uv", "transfer_out_uv")
+
+# The last decade may raise an integral by at most this fraction
+CONVERGED = 0.01
 
 
-def read_terms(log_text):
-    """The deck's printed integrals, each exactly once."""
-    found = {}
-    for name in TERMS:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, flags=re.M)
-        if len(values) != 1:
-            raise waves.WaveError(f"{name}: printed {len(values)} times")
+def read_series(log_text, name):
+    """One term's integrals, (stop in Hz, uV rms), ordered by stop."""
+    series = []
+    for suffix, stop in STOPS.items():
+        values = re.findall(rf"^{name}_{suffix}\s*=\s*(\S+)\s*$", log_text, flags=re.M)
+        if not values:
+            continue
+        if len(values) > 1:
+            raise waves.WaveError(f"{name}_{suffix}: printed {len(values)} times")
         try:
-            found[name] = float(values[0])
+            value = float(values[0])
         except ValueError:
-            raise waves.WaveError(f"{name}: '{values[0]}' is not a number") from None
-        if not np.isfinite(found[name]) or found[name] < 0:
-            raise waves.WaveError(f"{name}: {found[name]} is not a noise level")
-    return found
+            raise waves.WaveError(f"{name}_{suffix}: '{values[0]}' is not a number") from None
+        if not np.isfinite(value) or value <= 0:
+            raise waves.WaveError(f"{name}_{suffix}: {value} is not a noise level")
+        series.append((stop, value))
+    if len(series) < 2:
+        raise waves.WaveError(f"{name}: {len(series)} integration stops, need two to judge convergence")
+    return sorted(series)
 
 
-def input_referred(terms, cin, cf, cp, gain):
-    """Terms in uV rms, each referred to the column; their root sum of squares."""
-    parts = {
-        "auto_zero": terms["az_sum_uv"] * (cin + cf + cp) / cin,
-        "sink": terms["az_col_uv"] * np.sqrt(2),
-        "vcm": terms["az_vcm_uv"] * np.sqrt(2) * (1 + gain) / gain,
-        "transfer": terms["transfer_out_uv"] / gain,
-    }
-    return float(np.sqrt(sum(v ** 2 for v in parts.values()))), parts
+def converged(series, name):
+    """The widest integral, once the last decade adds little to it."""
+    (before_stop, before), (last_stop, last) = series[-2], series[-1]
+    if last_stop != 10 * before_stop:
+        raise waves.WaveError(f"{name}: the last two stops are not a decade apart")
+    growth = last / before - 1
+    if growth < -1e-6:
+        raise waves.WaveError(f"{name}: integral falls from {before} to {last} uV")
+    if growth > CONVERGED:
+        raise waves.WaveError(f"{name}: the last decade adds {100 * growth:.2g} %, not converged")
+    return last, growth
+
+
+def input_referred(az_uv, transfer_uv, gain):
+    """Both samples in uV rms at the column and their root sum of squares."""
+    if gain <= 0:
+        raise waves.WaveError(f"gain {gain} is not positive")
+    parts = {"auto_zero": az_uv, "transfer": transfer_uv / gain}
+    return float(np.hypot(parts["auto_zero"], parts["transfer"])), parts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cin", type=float, default=1.0e-12)
-    parser.add_argument("--cf", type=float, default=0.25e-12)
-    parser.add_argument("--cp", type=float, default=0.15e-12)
-    parser.add_argument("--gain", type=int, default=4)
+    parser.add_argument("--gain", type=float, default=4)
     args = parser.parse_args(argv)
 
     def measure():
         log = waves.run_dir() / "run.log"
         if not log.is_file():
             raise waves.WaveError(f"no {log}")
-        total, parts = input_referred(read_terms(log.read_text()), args.cin, args.cf, args.cp,
-                                      args.gain)
+        text = log.read_text()
+        widest = {}
+        for name in TERMS:
+            widest[name], growth = converged(read_series(text, name), name)
+            waves.figure(f"{name}_last_decade_pct", 100 * growth)
+        total, parts = input_referred(widest["az_charge_uv"], widest["transfer_out_uv"], args.gain)
         for name, value in parts.items():
             waves.figure(f"{name}_input_uv", value)
         waves.figure("input_uv", total)
