@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of cds_core: MIM unit array, network switches with their drivers, room for the OTA."""
+"""Layout of cds_core: MIM unit array, network switches with their drivers, and the OTA below them."""
 
 import argparse
 import pathlib
@@ -172,34 +172,34 @@ def tap_strip(cv, x0, x1, y, implant, net, stubs):
 
 # Capacitor array
 
-def mim_unit(cv, x, y, lanes=(), tie=None):
-    """One cap_mim_m3_1 unit with capm's lower left at (x, y).
+def mim_unit(cv, x, y, lanes=(), tie=None, size=CAP):
+    """One cap_mim_m3_1 of size x size um with capm's lower left at (x, y).
 
     lanes: x of the met2 runs that this unit's bottom plate drops to through via2.
     tie: "south" or "north" ties both plates together through via3 (dummy units).
     """
-    cv.rect("capm", x, y, x + CAP, y + CAP)
+    cv.rect("capm", x, y, x + size, y + size)
     north = TAB - 0.2 if tie == "north" else 0.0
-    cv.rect("met3", x - 0.2, y - TAB, x + CAP + 0.2, y + CAP + 0.2 + north)
+    cv.rect("met3", x - 0.2, y - TAB, x + size + 0.2, y + size + 0.2 + north)
     # Top plate contacted along a centre cross only. Magic counts met4 over the
     # capm as extra met4 to met3 capacitance, so a full plate would add about
     # 10 fF to every unit that the cap model already holds.
-    middle_x, middle_y = x + CAP / 2, y + CAP / 2
-    count = int((CAP - 0.2) / 0.4)
-    first = (CAP - (count - 1) * 0.4) / 2
+    middle_x, middle_y = x + size / 2, y + size / 2
+    count = int((size - 0.2) / 0.4)
+    first = (size - (count - 1) * 0.4) / 2
     for i in range(count):
         for j in range(count):
             if abs(i - count // 2) <= 1 or abs(j - count // 2) <= 1:
                 cv.square("via3", x + first + i * 0.4, y + first + j * 0.4, 0.2)
-    cv.rect("met4", x + 0.12, middle_y - 0.6, x + CAP - 0.12, middle_y + 0.6)
-    cv.rect("met4", middle_x - 0.6, y + 0.12, middle_x + 0.6, y + CAP - 0.12)
+    cv.rect("met4", x + 0.12, middle_y - 0.6, x + size - 0.12, middle_y + 0.6)
+    cv.rect("met4", middle_x - 0.6, y + 0.12, middle_x + 0.6, y + size - 0.12)
 
     for lane in lanes:
         for dx in (-0.2, 0.2):
             cv.square("via2", lane + dx, y - 0.5, 0.2)
 
     if tie:
-        tab_y = y - 0.5 if tie == "south" else y + CAP + 0.5
+        tab_y = y - 0.5 if tie == "south" else y + size + 0.5
         for k in range(8):
             cv.square("via3", middle_x - 1.4 + k * 0.4, tab_y, 0.2)
         cv.rect("met4", middle_x - 1.6, min(tab_y - 0.2, middle_y), middle_x + 1.6,
@@ -329,7 +329,7 @@ CLUSTERS = [
      [("cfr_inv_p", "p", 0.84, 0.15, "cf_reset_bar", "cf_reset", "vdd", 0),
       ("cfr_p", "p", 0.42, 0.15, "cfb", "cf_reset_bar", "vcm", 0)]),
     ([("az_n", "n", 1.2, 0.15, "sum", "az", "out", 1.0),
-      ("az_dummy", "n", 0.42, 0.15, "sum", "az_bar", "sum", 0),
+      ("az_dummy", "n", 0.57, 0.15, "sum", "az_bar", "sum", 0),
       ("az_inv_n", "n", 0.42, 0.15, "az_bar", "az", "vss", 0)],
      [("az_inv_p", "p", 0.84, 0.15, "az_bar", "az", "vdd", 0),
       ("az_p", "p", 0.42, 0.15, "sum", "az_bar", "out", 1.0)]),
@@ -446,23 +446,341 @@ def connect(cv, points, track_y):
 
 # OTA
 
-def draw_ota(cv, x0, y0, width, height, feeds, labels):
-    """Reserved region for the OTA, below the switch row.
+BREAK = 0.5                 # diffusion gap between islands, and between devices and taps
+STRIP = 0.6                 # source or drain strip between two gates
+PAD_V = 0.4                 # diffusion edge to gate contact centre
+GATE_TRACK = 1.2            # diffusion edge to the first gate track
+STRIP_TRACK = 0.8           # far diffusion edge to the first source and drain track
+ROWS_X = 14.0               # left edge of the OTA rows, right of the spines
+# foldl and foldr never run side by side, and tail lies between them on both
+# sides, so the folding nodes see the same wiring
+INTERNAL = ["foldl", "tail", "foldr", "cascl", "mirror", "cascr", "gatep", "gaten"]
+MILLER = 20.1
 
-    The network delivers sum (inn), vcm (inp), vdd and vss on met2 runs that end
-    at the region's top edge, at the x given in feeds. The OTA output and the
-    five bias lines leave on their own met2 pins along the same edge. The OTA
-    output pin sits beside out, and nothing inside the cell joins the two.
+
+def pairs(source, gate, drains):
+    """Two fingers on each drain strip, with the sources between: s d s d s."""
+    tokens = [source]
+    for drain in drains:
+        tokens += [f"={gate}", drain, f"={gate}", source]
+    return " ".join(tokens)
+
+
+def abba(drain_a, gate_a, drain_b, gate_b, source, repeat):
+    """Single fingers in ABBA order on shared sources: a s b s a s b s a."""
+    tokens = [drain_a]
+    for _ in range(repeat):
+        tokens += [f"={gate_a}", source, f"={gate_b}", drain_b, f"={gate_b}", source,
+                   f"={gate_a}", drain_a]
+    return " ".join(tokens)
+
+
+def dummy(net):
+    return f"| {net} ={net} {net} |"
+
+
+def finger_row(cv, x, base, flip, kind, w, l, spec):
+    """One row of fingers, its gate-side diffusion edge at base.
+
+    Tokens: a net is a source or drain strip, =net a gate, | a diffusion break
+    and tap:net a tap. A gate with its own net on both sides is a dummy, tied
+    in li. Gate contacts sit on the gate side (below, or above when flipped).
+    Returns strip and gate points (net, x, v) and the right edge.
     """
-    top = y0 + height
-    pins = {"ota_out": feeds["out"] + 1.2}
-    for k, net in enumerate(BIAS_LINES):
-        pins[net] = x0 + 1.0 + k * 1.2
-    for net, x in pins.items():
-        cv.rect("met2", x - 0.2, top - 2.0, x + 0.2, top)
-        if labels:
-            cv.label("met2", net, x, top - 1.0)
-    return pins
+    sign = -1 if flip else 1
+
+    def box(layer, x0, v0, x1, v1):
+        cv.rect(layer, x0, base + sign * v0, x1, base + sign * v1)
+
+    pmos = kind.startswith("p")
+    device_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+    contacts = max(1, int((w - 0.29) / 0.36) + 1)
+    first = w / 2 - (contacts - 1) * 0.18
+    last = first + (contacts - 1) * 0.36
+
+    def contact_column(cx):
+        for k in range(contacts):
+            v = first + k * 0.36
+            box("licon", cx - 0.085, v - 0.085, cx + 0.085, v + 0.085)
+            box("mcon", cx - 0.085, v - 0.085, cx + 0.085, v + 0.085)
+        box("li", cx - 0.085, first - 0.175, cx + 0.085, last + 0.175)
+        box("met1", cx - 0.13, first - 0.17, cx + 0.13, last + 0.17)
+
+    strips, gates, segments, sequence = [], [], [], []
+    pos, island, segment = x, None, None
+
+    def close_island():
+        nonlocal pos, island
+        if island is not None:
+            box("diff", island, 0, pos, w)
+            island = None
+            pos += BREAK
+            sequence.append(None)
+
+    for token in spec.split():
+        if token == "|":
+            close_island()
+        elif token.startswith("tap:"):
+            close_island()
+            if segment is not None:
+                segments.append((segment, pos - BREAK))
+                segment = None
+            box("tap", pos, 0, pos + STRIP, w)
+            box(tap_implant, pos - 0.125, -0.125, pos + STRIP + 0.125, w + 0.125)
+            contact_column(pos + STRIP / 2)
+            strips.append((token[4:], pos + STRIP / 2, first - 0.17))
+            pos += STRIP + BREAK
+        elif token.startswith("="):
+            centre = pos + l / 2
+            box("poly", pos, -PAD_V - 0.165, pos + l, w + 0.13)
+            box("licon", centre - 0.085, -PAD_V - 0.085, centre + 0.085, -PAD_V + 0.085)
+            box("npc", centre - 0.185, -PAD_V - 0.185, centre + 0.185, -PAD_V + 0.185)
+            box("li", centre - 0.085, -PAD_V - 0.175, centre + 0.085, -PAD_V + 0.175)
+            sequence.append(("gate", token[1:], centre))
+            pos += l
+        else:
+            if island is None:
+                island = pos
+                segment = pos if segment is None else segment
+            contact_column(pos + STRIP / 2)
+            sequence.append(("strip", token, pos + STRIP / 2))
+            pos += STRIP
+    close_island()
+    if segment is not None:
+        segments.append((segment, pos - BREAK))
+
+    for index, item in enumerate(sequence):
+        if item is None:
+            continue
+        role, net, centre = item
+        if role == "strip":
+            strips.append((net, centre, first - 0.17))
+            continue
+        left, right = sequence[index - 1], sequence[index + 1]
+        if left[1] == net == right[1]:
+            box("li", left[2] - 0.085, -PAD_V - 0.085, right[2] + 0.085, -PAD_V + 0.085)
+            for cx in (left[2], right[2]):
+                box("li", cx - 0.085, -PAD_V - 0.085, cx + 0.085, first - 0.175)
+        else:
+            box("mcon", centre - 0.085, -PAD_V - 0.085, centre + 0.085, -PAD_V + 0.085)
+            box("met1", centre - 0.13, -PAD_V - 0.17, centre + 0.13, -PAD_V + 0.17)
+            gates.append((net, centre, -PAD_V))
+
+    for left, right in segments:
+        box(device_implant, left - 0.125, -0.125, right + 0.125, w + 0.125)
+        if kind.endswith("lvt"):
+            box("lvtn", left - 0.18, -0.18, right + 0.18, w + 0.18)
+    if pmos:
+        box("nwell", x - 0.2, -0.2, pos - BREAK + 0.2, w + 0.2)
+    return strips, gates, pos - BREAK
+
+
+def row_width(kind, w, l, spec):
+    return finger_row(Canvas("probe"), 0.0, 0.0, False, kind, w, l, spec)[2]
+
+
+def track(cv, net, y, xs):
+    """met2 track from its points to its net's spine, with via2 onto the spine."""
+    spine = cv.spine_x[net]
+    xs = list(xs) + [spine]
+    cv.rect("met2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+    cv.square("via2", spine, y, 0.2)
+    cv.spine_y.setdefault(net, []).append(y)
+
+
+def band(cv, top, rows, strip_nets, gate_nets, flip=False, base=None, tap_line=None):
+    """Rows side by side on one baseline, with their met2 tracks.
+
+    rows: (x, kind, w, l, spec). Source and drain tracks run on the far side in
+    the order of strip_nets, gate tracks on the gate side in the order of
+    gate_nets, nearest first. The band hangs from top unless its base is given.
+    tap_line adds a substrate tap strip beyond the gate tracks. Returns the base
+    and the band's lower edge.
+    """
+    sign = -1 if flip else 1
+    tallest = max(row[2] for row in rows)
+    far_v = tallest + STRIP_TRACK + (len(strip_nets) - 1) * TRACK_PITCH + 0.15
+    near_v = GATE_TRACK + (len(gate_nets) - 1) * TRACK_PITCH + 0.15
+    if base is None:
+        base = top - (near_v if flip else far_v)
+    strips, gates, right = [], [], 0.0
+    for x, kind, w, l, spec in rows:
+        found_strips, found_gates, right = finger_row(cv, x, base, flip, kind, w, l, spec)
+        strips += found_strips
+        gates += found_gates
+
+    for points, nets, start, step in ((strips, strip_nets, tallest + STRIP_TRACK, 1),
+                                      (gates, gate_nets, -GATE_TRACK, -1)):
+        for k, net in enumerate(nets):
+            v = start + step * k * TRACK_PITCH
+            y = base + sign * v
+            xs = [x for n, x, _ in points if n == net]
+            for n, x, v_point in points:
+                if n == net:
+                    end = base + sign * (v + step * 0.16)
+                    cv.rect("met1", x - 0.13, base + sign * v_point, x + 0.13, end)
+                    cv.square("via", x, y, 0.15)
+            track(cv, net, y, xs)
+        unknown = {n for n, _, _ in points} - set(nets)
+        if unknown:
+            raise SystemExit(f"no track for {sorted(unknown)}")
+
+    if tap_line:
+        left = min(row[0] for row in rows)
+        tap_v = near_v + 0.5 + TAP_HEIGHT
+        stubs = [left + 0.4 + 4.0 * k for k in range(int((right - left - 0.8) / 4.0) + 1)]
+        tap_strip(cv, left, right, base - sign * tap_v - (TAP_HEIGHT if flip else 0),
+                  "psdm", tap_line, stubs)
+        track(cv, tap_line, base - sign * (tap_v - TAP_HEIGHT / 2), stubs)
+        near_v = tap_v + 0.125
+    return base, min(base + sign * far_v, base - sign * near_v)
+
+
+def miller_caps(cv, x, top):
+    """The two Miller units side by side below their top-plate tracks.
+
+    Returns the lower edge. The bottom plates (ota_out) are joined in met3 and
+    run to the ota_out spine on the right, which no other spine reaches down here.
+    """
+    cascr_y = top - 0.3
+    foldr_y = cascr_y - TRACK_PITCH
+    # The top-plate pads on met3 keep 1.2 um from the bottom plates (capm.2b).
+    y = foldr_y - 1.9 - MILLER
+    pitch = MILLER + 2.0
+    # xccn on foldr, then xccp on cascr
+    for k, (net, track_y) in enumerate((("foldr", foldr_y), ("cascr", cascr_y))):
+        left = x + k * pitch
+        mim_unit(cv, left, y, size=MILLER)
+        middle = left + MILLER / 2
+        cv.rect("met4", middle - 0.4, y + MILLER - 1.0, middle + 0.4, track_y + 0.4)
+        via_array(cv, "via3", middle - 0.4, track_y - 0.4, middle + 0.4, track_y + 0.4, 0.2, 0.2)
+        cv.rect("met3", middle - 0.4, track_y - 0.4, middle + 0.4, track_y + 0.4)
+        for dx in (-0.2, 0.2):
+            cv.square("via2", middle + dx, track_y, 0.2)
+        track(cv, net, track_y, [middle - 0.2, middle + 0.2])
+    strap = y + MILLER / 2
+    cv.rect("met3", x + MILLER, strap - 1.0, cv.spine_x["ota_out"] + 0.2, strap + 1.0)
+    cv.spine_y["ota_out"].append(strap)
+    return y - TAB
+
+
+def input_pair(cv, top):
+    """ABBA over BAAB, each 10 um finger as four 2.5 um segments.
+
+    Both sides share one centroid in x and in y. The two rows face each other
+    across the sum and vcm gate tracks, the lower one shifted half a finger so
+    that their gate runs pass each other. Dummies and taps are on tail, the
+    pair's own well. The quad sits next to the sum spine to keep sum short.
+    """
+    upper = f"tap:tail {dummy('tail')} {abba('foldl', 'sum', 'foldr', 'vcm', 'tail', 3)} " \
+            f"{dummy('tail')} tap:tail"
+    lower = f"tap:tail {dummy('tail')} {abba('foldr', 'vcm', 'foldl', 'sum', 'tail', 3)} " \
+            f"{dummy('tail')} tap:tail"
+    x = cv.spine_x["sum"] - 2.0 - row_width("p", 2.5, 0.5, upper)
+    base, _ = band(cv, top, [(x, "p", 2.5, 0.5, upper)], ["foldl", "tail", "foldr"],
+                   ["sum", "vcm"])
+    return band(cv, None, [(x + 0.55, "p", 2.5, 0.5, lower)], ["foldl", "tail", "foldr"],
+                ["vcm", "sum"], flip=True, base=base - 3.0)[1]
+
+
+def bias_sources(cv, top):
+    """Tail and top sources, one row of bias units on vbp.
+
+    The top sources alternate in pairs (ABAB) between end dummies, and the
+    tail units follow.
+    """
+    tops = f"vdd =vdd {pairs('vdd', 'vbp', ['cascl', 'cascr', 'cascl', 'cascr'])} =vdd vdd"
+    tails = pairs("vdd", "vbp", ["tail"] * 4) + " =vbp tail"
+    spec = f"tap:vdd {tops} tap:vdd {tails} tap:vdd"
+    return band(cv, top, [(ROWS_X, "p", 3.75, 1.0, spec)],
+                ["cascl", "vdd", "cascr", "tail"], ["vbp"])[1]
+
+
+def pmos_cascodes(cv, top):
+    """Pairs alternating ABAB between dummies."""
+    islands = " | ".join(pairs(source, "vcasp", [drain]) for source, drain in
+                         [("cascl", "mirror"), ("cascr", "gatep")] * 2)
+    spec = f"tap:vdd {dummy('vdd')} {islands} {dummy('vdd')} tap:vdd"
+    return band(cv, top, [(ROWS_X, "p", 3.5, 0.5, spec)],
+                ["cascl", "vdd", "cascr", "mirror", "gatep"], ["vcasp"])[1]
+
+
+def folding_mirror(cv, top):
+    """Each device as two 2.5 um segments in ABBA order, between dummies."""
+    spec = f"tap:vss {dummy('vss')} {abba('foldl', 'mirror', 'foldr', 'mirror', 'vss', 1)} " \
+           f"{dummy('vss')} tap:vss"
+    # Taps at the ends alone would leave the middle of the row more than 15 um
+    # from a substrate tap (LU.2), so a tap strip runs under the gate track.
+    return band(cv, top, [(ROWS_X, "n", 2.5, 4.0, spec)],
+                ["foldl", "vss", "foldr"], ["mirror"], tap_line="vss")[1]
+
+
+def nmos_stage(cv, top):
+    """NMOS cascodes in pairs alternating ABAB between dummies, then the class-AB
+    nmos and the output nmos as arrays of the unit device.
+    """
+    islands = " | ".join(pairs(source, "vcasn", [drain]) for source, drain in
+                         [("foldl", "mirror"), ("foldr", "gaten")] * 2)
+    cascodes = f"tap:vss {dummy('vss')} {islands} {dummy('vss')} tap:vss"
+    class_ab = f"{pairs('gaten', 'vabn', ['gatep'])} tap:vss"
+    output = f"{pairs('vss', 'gaten', ['ota_out'] * 6)} tap:vss"
+    x1 = ROWS_X + row_width("nlvt", 1.0, 0.5, cascodes) + 1.0
+    x2 = x1 + row_width("nlvt", 1.5, 0.5, class_ab) + 1.0
+    return band(cv, top, [(ROWS_X, "nlvt", 1.0, 0.5, cascodes),
+                          (x1, "nlvt", 1.5, 0.5, class_ab),
+                          (x2, "nlvt", 1.0, 0.5, output)],
+                ["foldl", "vss", "foldr", "mirror", "gaten", "gatep", "ota_out"],
+                ["vcasn", "vabn", "gaten"])[1]
+
+
+def pmos_output(cv, top):
+    """Output pmos array, and the class-AB pmos in its own well on gatep."""
+    output = f"tap:vdd {pairs('vdd', 'gatep', ['ota_out'] * 6)} tap:vdd"
+    class_ab = f"tap:gatep {pairs('gatep', 'vabp', ['gaten'])} tap:gatep"
+    x1 = ROWS_X + row_width("plvt", 3.4, 0.5, output) + 2.0
+    return band(cv, top, [(ROWS_X, "plvt", 3.4, 0.5, output),
+                          (x1, "plvt", 7.0, 0.5, class_ab)],
+                ["vdd", "ota_out", "gatep", "gaten"], ["gatep", "vabp"])[1]
+
+
+def draw_ota(cv, top, feeds):
+    """The OTA below the switch row, its top edge at top; returns its lower edge.
+
+    sum (inn), vcm (inp), vdd and vss arrive on the network's met2 feeds, which
+    end at the top edge. ota_out and the bias lines leave on met2 pins along the
+    same edge. ota_out sits beside out, and nothing in the cell joins them.
+    Every net runs vertically on a met3 spine, the bias and internal nets left of
+    the rows and the feed nets right of them, and each row's met2 tracks reach
+    their spines.
+    """
+    cv.spine_x = {net: feeds[net] for net in ("sum", "vcm", "vdd", "vss")}
+    cv.spine_x["ota_out"] = feeds["out"] + 1.2
+    cv.spine_x.update({net: 1.0 + k * 1.2 for k, net in enumerate(BIAS_LINES)})
+    cv.spine_x.update({net: 6.8 + k * 0.8 for k, net in enumerate(INTERNAL)})
+    cv.spine_y = {}
+
+    pin_y = top - 0.5
+    for net in ["sum", "vcm", "vdd", "vss", "ota_out"] + BIAS_LINES:
+        x = cv.spine_x[net]
+        cv.rect("met2", x - 0.2, top - 0.8, x + 0.2, top + (0.2 if net in feeds else 0.0))
+        cv.square("via2", x, pin_y, 0.2)
+        cv.spine_y[net] = [pin_y]
+        if net not in feeds:
+            cv.label("met2", net, x, top - 0.4)
+
+    y = input_pair(cv, top - 1.5)
+    y = bias_sources(cv, y - 1.0)
+    y = pmos_cascodes(cv, y - 1.5)
+    y = folding_mirror(cv, y - 1.0)
+    y = nmos_stage(cv, y - 1.0)
+    y = pmos_output(cv, y - 1.5)
+    # Miller units next to the output stage
+    bottom = miller_caps(cv, ROWS_X, y - 1.0)
+
+    for net, ys in cv.spine_y.items():
+        x = cv.spine_x[net]
+        cv.rect("met3", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+    return bottom - 1.0
 
 
 # Cell
@@ -498,13 +816,10 @@ def build(network_only):
         drop_to_met1(cv, net, x, y, upper_y_of[net])
     cv.check_verticals()
 
-    ota_height = 60.0
     width = max(array_width + 0.4, max(feeds.values()) + 3.0)
-    cv.ota_region = None
     if not network_only:
-        draw_ota(cv, 0.0, ota_top - ota_height, width, ota_height, feeds, labels=True)
-        cv.ota_region = (0.0, ota_top - ota_height, width, ota_top)
-        cv.rect("boundary", 0.0, ota_top - ota_height, width, array_y + array_height)
+        bottom = draw_ota(cv, ota_top, feeds)
+        cv.rect("boundary", 0.0, bottom, width, array_y + array_height)
 
     # port labels on the tracks
     ports = NETWORK_PORTS if network_only else CORE_PORTS + ["sum", "input_plate", "cfb"]
@@ -517,9 +832,8 @@ def build(network_only):
     return cv
 
 
-def plot(cell, path, title, ota_region=None):
+def plot(cell, path, title):
     import matplotlib
-    import matplotlib.patches
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
@@ -530,7 +844,7 @@ def plot(cell, path, title, ota_region=None):
                (89, 44): "#f0e060", (125, 44): "#f0a0a0"}
     order = [(64, 20), (125, 44), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20),
              (69, 20), (70, 20), (89, 44), (71, 20)]
-    figure, axes = plt.subplots(figsize=(6, 8), dpi=110)
+    figure, axes = plt.subplots(figsize=(7, 14), dpi=130)
     for key in order:
         shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == key]
         if shapes:
@@ -538,11 +852,6 @@ def plot(cell, path, title, ota_region=None):
                                                edgecolors="none", alpha=0.55))
     for text in cell.labels:
         axes.text(*text.origin, text.text, fontsize=5)
-    if ota_region:
-        x0, y0, x1, y1 = ota_region
-        axes.add_patch(matplotlib.patches.Rectangle((x0, y0), x1 - x0, y1 - y0, fill=False,
-                                                    linestyle="--", edgecolor="black"))
-        axes.text((x0 + x1) / 2, (y0 + y1) / 2, "reserved for the OTA", ha="center")
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
@@ -570,8 +879,7 @@ def main():
     (x0, y0), (x1, y1) = cv.cell.bounding_box()
     print(f"{cv.cell.name}: width {x1 - x0:.2f} um, height {y1 - y0:.2f} um")
     if args.png:
-        plot(cv.cell, args.png, f"{cv.cell.name}, generated by layout/cds_core.py",
-             cv.ota_region)
+        plot(cv.cell, args.png, f"{cv.cell.name}, generated by layout/cds_core.py")
 
 
 if __name__ == "__main__":
