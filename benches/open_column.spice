@@ -16,10 +16,11 @@ xsink col vbn vbc vss column_sink
 xcore col ota_out out vcm range az in_track cf_reset fb vbp vcasp vcasn vabp vabn vdd vss cds_core
 xadc out adc_track vdd vss adc_load
 
-* bias lines as in cds_column
+* bias lines and the run to the ADC as in cds_column
 cwire_vbn vbn vss 20f
 cwire_vbc vbc vss 20f
 cwire_vbp vbp vss 20f
 cwire_vabp vabp vss 20f
 cwire_vabn vabn vss 20f
+cwire_out out vss 20f
 .ends open_column

@@ -7,8 +7,4 @@
 .subckt cds_core col ota_out out vcm range az in_track cf_reset fb vbp vcasp vcasn vabp vabn vdd vss
 xota vcm sum ota_out vbp vcasp vcasn vabp vabn vdd vss ota
 xnetwork col sum input_plate cfb out vcm range az in_track cf_reset fb vdd vss cds_network
-
-* wire loads
-cwire_out out vss 25f
-cwire_vcm vcm vss 15f
 .ends cds_core

@@ -87,18 +87,4 @@ xrange_cfb_n range_bottom range_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l
 * same as S_fb, 4.8 kOhm worst at ss_cold
 xrange_cfb_p range_bottom range cfb vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Wire loads
-* sum, top-plate strap over the array and the run to the OTA input
-csum_wire sum vss 25f
-* range top plates, strap inside the array
-crange_top_wire range_top vss 8f
-* input plate, four bottom plates (met3 to substrate) and wire
-cinput_plate_wire input_plate vss 30f
-* Cf bottom plate and wire
-ccfb_wire cfb vss 10f
-* three range bottom plates and wire
-crange_bottom_wire range_bottom vss 20f
-* out, run to the ADC and S_az
-cout_wire out vss 20f
-
 .ends cds_network

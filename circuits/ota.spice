@@ -88,9 +88,4 @@ xoutn12 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=
 xccp cascr out sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.81 pF, half of Cc, 1.5 times the first cut with the input gm raised to match
 xccn foldr out sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.81 pF, half of Cc, 1.5 times the first cut with the input gm raised to match
 
-* wire loads
-cwgp gatep vss 5f
-cwgn gaten vss 5f
-cwout out vss 10f
-
 .ends ota
