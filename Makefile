@@ -60,10 +60,11 @@ signoff: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# both halves run, and either one failing fails the check
+# every part runs, and any one failing fails the check
 check: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; \
+	$(SIGNOFF) run signoff/cds_core.toml || status=1; \
 	$(SIGNOFF) run signoff/cds.toml || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
@@ -84,6 +85,7 @@ crossed: all
 plots: column gmid
 	cp build/column_tt.png doc/column_tt.png
 	cp build/gmid/gmid.png doc/gmid.png
+	$(PYTHON) layout/cds_core.py --gds build/layout/cds_core.gds --png doc/cds_core_layout.png
 
 clean:
 	rm -rf build

@@ -184,9 +184,10 @@ was), and the bench or test that now covers it.
      - Dark offset at gain 4 of 1.5 to 2.3 mV, against the 0.6 mV that the
        S_az dummy was sized for with an ideal amplifier.
      - minor
-     - Dummy retuned against the real OTA, and the mean of the mismatch run is
-       printed.
-     - offset bench
+     - Dummy widened to 0.57 um against the real OTA. The nominal run of the
+       offset bench prints the systematic offset, and the README gives the
+       mean of the mismatch run.
+     - offset bench; the note on the dummy width
    * - 20
      - Start-up. The bias start-up run that a note named was not kept.
      - minor

@@ -150,7 +150,8 @@ def mos(cv, x, w, l, kind, drain, gate, source, spread=0.0):
     return {"gate": (gate, gx, pad_y + 0.17),
             "source": (source, runs[0], first - 0.17),
             "drain": (drain, runs[1], first - 0.17),
-            "drain_low": (drain, runs[1], first + 0.17)}
+            "drain_low": (drain, runs[1], first + 0.17),
+            "source_low": (source, runs[0], last + 0.17)}
 
 
 def tap_strip(cv, x0, x1, y, implant, net, stubs):
@@ -348,12 +349,17 @@ CLUSTERS = [
 
 # Track rows, nearest the devices first. Phase lines run below the devices and
 # everything else above. sum lies between vss and range_top, which is at vcm or
-# joined to sum, and out never runs beside it.
+# joined to sum.
 LOWER_ROWS = [["in_track", "cf_reset", "az", "fb", "range"],
               ["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"]]
 UPPER_ROWS = [["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"],
-              ["vdd"], ["col", "vcm"], ["input_plate"], ["out"], ["cfb"],
+              ["vdd"], ["col", "vcm"], ["input_plate"], ["cfb"],
               ["range_bottom"], ["vss"], ["sum"], ["range_top"]]
+
+# out leaves S_az and S_fb downwards to a track under the substrate tap, so no
+# sum run ever crosses it. Crossing an out track above the row, the sum runs
+# added 0.7 fF to Cf.
+OUT_Y = -0.45
 
 
 def clear_of(x, width, keepout):
@@ -365,8 +371,8 @@ def clear_of(x, width, keepout):
 
 
 def device_group(cv, x, devices, implant, keepout):
-    """Devices side by side from x; returns low and high points and the right edge."""
-    low, high = [], []
+    """Devices side by side from x; returns low, high and out points and the right edge."""
+    low, high, out = [], [], []
     left = x
     tallest = 0.0
     previous = None
@@ -377,7 +383,11 @@ def device_group(cv, x, devices, implant, keepout):
         x = clear_of(x, 2 * (SD + spread), keepout)
         terminals = mos(cv, x, w, l, kind, drain, gate, source, spread)
         low.append(terminals["gate"])
-        high += [terminals["source"], terminals["drain"]]
+        high.append(terminals["drain"])
+        if source == "out":
+            out.append(terminals["source_low"])
+        else:
+            high.append(terminals["source"])
         # an inverter's output also meets the gate it drives below the row
         if name.endswith("_inv_n"):
             low.append(terminals["drain_low"])
@@ -386,35 +396,37 @@ def device_group(cv, x, devices, implant, keepout):
         previous = kind
     y = PMOS_Y if implant == "psdm" else NMOS_Y
     cv.rect(implant, left - 0.125, y - 0.125, x + 0.125, y + tallest + 0.125)
-    return low, high, x, tallest
+    return low, high, out, x, tallest
 
 
 def draw_switches(cv, x0, keepout):
     """Every transistor of the network in one row.
 
     keepout holds the x intervals of the met2 lanes that come down from the array.
-    Returns the points for the lower and upper tracks and the row's right edge.
+    Returns the points for the lower, upper and out tracks and the row's right edge.
     """
-    low, high = [], []
+    low, high, out = [], [], []
     x = x0 + 1.0
     for nmos, pmos in CLUSTERS:
-        found_low, found_high, x, _ = device_group(cv, x, nmos, "nsdm", keepout)
+        found_low, found_high, found_out, x, _ = device_group(cv, x, nmos, "nsdm", keepout)
         low += found_low
         high += found_high
+        out += found_out
 
         well_left = clear_of(x + 0.5, 1.2, keepout)
         tap_left = well_left + 0.18
-        found_low, found_high, right, tallest = device_group(cv, tap_left + 0.8, pmos, "psdm",
-                                                             keepout)
+        found_low, found_high, found_out, right, tallest = device_group(
+            cv, tap_left + 0.8, pmos, "psdm", keepout)
         low += found_low
         high += found_high
+        out += found_out
         high += tap_strip(cv, tap_left, right, WELL_Y + 0.18, "nsdm", "vdd", [tap_left + 0.25])
         cv.rect("nwell", well_left, WELL_Y, right + 0.18, PMOS_Y + tallest + 0.18)
         x = right + 0.18 + 0.5
 
     right = x + 0.5
     high += tap_strip(cv, x0, right, 0.0, "psdm", "vss", [x0 + 0.4, right - 0.4])
-    return low, high, right
+    return low, high, out, right
 
 
 def draw_tracks(cv, points, rows, y0):
@@ -793,17 +805,19 @@ def build(network_only):
     probe = Canvas("probe")
     exits, array_width, array_height = draw_array(probe, 0.2, 0.0)
     keepout = [(x - 0.6, x + 0.6) for _, x, _ in exits]
-    low, high, row_right = draw_switches(cv, 0.0, keepout)
+    low, high, out, row_right = draw_switches(cv, 0.0, keepout)
 
     # feeds to the OTA region, right of the switch row
     feed_nets = ["sum", "vcm", "vdd", "vss", "out"]
     feeds = {net: row_right + 1.0 + k * 1.2 for k, net in enumerate(feed_nets)}
     ota_top = -1.0
-    high += [(net, x, ota_top) for net, x in feeds.items()]
+    high += [(net, x, ota_top) for net, x in feeds.items() if net != "out"]
+    out.append(("out", feeds["out"], ota_top))
 
     lower_y = LOWER_Y
     upper_y = PMOS_Y + 6.0 + 0.8
     track_y = draw_tracks(cv, low, LOWER_ROWS, lower_y)
+    out_y = draw_tracks(cv, out, [["out"]], OUT_Y)
     upper_points = high + [(net, x, 0.0) for net, x, _ in exits]
     upper_y_of = draw_tracks(cv, upper_points, UPPER_ROWS, upper_y)
     channel_top = upper_y + (len(UPPER_ROWS) - 1) * TRACK_PITCH
@@ -812,6 +826,7 @@ def build(network_only):
     exits, _, _ = draw_array(cv, 0.2, array_y + TAB)
     connect(cv, low, track_y)
     connect(cv, high, upper_y_of)
+    connect(cv, out, out_y)
     for net, x, y in exits:
         drop_to_met1(cv, net, x, y, upper_y_of[net])
     cv.check_verticals()
@@ -824,7 +839,7 @@ def build(network_only):
     # port labels on the tracks
     ports = NETWORK_PORTS if network_only else CORE_PORTS + ["sum", "input_plate", "cfb"]
     for net in ports:
-        for points, rows in ((upper_points, upper_y_of), (low, track_y)):
+        for points, rows in ((upper_points, upper_y_of), (low, track_y), (out, out_y)):
             if net in rows:
                 left = min(x for n, x, _ in points if n == net)
                 cv.label("met1", net, left, rows[net])

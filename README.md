@@ -18,53 +18,81 @@ During RESET the OTA runs as a follower and both capacitors store its offset, wi
  iref (10 uA) and vcm_in (0.20 V through 10 kOhm) --> bias --> vcm, sink and OTA bias lines
 ```
 
+## Pins of cds_column
+
+| Pin | Direction | Function |
+|---|---|---|
+| col | in | pixel column line, loaded by the column sink |
+| out | out | column output to the ADC's track switch, VCM + G (reset level - signal level) |
+| iref | in | 10 uA reference current |
+| vcm_in | in | 0.20 V from the array's VCM buffer, decoupled to 2 pF inside |
+| range | in | 1 selects gain 4, 0 gain 1. The sequencer latches it at the start of RESET |
+| az, in_track, cf_reset, fb | in | switch phases from the sequencer, asserted high |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Blocks
+
 | Block | File | Content |
 |---|---|---|
 | column_sink | circuits/column_sink.spice | cascoded nfet_01v8_lvt sink, 5 uA |
-| bias | circuits/bias.spice | mirrors of the 10 uA reference, cascode and class-AB bias, VCM link and 2 pF decoupling |
+| bias | circuits/bias.spice | mirrors of the 10 uA reference, cascode and class-AB bias, filtered OTA bias lines, VCM link and 2 pF decoupling |
 | ota | circuits/ota.spice | pfet_01v8 input pair, folded cascode, floating class-AB lvt output, cascoded Miller compensation |
 | cds_network | circuits/cds_network.spice | eight 0.25 pF cap_mim_m3_1 units, TG switches with local drivers, static range switches |
-| cds_core | circuits/cds_core.spice | ota and cds_network |
+| cds_core | circuits/cds_core.spice, layout/cds_core.py | ota and cds_network, drawn |
 | cds_column | circuits/cds_column.spice | bias, column_sink and cds_core |
 | sequencer | rtl/cds_sequencer.sv | phases from the 100 MHz clock, range latched at RESET |
 
+cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which cds_column joins to out, so the loop and noise benches can break the loop outside the drawn cell. The nets sum, input_plate and cfb belong to cds_core and are labelled in the layout, so the benches reach them by the same name in the schematic and in the extraction.
+
 ## Results
 
-The table comes from `signoff run signoff/cds.toml` of 2026-12-19, on the schematic netlists (no layout is drawn yet) at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). That run ended SIGNOFF OPEN.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 1fd00c6, before the core was drawn, with wire-load estimates in the netlists. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit EXT_COMMIT, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. Both runs ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open.
 
-| Row | Limit | Worst, schematic | Where |
+| Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
-| read_typical, column reading the bench pixel | at most 1 % | 0.173 % | tt |
-| read_corners | at most 1 % | 0.293 % | ff_cold |
-| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0028 % | ff_cold |
-| gain_error_g1 | at most 1 % | 0.0078 % | ss_cold |
-| gain_error_g4 | at most 1 % | 0.061 % | ff_cold |
-| output_range at 1.62 V | at least 1.2 V | 1.31 V | ss_hot |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.14 mV | ff_cold |
-| phase_margin_g1 | at least 55 deg | 84.9 deg | ff_cold |
-| phase_margin_az | at least 45 deg | 79.0 deg | tt |
-| supply_current | at most 200 uA | 105 uA | tt |
-| noise_g4, estimate | at most 400 uV | 464 uV, missed | tt |
+| read_typical, column reading the bench pixel | at most 1 % | 0.083 % | EXT_read_typical |
+| read_corners | at most 1 % | 0.154 % (ff_cold) | EXT_read_corners |
+| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0028 % (ff_cold) | EXT_settle_g4 |
+| gain_error_g1 | at most 1 % | 0.0073 % (ss_cold) | EXT_gain_error_g1 |
+| gain_error_g4 | at most 1 % | 0.058 % (ff_cold) | EXT_gain_error_g4 |
+| output_range at 1.62 V | at least 1.2 V | 1.31 V (ss_hot) | EXT_output_range |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | EXT_offset_sigma |
+| phase_margin_g1 | at least 55 deg | 74.8 deg (tt) | EXT_phase_margin_g1 |
+| phase_margin_az | at least 45 deg | 75.6 deg (ss_hot) | EXT_phase_margin_az |
+| supply_current | at most 200 uA | 113 uA | EXT_supply_current |
+| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV | EXT_noise_g4 |
+| start_up (project row) | at most 5 us | 1.92 us (ss_hot) | EXT_start_up |
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.10 % | EXT_gain_error_g4_mismatch |
 
-The noise row is open, and so are the rows of the model, the sequencer's bench and its flow, which are not built yet. signoff/pending lists each open item with its reason. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold).
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit EXT_COMMIT ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, and settle_g4_extracted at CORE_settle worst on the extracted core.
+
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between EXT_offset_mean, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most EXT_vcm_kick (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold, schematic).
+
+signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, and the datasheet. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
 
 ![Column bench at tt](doc/column_tt.png)
 
 The picture shows the column bench at tt (schematic): two dark frames and a lit one at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
 
+## Layout
+
+layout/cds_core.py draws cds_core with gdstk, layer by layer, as a column cell of 79.7 x 175.8 um. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches and their drivers are in one row under the array. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
+
+![Layout of cds_core](doc/cds_core_layout.png)
+
 ## Use
 
-The project needs the machine's ngspice 45 with XSPICE co-simulation, Icarus Verilog, the sky130A PDK under $PDK_ROOT and the sign-off tool `signoff`. signoff judges every row of the specification at every corner. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs the machine's ngspice 45 with XSPICE co-simulation, Icarus Verilog, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT and the sign-off tool `signoff`. signoff judges every row of the specification at every corner, and the drawn core's DRC, LVS and extraction. Only a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 Run the whole column reading the bench pixel at typical in both ranges, and draw its waveforms into build/column_tt.png:
 
     make column
 
-Build everything, run the sign-off and the Python tests (this is what CI runs):
+Build everything, run the sign-off of the drawn core and of the whole column, and the Python tests (this is what CI runs):
 
     make check
 
-Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py).
+Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, outside CI. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py).
 
 ## Layout of the repository
 
@@ -73,7 +101,8 @@ Both commands first make a venv in build/ with the pinned packages of requiremen
 | circuits/ | the IP's subcircuits, one block a file |
 | benches/ | ngspice decks, one for every figure of the specification, and the bench parts (pixel, column line, ADC load, sequencer under co-simulation) |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| layout/ | the gdstk script that draws cds_core |
 | readout/ | gm/ID tables and the measurement code behind the benches' figures |
-| tests/ | pytest cases of the measurement code |
-| signoff/ | sign-off configuration, the specification's locked limits and the pending list |
+| tests/ | pytest cases of the measurement code, and the planted faults (tests/faults) |
+| signoff/ | sign-off configurations of the column and of the drawn core, the specification's locked limits and the pending list |
 | doc/ | design review, design notes and the generated pictures |
