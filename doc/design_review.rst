@@ -8,7 +8,8 @@ worst corner with real loads, the sequencer's edge order and the run time of
 the longest bench. A second reading of the plan and the specification added
 case R1. Once the first cut had landed, its netlists, the waveforms of a whole
 sign-off run, operating points at the four corners and a breakdown of the
-noise by device were read in the same way, which gave cases 12 to 22. Each
+noise by device were read in the same way, which gave cases 12 to 22. Case
+23 came from the first sign-off run on the extracted core. Each
 row gives the failing case, how bad it is, what was changed (or why nothing
 was), and the bench or test that now covers it.
 
@@ -207,3 +208,12 @@ was), and the bench or test that now covers it.
      - Wire loads as for vbn and vbc, and decoupling where the noise design
        needs it.
      - noise and loop benches
+   * - 23
+     - Output range on the first extraction of the drawn core, ff_cold at
+       1.62 V. Wiring from out to sum (0.83 fF) added to Cf, the incremental
+       gain sat at 3.980 across the range, and the span within 0.5 % of 4
+       was 0.71 V.
+     - major
+     - out leaves S_az and S_fb downwards to a track of its own, so no sum
+       run crosses it (0.32 fF).
+     - output_range and gain_error_g4 on the extracted core
