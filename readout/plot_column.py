@@ -35,7 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Column bench at tt, schematic: dark and lit frames at gain 1, "
+    parser.add_argument("--title", default="Column bench at tt, extracted core: dark and lit frames at gain 1, "
                         "then gain 4, then a bright frame")
     args = parser.parse_args(argv)
 

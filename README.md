@@ -46,33 +46,35 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 1fd00c6, before the core was drawn, with wire-load estimates in the netlists. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit EXT_COMMIT, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. Both runs ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 1fd00c6, before the core was drawn, with wire-load estimates in the netlists. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit d37e442, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. Both runs ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open. In the extracted run the planted fault that draws Cf as two units failed gain_error_g4, as it must.
 
 | Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
-| read_typical, column reading the bench pixel | at most 1 % | 0.083 % | EXT_read_typical |
-| read_corners | at most 1 % | 0.154 % (ff_cold) | EXT_read_corners |
-| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0028 % (ff_cold) | EXT_settle_g4 |
-| gain_error_g1 | at most 1 % | 0.0073 % (ss_cold) | EXT_gain_error_g1 |
-| gain_error_g4 | at most 1 % | 0.058 % (ff_cold) | EXT_gain_error_g4 |
-| output_range at 1.62 V | at least 1.2 V | 1.31 V (ss_hot) | EXT_output_range |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | EXT_offset_sigma |
-| phase_margin_g1 | at least 55 deg | 74.8 deg (tt) | EXT_phase_margin_g1 |
-| phase_margin_az | at least 45 deg | 75.6 deg (ss_hot) | EXT_phase_margin_az |
-| supply_current | at most 200 uA | 113 uA | EXT_supply_current |
-| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV | EXT_noise_g4 |
-| start_up (project row) | at most 5 us | 1.92 us (ss_hot) | EXT_start_up |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.10 % | EXT_gain_error_g4_mismatch |
+| read_typical, column reading the bench pixel | at most 1 % | 0.083 % | 0.153 % |
+| read_corners | at most 1 % | 0.154 % (ff_cold) | 0.165 % (ss_hot) |
+| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0028 % (ff_cold) | 0.0049 % (ss_hot) |
+| gain_error_g1 | at most 1 % | 0.0073 % (ss_cold) | 0.093 % (ff_cold) |
+| gain_error_g4 | at most 1 % | 0.058 % (ff_cold) | 0.25 % (ff_cold) |
+| output_range at 1.62 V | at least 1.2 V | 1.31 V (ss_hot) | 1.27 V (ss_hot) |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | 0.13 mV (ff_cold) |
+| phase_margin_g1 | at least 55 deg | 74.8 deg (tt) | 73.6 deg (tt) |
+| phase_margin_az | at least 45 deg | 75.6 deg (ss_hot) | 74.4 deg (ss_hot) |
+| supply_current | at most 200 uA | 113 uA | 113 uA |
+| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV | 213 uV |
+| start_up (project row) | at most 5 us | 1.92 us (ss_hot) | 1.93 us (ss_hot) |
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.10 % | 0.33 % |
 
-The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit EXT_COMMIT ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, and settle_g4_extracted at CORE_settle worst on the extracted core.
+The extracted core loses about 0.2 % of gain at gain 4 against the schematic, mostly to wiring from out to sum and on the plates, which adds to Cf (see doc/notes/network-layout-sum-coupling.md).
 
-The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between EXT_offset_mean, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most EXT_vcm_kick (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold, schematic).
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit d37e442 ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0049 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
 
-signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, and the datasheet. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.18 and +0.34 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 8.3 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold, extracted core).
+
+signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, the datasheet, and two misses at crossed corners (the output range at 1.62 V and 85 C with a skewed process, and the bench pixel's reading at sf). A whole `make check` took about 40 minutes on 8 cores in these runs, above the 30 minutes aimed at, mostly for the 150 mismatch samples on the extracted core. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
 
 ![Column bench at tt](doc/column_tt.png)
 
-The picture shows the column bench at tt (schematic): two dark frames and a lit one at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
+The picture shows the column bench at tt (extracted core, from the same run): two dark frames and a lit one at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
 
 ## Layout
 
