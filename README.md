@@ -70,7 +70,7 @@ The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff ru
 
 The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.18 and +0.34 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 8.3 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold, extracted core).
 
-signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, the datasheet, and two misses at crossed corners (the output range at 1.62 V and 85 C with a skewed process, and the bench pixel's reading at sf). A whole `make check` took about 40 minutes on 8 cores in these runs, above the 30 minutes aimed at, mostly for the 150 mismatch samples on the extracted core. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
+signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, the datasheet, and two misses at crossed corners (the output range at 1.62 V and 85 C with a skewed process, and the bench pixel's reading at sf). `.ci/run` on a clean clone took 27 minutes on 8 cores on 2026-12-20, most of it for the 150 mismatch samples on the extracted core, and gave the same extracted figures. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
 
 ![Column bench at tt](doc/column_tt.png)
 
