@@ -7,10 +7,11 @@ CDS column reading the bench pixel, dark and lit frames in both ranges
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
 
-* Frame k starts at t0 + k*frame: 0 and 1 gain 1 dark, 2 gain 1 lit, 3 gain 4 dark,
-* 4 gain 4 lit, 5 gain 4 under continuous light at ten times full scale
+* Frame k starts at t0 + k*frame: 0 gain 1 under the calibrating light (not
+* judged), 1 gain 1 dark, 2 gain 1 lit, 3 gain 4 dark, 4 gain 4 lit, 5 gain 4
+* under continuous light at ten times full scale
 .param t0=25.5n frame=4.51u
-.param iph=2.59n
+.param iph=2.59n $ first guess, the first pass below sets the photocurrent
 .param light_on=1.52u light_off=3.48u
 
 vdd vdd 0 {vdd}
@@ -23,20 +24,54 @@ vrange range_in 0 pwl(0 0 {t0+3*frame-0.5u} 0 {t0+3*frame-0.499u} {vdd})
 xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
 
 * pixel and photocurrent
+* The photocurrent is a light pulse of unit height times a transconductance, so
+* that the control section can scale it. The bench pixel's swing for a given
+* charge follows the corner (the photodiode's junction and the follower's gain),
+* so a first pass lights frame 0 alone and scales the photocurrent until the lit
+* column swing is the 0.3 V full scale at this corner. The second pass runs
+* every frame with that photocurrent and the calibrating light off.
 xpixel pixel_col pd pixel_reset pixel_select vdd 0 pixel
-iphoto pd 0 pwl(0 0
-+ {t0+2*frame+light_on} 0 {t0+2*frame+light_on+1n} {iph} {t0+2*frame+light_off} {iph} {t0+2*frame+light_off+1n} 0
-+ {t0+4*frame+light_on} 0 {t0+4*frame+light_on+1n} {iph} {t0+4*frame+light_off} {iph} {t0+4*frame+light_off+1n} 0
-+ {t0+5*frame} 0 {t0+5*frame+1n} {10*iph})
+vlight light 0 pwl(0 0
++ {t0+2*frame+light_on} 0 {t0+2*frame+light_on+1n} 1 {t0+2*frame+light_off} 1 {t0+2*frame+light_off+1n} 0
++ {t0+4*frame+light_on} 0 {t0+4*frame+light_on+1n} 1 {t0+4*frame+light_off} 1 {t0+4*frame+light_off+1n} 0
++ {t0+5*frame} 0 {t0+5*frame+1n} 10)
+vcalibrate calibrate 0 pwl(0 0 {t0+light_on} 0 {t0+light_on+1n} 1 {t0+light_off} 1 {t0+light_off+1n} 0)
+gphoto pd 0 light 0 {iph}
+gcalibrate pd 0 calibrate 0 {iph}
 xline pixel_col col column_line
 
 xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
-save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd#branch pixel_col
+* The run stops after frame 0, lit by the calibrating light alone, and reads its
+* column at the reset sample (az falls) and the ADC sample (adc_track falls) as
+* the readout does. It sets the photocurrent of the later frames from that swing
+* and resumes the same run: the co-simulated sequencer cannot start twice.
+save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd vdd#branch pixel_col
 save xcolumn.xcore.cfb xcolumn.xcore.sum
+stop when time > 4.6u
 tran 2n 27.15u
+* swing stays 0, and the run stops, if a measurement below fails
+let swing = 0
+let half = 0.5*v(vdd)[0]
+meas tran cal_reset_at when v(az)=$&half fall=1
+meas tran cal_sample_at when v(adc_track)=$&half fall=1
+meas tran cal_col_reset_v find v(col) at=$&cal_reset_at
+meas tran cal_col_lit_v find v(col) at=$&cal_sample_at
+let swing = cal_col_reset_v - cal_col_lit_v
+if swing < 0.1
+  echo "calibration: frame 0 swings $&swing V, the pixel does not integrate"
+  quit 1
+end
+let iph_full_scale = @gphoto[gain] * 0.3 / swing
+let iph_na = 1e9*iph_full_scale
+echo "calibration: frame 0 swings $&swing V, photocurrent set to $&iph_na nA"
+alter @gphoto[gain] = iph_full_scale
+alter @gcalibrate[gain] = 0
+delete all
+resume
+
 let sample = v(xadc.sample)
 let vcm = v(xcolumn.vcm)
 let idd = -i(vdd)

@@ -31,10 +31,10 @@ xsbc vbc vbp_source vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as
 xbc vbc vbc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2.5 uA diode, puts the sink's mid node near 0.11 V
 
 * OTA cascode bias
-xcpt cpmid vcasp_source vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets about 0.22 V across the top sources
-xcpc vcasp_source vcasp_source cpmid vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ unit of the OTA PMOS cascode
-xcnb cnmid vcasn_source vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, L 4 sets about 0.39 V across the folding mirror for its Vdsat of 0.32 V
-xcnc vcasn_source vcasn_source cnmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the OTA NMOS cascode
+xcpt cpmid vcasp_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, sets about 0.18 V across the top sources (0.21 V at fs, 85 C) and leaves the rest of the output Vsg to the cascode
+xcpc vcasp_source vcasp_source cpmid vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ unit of the OTA PMOS cascode
+xcnb cnmid vcasn_source vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets about 0.36 V across the folding mirror for its Vdsat of 0.27 V, 0.39 V over 0.32 V at fs, 85 C
+xcnc vcasn_source vcasn_source cnmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the OTA NMOS cascode
 
 * OTA bias lines
 * Each line that gates a noise-carrying OTA device is filtered, so the noise of
@@ -51,7 +51,7 @@ xcvabp vabp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, class-AB lines ar
 xcvabn vabn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * class-AB P stack
-xopr abpmid abpmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ unit of the output PMOS
+xopr abpmid abpmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ unit of the output PMOS
 xabpr vabp vabp abpmid abpmid sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ unit of the floating PMOS, n-well on its source as there
 
 * class-AB N stack

@@ -35,8 +35,9 @@ xin_p col in_track_bar input_plate vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 
 * S_az, sum to out
 * L min, 1.27 kOhm at 0.2 V and ss_hot, the loop allows 1.5 kOhm
 xaz_n sum az out vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* minimum, never conducts at 0.2 V
-xaz_p sum az_bar out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L 0.5: at L 0.15 it leaked 90 pA from out into sum with out at 1.44 V at fs,
+* 85 C, which bent the top of the gain-4 range. Never conducts at 0.2 V.
+xaz_p sum az_bar out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The dummy takes back the electrons that xaz_n leaves on sum when az falls.
 * 0.57 um brings the mean dark offset at gain 4 nearest zero over the four
 * corners with the real OTA (see the note on the dummy width).
@@ -84,7 +85,8 @@ xrange_top_vcm range_top range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=
 xrange_bottom_vcm range_bottom range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bottom plate to cfb at gain 1 swings with out, same lvt gate as S_fb
 xrange_cfb_n range_bottom range_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* same as S_fb, 4.8 kOhm worst at ss_cold
-xrange_cfb_p range_bottom range cfb vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* standard Vt, minimum: gain-1 outputs stay low enough for the lvt nmos, and an
+* lvt pmos here leaked from out into vcm at gain 4 with out near VDD at fs, 85 C
+xrange_cfb_p range_bottom range cfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cds_network

@@ -2,8 +2,11 @@
 
 .subckt ota inp inn out vbp vcasp vcasn vabp vabn vdd vss
 
-* Currents, gm/ID and Vds below are from the noise bench's operating point at tt
-* and ss_cold (schematic).
+* Currents, gm/ID and Vds below are from operating points of the OTA with its
+* bias as a follower at 0.8 V (schematic, an open-loop sweep not kept in the
+* project), at tt unless a corner is named. The hot skewed corners set the
+* cascode sizes: at fs, 85 C the lvt output pmos needs only 0.34 V of Vsg, and
+* the top source and the pmos cascode must both stay saturated under it.
 
 * input pair and tail
 xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 22 uA, nine bias units at gm/ID 12, Vsd 0.32 V at ss_cold
@@ -31,26 +34,26 @@ xtopr1 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.
 xtopr2 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xtopr3 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xtopr4 cascr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-xcasl1 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ gm/ID 14, vdsat 0.11 V fits under the output Vsg
-xcasl2 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcasl3 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcasl4 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcasr1 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matched to xcasl
-xcasr2 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcasr3 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xcasr4 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcasl1 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ gm/ID 16, wide for a Vdsat of 0.10 V at fs, 85 C, where it has 0.13 V under gatep
+xcasl2 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcasl3 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcasl4 mirror vcasp cascl vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcasr1 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xcasl
+xcasr2 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcasr3 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xcasr4 gatep vcasp cascr vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * folding mirror and cascodes
-xbotl1 foldl mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20.6 uA at gm/ID 5 for low noise gm, L 4 for flicker noise, Vdsat 0.32 V
-xbotr1 foldr mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xbotl
-xncasl1 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA at gm/ID 16, lvt for headroom under the output Vgs
-xncasl2 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncasl3 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncasl4 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncasr1 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xncasl
-xncasr2 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncasr3 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xncasr4 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbotl1 foldl mirror vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 20.5 uA at gm/ID 6 for low noise gm, L 4 for flicker noise, Vdsat 0.27 V, 0.32 V at fs, 85 C
+xbotr1 foldr mirror vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xbotl
+xncasl1 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA at gm/ID 19, lvt and 2 um for a Vdsat of 0.10 V, which keeps 0.15 V under gaten at sf, 85 C
+xncasl2 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncasl3 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncasl4 mirror vcasn foldl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncasr1 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xncasl
+xncasr2 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncasr3 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncasr4 gaten vcasn foldr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * floating class-AB control
 xabp1 gaten vabp gatep gatep sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 uA at gm/ID 14, own n-well on its source to drop body effect
@@ -59,18 +62,18 @@ xabn1 gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435
 xabn2 gatep vabn gaten vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output stage
-xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 12 bias units, 33 to 41 uA over the output range at gm/ID 11
-xoutp2 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp3 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp4 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp5 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp6 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp7 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp8 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp9 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp10 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp11 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xoutp12 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xoutp1 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ 12 bias units, 34 uA at gm/ID 12; L 1 raises the lvt threshold by about 75 mV, so Vsg is 0.34 V at fs, 85 C
+xoutp2 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp3 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp4 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp5 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp6 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp7 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp8 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp9 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp10 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp11 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xoutp12 out gatep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=1 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
 xoutn1 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 bias units at gm/ID 15, Vgs 0.67 V at ss_cold leaves room for the floating pair
 xoutn2 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutn3 out gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -333,7 +333,7 @@ CLUSTERS = [
       ("az_dummy", "n", 0.57, 0.15, "sum", "az_bar", "sum", 0),
       ("az_inv_n", "n", 0.42, 0.15, "az_bar", "az", "vss", 0)],
      [("az_inv_p", "p", 0.84, 0.15, "az_bar", "az", "vdd", 0),
-      ("az_p", "p", 0.42, 0.15, "sum", "az_bar", "out", 1.0)]),
+      ("az_p", "p", 0.42, 0.5, "sum", "az_bar", "out", 1.0)]),
     ([("fb_inv_n", "n", 0.42, 0.15, "fb_bar", "fb", "vss", 0),
       ("fb_n", "nlvt", 1.68, 0.15, "cfb", "fb", "out", 0)],
      [("fb_inv_p", "p", 0.84, 0.15, "fb_bar", "fb", "vdd", 0),
@@ -344,7 +344,7 @@ CLUSTERS = [
       ("range_bottom_vcm", "n", 0.42, 0.15, "range_bottom", "range", "vcm", 0),
       ("range_cfb_n", "nlvt", 1.68, 0.15, "range_bottom", "range_bar", "cfb", 0)],
      [("range_inv_p", "p", 0.84, 0.15, "range_bar", "range", "vdd", 0),
-      ("range_cfb_p", "plvt", 6.0, 0.35, "range_bottom", "range", "cfb", 0)]),
+      ("range_cfb_p", "p", 0.42, 0.15, "range_bottom", "range", "cfb", 0)]),
 ]
 
 # Track rows, nearest the devices first. Phase lines run below the devices and
@@ -713,17 +713,17 @@ def pmos_cascodes(cv, top):
     islands = " | ".join(pairs(source, "vcasp", [drain]) for source, drain in
                          [("cascl", "mirror"), ("cascr", "gatep")] * 2)
     spec = f"tap:vdd {dummy('vdd')} {islands} {dummy('vdd')} tap:vdd"
-    return band(cv, top, [(ROWS_X, "p", 3.5, 0.5, spec)],
+    return band(cv, top, [(ROWS_X, "p", 7.0, 0.5, spec)],
                 ["cascl", "vdd", "cascr", "mirror", "gatep"], ["vcasp"])[1]
 
 
 def folding_mirror(cv, top):
-    """Each device as two 2.5 um segments in ABBA order, between dummies."""
+    """Each device as two 3.5 um segments in ABBA order, between dummies."""
     spec = f"tap:vss {dummy('vss')} {abba('foldl', 'mirror', 'foldr', 'mirror', 'vss', 1)} " \
            f"{dummy('vss')} tap:vss"
     # Taps at the ends alone would leave the middle of the row more than 15 um
     # from a substrate tap (LU.2), so a tap strip runs under the gate track.
-    return band(cv, top, [(ROWS_X, "n", 2.5, 4.0, spec)],
+    return band(cv, top, [(ROWS_X, "n", 3.5, 4.0, spec)],
                 ["foldl", "vss", "foldr"], ["mirror"], tap_line="vss")[1]
 
 
@@ -736,9 +736,9 @@ def nmos_stage(cv, top):
     cascodes = f"tap:vss {dummy('vss')} {islands} {dummy('vss')} tap:vss"
     class_ab = f"{pairs('gaten', 'vabn', ['gatep'])} tap:vss"
     output = f"{pairs('vss', 'gaten', ['ota_out'] * 6)} tap:vss"
-    x1 = ROWS_X + row_width("nlvt", 1.0, 0.5, cascodes) + 1.0
+    x1 = ROWS_X + row_width("nlvt", 2.0, 0.5, cascodes) + 1.0
     x2 = x1 + row_width("nlvt", 1.5, 0.5, class_ab) + 1.0
-    return band(cv, top, [(ROWS_X, "nlvt", 1.0, 0.5, cascodes),
+    return band(cv, top, [(ROWS_X, "nlvt", 2.0, 0.5, cascodes),
                           (x1, "nlvt", 1.5, 0.5, class_ab),
                           (x2, "nlvt", 1.0, 0.5, output)],
                 ["foldl", "vss", "foldr", "mirror", "gaten", "gatep", "ota_out"],
@@ -749,8 +749,8 @@ def pmos_output(cv, top):
     """Output pmos array, and the class-AB pmos in its own well on gatep."""
     output = f"tap:vdd {pairs('vdd', 'gatep', ['ota_out'] * 6)} tap:vdd"
     class_ab = f"tap:gatep {pairs('gatep', 'vabp', ['gaten'])} tap:gatep"
-    x1 = ROWS_X + row_width("plvt", 3.4, 0.5, output) + 2.0
-    return band(cv, top, [(ROWS_X, "plvt", 3.4, 0.5, output),
+    x1 = ROWS_X + row_width("plvt", 6.8, 1.0, output) + 2.0
+    return band(cv, top, [(ROWS_X, "plvt", 6.8, 1.0, output),
                           (x1, "plvt", 7.0, 0.5, class_ab)],
                 ["vdd", "ota_out", "gatep", "gaten"], ["gatep", "vabp"])[1]
 
