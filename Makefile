@@ -11,7 +11,7 @@ RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
 VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp
 COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
 
-.PHONY: all venv gmid rtl layout column signoff test check plots crossed clean
+.PHONY: all venv gmid rtl layout column signoff test check plots crossed schematic clean
 
 all: venv gmid rtl layout
 
@@ -60,11 +60,14 @@ signoff: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# every part runs, and any one failing fails the check
+# every part runs, and any one failing fails the check; the crossed corners run
+# beside the drawn core's configuration, which leaves most cores free
 check: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; \
+	$(SIGNOFF) run signoff/crossed.toml > build/crossed_check.log 2>&1 & crossed=$$!; \
 	$(SIGNOFF) run signoff/cds_core.toml || status=1; \
+	wait $$crossed || status=1; cat build/crossed_check.log; \
 	$(SIGNOFF) run signoff/cds.toml || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
@@ -80,6 +83,18 @@ crossed: all
 	for bench in $(CROSSED_BENCHES); do \
 	  $(SIGNOFF) sim build/crossed/crossed.toml $$bench >> build/crossed/results.txt 2>&1 || status=1; \
 	done; cat build/crossed/results.txt; exit $${status:-0}
+
+# The transistor benches on the schematic at the four corners, outside CI: the
+# benches of signoff/cds.toml with cds_core simulated from its netlist.
+SCHEMATIC_BENCHES = column gain settle range offset loop noise startup gain_mismatch
+schematic: all
+	@mkdir -p build/schematic
+	grep -v -E '^\[\[cell\]\]|^name = "cds_core"|^layout = ' signoff/cds.toml \
+	  | awk '/^# Planted faults/ {skip = 1} /^# Project rows/ {skip = 0} !skip' > build/schematic/schematic.toml
+	rm -f build/schematic/results.txt
+	for bench in $(SCHEMATIC_BENCHES); do \
+	  $(SIGNOFF) sim build/schematic/schematic.toml $$bench >> build/schematic/results.txt 2>&1 || status=1; \
+	done; cat build/schematic/results.txt; exit $${status:-0}
 
 # committed pictures, generated here
 plots: column gmid

@@ -1,6 +1,8 @@
 * Bench clock, sequencer and phase lines with a driver's source resistance
 .subckt frame_drive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q
-vclock clk 0 pulse(0 {vdd} 5n 1n 1n 4n 10n)
+* The clock peaks at 5.5 ns and every 10 ns after, where the sequencer takes
+* its rising edge (see the sequencer's clock bridge)
+vclock clk 0 pulse(0 {vdd} 0.5n 5n 5n 0 10n)
 vreset rst_n 0 pwl(0 0 20n 0 21n {vdd})
 xsequencer clk rst_n range_in ph_rst ph_sel ph_az ph_trk ph_cfr ph_fb ph_adc ph_rng sequencer
 

@@ -35,8 +35,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Column bench at tt, extracted core: dark and lit frames at gain 1, "
-                        "then gain 4, then a bright frame")
+    parser.add_argument("--title", default="Column bench at tt, extracted core: a calibrating frame, dark and "
+                        "lit frames at gain 1, then gain 4, then a bright frame")
     args = parser.parse_args(argv)
 
     def measure():
