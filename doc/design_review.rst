@@ -9,7 +9,8 @@ the longest bench. A second reading of the plan and the specification added
 case R1. Once the first cut had landed, its netlists, the waveforms of a whole
 sign-off run, operating points at the four corners and a breakdown of the
 noise by device were read in the same way, which gave cases 12 to 22. Case
-23 came from the first sign-off run on the extracted core. Each
+23 came from the first sign-off run on the extracted core, and cases 24 and
+25 from the runs at crossed corners. Each
 row gives the failing case, how bad it is, what was changed (or why nothing
 was), and the bench or test that now covers it.
 
@@ -217,3 +218,22 @@ was), and the bench or test that now covers it.
      - out leaves S_az and S_fb downwards to a track of its own, so no sum
        run crosses it (0.32 fF).
      - output_range and gain_error_g4 on the extracted core
+   * - 24
+     - Output range at 1.62 V and 85 C with fast pfets (fs, ff, sf): 1.00 V
+       at fs_hot on the extracted core. The lvt pmos of the gain-1 range
+       switch leaked from out into vcm, the S_az pmos at L 0.15 leaked from
+       out into sum, and the OTA's pmos cascode was in triode under an lvt
+       output pmos with 0.25 V of Vsg, so its gain fell to 63 to 70 dB.
+     - major
+     - Standard-Vt pmos in the range switch, S_az pmos at L 0.5, output pmos
+       at L 1, wider cascodes and folding mirror, and cascode bias retuned.
+     - make crossed (outside CI); the note on the output range at hot skewed
+       corners
+   * - 25
+     - The bench pixel's swing followed the corner with one photocurrent:
+       0.36 to 0.38 V at sf (the lit gain-4 frame clipped) and 0.25 V at
+       ss_hot and ss_cold (full scale was never read there).
+     - major for the bench
+     - The column bench lights frame 0, scales the photocurrent to a 0.3 V
+       swing at its corner and resumes the run.
+     - read_typical and read_corners; the note on the bench pixel's swing

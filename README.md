@@ -46,39 +46,41 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 1fd00c6, before the core was drawn, with wire-load estimates in the netlists. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit d37e442, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. Both runs ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open. In the extracted run the planted fault that draws Cf as two units failed gain_error_g4, as it must.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `make schematic` of 2026-12-20 at commit c403936, which runs every bench of signoff/cds.toml through `signoff sim` with cds_core simulated from its netlist. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at the same commit, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. That run ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open, and the planted fault that draws Cf as two units failed gain_error_g4, as it must.
 
 | Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
-| read_typical, column reading the bench pixel | at most 1 % | 0.083 % | 0.153 % |
-| read_corners | at most 1 % | 0.154 % (ff_cold) | 0.165 % (ss_hot) |
-| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0028 % (ff_cold) | 0.0049 % (ss_hot) |
-| gain_error_g1 | at most 1 % | 0.0073 % (ss_cold) | 0.093 % (ff_cold) |
-| gain_error_g4 | at most 1 % | 0.058 % (ff_cold) | 0.25 % (ff_cold) |
-| output_range at 1.62 V | at least 1.2 V | 1.31 V (ss_hot) | 1.27 V (ss_hot) |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | 0.13 mV (ff_cold) |
-| phase_margin_g1 | at least 55 deg | 74.8 deg (tt) | 73.6 deg (tt) |
-| phase_margin_az | at least 45 deg | 75.6 deg (ss_hot) | 74.4 deg (ss_hot) |
-| supply_current | at most 200 uA | 113 uA | 113 uA |
-| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV | 213 uV |
-| start_up (project row) | at most 5 us | 1.92 us (ss_hot) | 1.93 us (ss_hot) |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.10 % | 0.33 % |
+| read_typical, column reading the bench pixel | at most 1 % | 0.077 % | 0.165 % |
+| read_corners | at most 1 % | 0.110 % (ff_cold) | 0.186 % (ss_hot) |
+| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0023 % (ff_cold) | 0.0052 % (ss_hot) |
+| gain_error_g1 | at most 1 % | 0.010 % (ss_cold) | 0.091 % (ff_cold) |
+| gain_error_g4 | at most 1 % | 0.066 % (ff_cold) | 0.25 % (ff_cold) |
+| output_range at 1.62 V | at least 1.2 V | 1.29 V (ss_hot) | 1.27 V (ss_hot) |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | 0.11 mV (ff_cold) |
+| phase_margin_g1 | at least 55 deg | 73.8 deg (ff_cold) | 72.5 deg (ff_cold) |
+| phase_margin_az | at least 45 deg | 76.1 deg (tt) | 74.6 deg (ss_cold) |
+| supply_current | at most 200 uA | 105 uA | 105 uA |
+| noise_g4, estimate | at most 400 uV (stretch 250) | 215 uV | 222 uV |
+| start_up (project row) | at most 5 us | 1.78 us (ss_hot) | 1.80 us (ss_hot) |
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.098 % | 0.35 % |
 
 The extracted core loses about 0.2 % of gain at gain 4 against the schematic, mostly to wiring from out to sum and on the plates, which adds to Cf (see doc/notes/network-layout-sum-coupling.md).
 
-The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit d37e442 ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0049 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit c403936 ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0052 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
 
-The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.18 and +0.34 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 8.3 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The bench pixel's column sits between 0.59 and 0.90 V after reset and 0.33 to 0.53 V when lit, which leaves the sink at least 167 mV above its 0.15 V compliance (ss_cold, extracted core).
+The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core: output_range_crossed at 1.62 V and 85 C with sf, fs and ff transistors (at least 1.2 V; 1.23 V at fs_hot worst) and read_crossed at sf, 1.62 V, hot and cold (at most 1 %; 0.23 % at sf_hot worst), from its `signoff run` of 2026-12-20 at commit c403936, which ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing (`make crossed`, outside CI).
 
-signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, the datasheet, and two misses at crossed corners (the output range at 1.62 V and 85 C with a skewed process, and the bench pixel's reading at sf). `.ci/run` on a clean clone took 27 minutes on 8 cores on 2026-12-20, most of it for the 150 mismatch samples on the extracted core, and gave the same extracted figures. doc/crossed-corners.md has the benches run outside CI at crossed corners, and doc/design_review.rst the review findings with the runs that cover them.
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.05 and +0.17 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 7.4 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 126 mV above its 0.15 V compliance (ss_cold, extracted core).
+
+signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, and the datasheet. doc/design_review.rst has the review findings with the runs that cover them.
 
 ![Column bench at tt](doc/column_tt.png)
 
-The picture shows the column bench at tt (extracted core, from the same run): two dark frames and a lit one at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
+The picture shows the column bench at tt (extracted core, `make plots` at commit c403936): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
 
 ## Layout
 
-layout/cds_core.py draws cds_core with gdstk, layer by layer, as a column cell of 79.7 x 175.8 um. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches and their drivers are in one row under the array. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
+layout/cds_core.py draws cds_core with gdstk, layer by layer, as a column cell of 79.3 x 180.2 um. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches and their drivers are in one row under the array. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
 
 ![Layout of cds_core](doc/cds_core_layout.png)
 
@@ -90,11 +92,11 @@ Run the whole column reading the bench pixel at typical in both ranges, and draw
 
     make column
 
-Build everything, run the sign-off of the drawn core and of the whole column, and the Python tests (this is what CI runs):
+Build everything, run the sign-off of the drawn core, of the whole column and of the crossed corners that once missed a row, and the Python tests (this is what CI runs):
 
     make check
 
-Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, outside CI. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py).
+Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py).
 
 ## Layout of the repository
 
@@ -106,5 +108,5 @@ Both commands first make a venv in build/ with the pinned packages of requiremen
 | layout/ | the gdstk script that draws cds_core |
 | readout/ | gm/ID tables and the measurement code behind the benches' figures |
 | tests/ | pytest cases of the measurement code, and the planted faults (tests/faults) |
-| signoff/ | sign-off configurations of the column and of the drawn core, the specification's locked limits and the pending list |
+| signoff/ | sign-off configurations of the column, of the drawn core and of the crossed corners, the specification's locked limits and the pending list |
 | doc/ | design review, design notes and the generated pictures |

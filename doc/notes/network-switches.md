@@ -18,6 +18,13 @@ range units, and at the planned width the feedback factor lagged 25 degrees at
 switches were doubled (n 1.68, p 6 um), which leaves 12 degrees there and under
 2 degrees in the gain-1 output range.
 
+Leakage at hot corners with fast pfets. The gain-1 range switch's lvt pmos
+half leaked from out into vcm at gain 4 with out near VDD, and the S_az pmos
+half at L 0.15 leaked from out into sum, at fs, 85 C. The range switch's pmos
+half is now a minimum standard-Vt device, which leaves the gain-1 path to its
+lvt nmos half, and the S_az pmos half has L 0.5 (see the note on the output
+range at hot skewed corners).
+
 ADC sample error. The ADC switch's own charge left the held sample 2.2 mV high
 at 1.4 V at tt (network frame bench). Half-size dummies on the sample side
 bring the sample to within 0.1 mV of out.
