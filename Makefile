@@ -72,6 +72,13 @@ check: all
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
 
+# $(call sim_benches,NAME,BENCHES): every bench of build/NAME/NAME.toml through
+# signoff sim, into build/NAME/results.txt; one failing fails the target
+sim_benches = rm -f build/$(1)/results.txt; \
+	for bench in $(2); do \
+	  $(SIGNOFF) sim build/$(1)/$(1).toml $$bench >> build/$(1)/results.txt 2>&1 || status=1; \
+	done; cat build/$(1)/results.txt; exit $${status:-0}
+
 # The transistor benches at crossed corners, outside CI. The configuration is
 # the benches of signoff/cds.toml under the corners of benches/crossed_corners.toml.
 CROSSED_BENCHES = startup loop offset settle range gain column
@@ -79,10 +86,7 @@ crossed: all
 	@mkdir -p build/crossed
 	{ cat benches/crossed_corners.toml; echo; \
 	  awk '/^\[library\]/ {on = 1} /^# Project rows/ {on = 0} on' signoff/cds.toml; } > build/crossed/crossed.toml
-	rm -f build/crossed/results.txt
-	for bench in $(CROSSED_BENCHES); do \
-	  $(SIGNOFF) sim build/crossed/crossed.toml $$bench >> build/crossed/results.txt 2>&1 || status=1; \
-	done; cat build/crossed/results.txt; exit $${status:-0}
+	$(call sim_benches,crossed,$(CROSSED_BENCHES))
 
 # The transistor benches on the schematic at the four corners, outside CI: the
 # benches of signoff/cds.toml with cds_core simulated from its netlist.
@@ -91,10 +95,7 @@ schematic: all
 	@mkdir -p build/schematic
 	grep -v -E '^\[\[cell\]\]|^name = "cds_core"|^layout = ' signoff/cds.toml \
 	  | awk '/^# Planted faults/ {skip = 1} /^# Project rows/ {skip = 0} !skip' > build/schematic/schematic.toml
-	rm -f build/schematic/results.txt
-	for bench in $(SCHEMATIC_BENCHES); do \
-	  $(SIGNOFF) sim build/schematic/schematic.toml $$bench >> build/schematic/results.txt 2>&1 || status=1; \
-	done; cat build/schematic/results.txt; exit $${status:-0}
+	$(call sim_benches,schematic,$(SCHEMATIC_BENCHES))
 
 # committed pictures, generated here
 plots: column gmid
