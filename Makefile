@@ -11,7 +11,7 @@ RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
 VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp
 COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
 
-.PHONY: all venv gmid rtl layout column signoff test check plots crossed schematic clean
+.PHONY: all venv gmid rtl layout column signoff test check plots crossed schematic sequencer flow clean
 
 all: venv gmid rtl layout
 
@@ -53,6 +53,13 @@ build/layout/cds_core.gds: layout/cds_core.py $(VENV)/.installed
 column: venv rtl
 	$(SIGNOFF) sim signoff/cds.toml column --corner tt
 	$(PYTHON) -m readout.plot_column $(COLUMN_RUN)/column.dat build/column_tt.png
+
+# the sequencer's own bench and reset test, and its stock OpenROAD flow
+sequencer:
+	bash benches/sequencer/run.sh
+
+flow:
+	bash flow/run.sh
 
 signoff: all
 	$(SIGNOFF) run signoff/cds.toml

@@ -48,7 +48,7 @@ xadc out adc_track vdd 0 adc_load
 * column at the reset sample (az falls) and the ADC sample (adc_track falls) as
 * the readout does. It sets the photocurrent of the later frames from that swing
 * and resumes the same run: the co-simulated sequencer cannot start twice.
-save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd vdd#branch pixel_col
+save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
 save xcolumn.xcore.cfb xcolumn.xcore.sum
 stop when time > 4.6u
 tran 2n 27.15u
@@ -79,6 +79,6 @@ let cfb = v(xcolumn.xcore.cfb)
 let sum = v(xcolumn.xcore.sum)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat col sample vcm az adc_track range_q fb cfb sum idd
+wrdata column.dat col sample vcm az adc_track range_q fb cfb sum idd in_track cf_reset pixel_reset
 .endc
 .end

@@ -106,13 +106,22 @@ alter eq_cfb gain = $&gain_cfb
 
 * CDS removes what drifts slower than a frame, so the integrals start at
 * 1 kHz. Each is printed to four stops, so the last decades can be seen.
+* The spectra are written from the density plot, the one before the
+* integrals, and the last stop's overwrite the others.
+set wr_singlescale
+set wr_vecnames
 foreach stop 100meg 1g 10g 100g
   noise v(q) vnoise_input dec 20 1k $stop
   let az_uv = 1e6*onoise_total
   echo "az_charge_uv_$stop = $&az_uv"
+  setplot previous
+  wrdata noise_az.dat onoise_spectrum
   noise v(xtr.xadc.sample) vnoise_input dec 20 1k $stop
   let transfer_uv = 1e6*onoise_total
   echo "transfer_out_uv_$stop = $&transfer_uv"
+  setplot previous
+  wrdata noise_transfer.dat onoise_spectrum
 end
+
 .endc
 .end

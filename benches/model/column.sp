@@ -1,0 +1,42 @@
+CDS column at gain 4, a warm-up frame and two frames at the column steps d1 and d2
+.include ../frame_drive.spice
+.include ../sequencer.spice
+.include ../column_line.spice
+.include ../adc_load.spice
+.include ../../circuits/cds_column.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
+
+* The model bench sets d1 and d2, so each run can take two of its levels.
+* Frame k starts at t0 + k*frame, and the column steps down in its HOLD as in
+* the gain bench.
+.param t0=25.5n frame=4.51u step_at=1.55u back_at=4.51u
+.param level=0.55
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vvcm vcm_source 0 0.2
+rvcm vcm_source vcm_in 10k
+
+vrange range_in 0 {vdd}
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+
+* pixel follower stand-in with its output resistance
+vcolumn source 0 pwl(0 {level}
++ {t0+1*frame+step_at} {level} {t0+1*frame+step_at+20n} {level-d1} {t0+1*frame+back_at} {level-d1} {t0+1*frame+back_at+20n} {level}
++ {t0+2*frame+step_at} {level} {t0+2*frame+step_at+20n} {level-d2} {t0+2*frame+back_at} {level-d2} {t0+2*frame+back_at+20n} {level})
+rsource source pixel_col 6k
+xline pixel_col col column_line
+
+xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xadc out adc_track vdd 0 adc_load
+
+.control
+save col xadc.sample xcolumn.vcm az adc_track range_q
+tran 2n 13.66u
+let sample = v(xadc.sample)
+let vcm = v(xcolumn.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata column.dat col sample vcm az adc_track range_q
+.endc
+.end

@@ -1,0 +1,74 @@
+Effective capacitor ratio of each range from the charge into sum, switches in the transfer state
+.include ../../circuits/cds_core.spice
+.include ../../circuits/bias.spice
+
+vdd vdd 0 {vdd}
+vhigh hi 0 {vdd}
+vlow lo 0 0
+
+* One core in each range, with its own bias. In transfer S_in joins the input
+* plate to col and S_fb joins cfb to out. sum is held at VCM by vsum, out and the
+* OTA output by vout, and col by vcol, each at a level inside its range. The
+* current in vsum is the charge per volt that each plate brings to sum, through
+* the real switches and every wire of the extraction.
+iref4 vdd iref4 10u
+vvcm4 vcm_source4 0 0.2
+rvcm4 vcm_source4 vcm_in4 10k
+xbias4 iref4 vcm_in4 vcm4 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 vdd 0 bias
+xcore4 col4 out4 out4 vcm4 hi lo hi lo hi vbp4 vcasp4 vcasn4 vabp4 vabn4 vdd 0 cds_core
+vcol4 col4 0 dc 0.4 ac 0
+vout4 out4 0 dc 0.8 ac 0
+esum4 sum_level4 0 vcm4 0 1
+vsum4 xcore4.sum sum_level4 dc 0 ac 0
+
+iref1 vdd iref1 10u
+vvcm1 vcm_source1 0 0.2
+rvcm1 vcm_source1 vcm_in1 10k
+xbias1 iref1 vcm_in1 vcm1 vbn1 vbc1 vbp1 vcasn1 vcasp1 vabn1 vabp1 vdd 0 bias
+xcore1 col1 out1 out1 vcm1 lo lo hi lo hi vbp1 vcasp1 vcasn1 vabp1 vabn1 vdd 0 cds_core
+vcol1 col1 0 dc 0.4 ac 0
+vout1 out1 0 dc 0.35 ac 0
+esum1 sum_level1 0 vcm1 0 1
+vsum1 xcore1.sum sum_level1 dc 0 ac 0
+
+.control
+* 100 kHz: every switch and the VCM link are settled, leakage is in the real part
+let omega = 2*pi*1e5
+
+alter vcol4 acmag = 1
+alter vcol1 acmag = 1
+ac lin 1 100k 100k
+let cin4 = imag(i(vsum4))/omega
+let cin1 = imag(i(vsum1))/omega
+
+alter vcol4 acmag = 0
+alter vcol1 acmag = 0
+alter vout4 acmag = 1
+alter vout1 acmag = 1
+ac lin 1 100k 100k
+let cf4 = imag(i(vsum4))/omega
+let cf1 = imag(i(vsum1))/omega
+
+* total capacitance at sum, with the plates held
+alter vout4 acmag = 0
+alter vout1 acmag = 0
+alter vsum4 acmag = 1
+alter vsum1 acmag = 1
+ac lin 1 100k 100k
+let ctot4 = -imag(i(vsum4))/omega
+let ctot1 = -imag(i(vsum1))/omega
+
+let cin_g4_ff = 1e15*ac1.cin4
+let cf_g4_ff = 1e15*ac2.cf4
+let ctot_g4_ff = 1e15*ctot4
+let cin_g1_ff = 1e15*ac1.cin1
+let cf_g1_ff = 1e15*ac2.cf1
+let ctot_g1_ff = 1e15*ctot1
+echo "cin_g4_ff = $&cin_g4_ff"
+echo "cf_g4_ff = $&cf_g4_ff"
+echo "ctot_g4_ff = $&ctot_g4_ff"
+echo "cin_g1_ff = $&cin_g1_ff"
+echo "cf_g1_ff = $&cf_g1_ff"
+echo "ctot_g1_ff = $&ctot_g1_ff"
+.endc
+.end

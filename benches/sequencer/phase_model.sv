@@ -1,0 +1,82 @@
+// Behavioural model of the sequencer's phase table, as a list of edges per count
+
+`timescale 1ns / 1ps
+
+module phase_model #(
+    parameter int RESET_COUNTS    = 100,
+    parameter int SAMPLE_COUNTS   = 50,
+    parameter int HOLD_COUNTS     = 200,
+    parameter int TRANSFER_COUNTS = 100
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic range_in,
+    output logic pixel_reset,
+    output logic pixel_select,
+    output logic az,
+    output logic in_track,
+    output logic cf_reset,
+    output logic fb,
+    output logic adc_track,
+    output logic range_q,
+    output int   count
+);
+
+    // Window boundaries in counts of 10 ns
+    localparam int S = RESET_COUNTS + SAMPLE_COUNTS;
+    localparam int T = S + HOLD_COUNTS;
+    localparam int N = T + TRANSFER_COUNTS;
+    localparam int FRAME_COUNTS = N + 1;
+    localparam int FB_OPEN = 25;
+    localparam int CF_RESET_CLOSE = FB_OPEN + 1;
+
+    // Reset parks the phases as at the start of RESET, with the pixel
+    // deselected and the range cleared. count is -1 until the first edge,
+    // which opens a frame at count 0.
+    task automatic park();
+        pixel_reset  = 1'b1;
+        pixel_select = 1'b0;
+        az           = 1'b1;
+        in_track     = 1'b1;
+        cf_reset     = 1'b0;
+        fb           = 1'b1;
+        adc_track    = 1'b0;
+        range_q      = 1'b0;
+        count        = -1;
+    endtask
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            park();
+        end else begin
+            count = (count + 1) % FRAME_COUNTS;
+            pixel_select = 1'b1;
+
+            // RESET
+            if (count == 0) begin
+                pixel_reset = 1'b1;
+                az          = 1'b1;
+                range_q     = range_in;
+            end
+            if (count == FB_OPEN) fb = 1'b0;
+            if (count == CF_RESET_CLOSE) cf_reset = 1'b1;
+
+            // SAMPLE
+            if (count == RESET_COUNTS) pixel_reset = 1'b0;
+            if (count == S) az = 1'b0;
+            if (count == S + 2) begin
+                in_track = 1'b0;
+                cf_reset = 1'b0;
+            end
+            if (count == S + 3) fb = 1'b1;
+
+            // TRANSFER
+            if (count == T) begin
+                in_track  = 1'b1;
+                adc_track = 1'b1;
+            end
+            if (count == N) adc_track = 1'b0;
+        end
+    end
+
+endmodule

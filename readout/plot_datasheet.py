@@ -1,0 +1,275 @@
+"""Typical curves of the datasheet, drawn from the run folders of one signoff run."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from readout import frames, loop, span, waves
+
+LOOPS = {"loop_1": "gain-1 range loop", "loop_5": "follower", "loop_2": "auto-zero, gain 4",
+         "loop_3": "auto-zero, gain 1", "loop_4": "gain-4 loop, mid-scale"}
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+GAIN_LIMIT_PCT = 1.0
+OFFSET_LIMIT_MV = 6.0
+WIDEST_STOP = 1e11
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def finish(figure, png):
+    for axis in figure.axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    pyplot().close(figure)
+    print(f"drew {png}")
+
+
+def run_folder(spec, bench, point):
+    folder = spec / bench / point
+    if not folder.is_dir():
+        raise waves.WaveError(f"no run folder {folder}")
+    return folder
+
+
+def printed(text, name):
+    """The one value printed as 'name = number' in a log."""
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+    if len(values) != 1:
+        raise waves.WaveError(f"{name}: printed {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise waves.WaveError(f"{name}: '{values[0]}' is not a number") from None
+    if not np.isfinite(value):
+        raise waves.WaveError(f"{name} is not finite")
+    return value
+
+
+def offset_samples(spec):
+    """Offsets of the mismatch samples in mV, by corner, from each sample's post log."""
+    found = {}
+    for folder in sorted((spec / "offset").glob("*_sample_*")):
+        corner = re.match(r"(.+?)_vdd_[\d.]+_sample_\d+$", folder.name)
+        if not corner:
+            raise waves.WaveError(f"unexpected sample folder {folder.name}")
+        log = folder / "post.log"
+        if not log.is_file():
+            raise waves.WaveError(f"no post log in {folder}")
+        found.setdefault(corner[1], []).append(printed(log.read_text(), "offset_mv"))
+    if not found:
+        raise waves.WaveError(f"no mismatch samples under {spec / 'offset'}")
+    return found
+
+
+def model_columns(path):
+    """Gain error (%), offset (mV) and pass of each column the model drew."""
+    if not path.is_file():
+        raise waves.WaveError(f"no model columns file {path}")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise waves.WaveError(f"{path}: no columns")
+    try:
+        gain = np.array([float(row["gain_error_pct"]) for row in rows])
+        offset = np.array([float(row["offset_mv"]) for row in rows])
+        passed = np.array([int(row["pass"]) for row in rows]).astype(bool)
+    except (KeyError, ValueError) as error:
+        raise waves.WaveError(f"{path}: unreadable column ({error})") from None
+    return gain, offset, passed
+
+
+# curves
+
+def settling(spec, png):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for corner in CORNERS:
+        record = waves.load(run_folder(spec, "settle", corner) / "settle.dat")
+        time, out = waves.column(record, "time"), waves.column(record, "sample")
+        frame = frames.pick(frames.find(record), [1])[0]
+        window = (time >= frame.transfer - 0.1e-6) & (time <= frame.transfer + 2e-6)
+        final = waves.at(time, out, frame.transfer + 5e-6)
+        start = waves.at(time, out, frame.transfer)
+        after = (time - frame.transfer)[window] * 1e6
+        axes[0].plot(after, out[window], label=corner)
+        error = np.abs(out[window] - final) / abs(final - start) * 100
+        axes[1].semilogy(after, np.maximum(error, 1e-5), label=corner)
+    axes[0].set_xlabel("time after transfer starts (us)")
+    axes[0].set_ylabel("ADC sample (V)")
+    axes[1].axhline(0.1, color="k", lw=0.8, ls="--")
+    axes[1].axvline(1.0, color="k", lw=0.8, ls=":")
+    axes[1].set_ylim(1e-4, 200)
+    axes[1].set_xlabel("time after transfer starts (us)")
+    axes[1].set_ylabel("error against 5 us (% of step)")
+    axes[1].legend(fontsize=7)
+    finish(figure, png)
+
+
+def incremental_gain(spec, png):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=80)
+    for corner in CORNERS:
+        record = waves.load(run_folder(spec, "range", f"{corner}_vdd_1.62") / "range.dat")
+        time = waves.column(record, "time")
+        adc = waves.column(record, "adc_track")
+        starts = waves.crossings(time, adc, frames.logic_level(adc), 1)
+        if len(starts) != 1:
+            raise waves.WaveError(f"range at {corner}: {len(starts)} transfers")
+        ramp = (time >= starts[0] + 0.5e-6) & (time <= starts[0] + 19.2e-6)
+        vcm = float(np.mean(waves.column(record, "vcm")[ramp]))
+        levels, gains = span.incremental_gain(waves.column(record, "col")[ramp], waves.column(record, "out")[ramp])
+        axis.plot(levels - vcm, gains, label=f"{corner}, 1.62 V")
+    axis.axhspan(4 * (1 - span.TOLERANCE), 4 * (1 + span.TOLERANCE), color="g", alpha=0.1)
+    axis.axvline(1.2, color="k", lw=0.8, ls="--")
+    axis.set_ylim(3.8, 4.1)
+    axis.set_xlim(-0.1, 1.6)
+    axis.set_xlabel("output above VCM (V)")
+    axis.set_ylabel("incremental gain")
+    axis.legend(fontsize=7, loc="lower left")
+    finish(figure, png)
+
+
+def loop_gains(spec, png):
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.8), dpi=80, sharex=True)
+    folder = run_folder(spec, "loop", "tt")
+    for name, label in LOOPS.items():
+        record = waves.load(folder / name)
+        freq = waves.column(record, "frequency")
+        gain = loop.tian(waves.column(record, "tv_re") + 1j * waves.column(record, "tv_im"),
+                         waves.column(record, "ti_re") + 1j * waves.column(record, "ti_im"))
+        margin, _ = loop.phase_margin(freq, gain)
+        axes[0].semilogx(freq, 20 * np.log10(np.abs(gain)), label=f"{label}, {margin:.0f} deg")
+        axes[1].semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))
+    axes[0].axhline(0, color="k", lw=0.8)
+    axes[0].set_ylabel("|T| (dB)")
+    axes[0].legend(fontsize=7)
+    axes[1].axhline(-180, color="k", lw=0.8)
+    axes[1].set_ylabel("phase of T (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    finish(figure, png)
+
+
+def noise(spec, png, gain=4):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    folder = run_folder(spec, "noise", "tt")
+    parts = (("noise_az.dat", 1, "charge stored at the end of auto-zero"),
+             ("noise_transfer.dat", gain, "transfer, ADC sample / 4"))
+    total, scale = 0, None
+    for name, divide, label in parts:
+        record = waves.load(folder / name)
+        freq = waves.column(record, "frequency")
+        if scale is not None and (len(freq) != len(scale) or not np.allclose(freq, scale, rtol=1e-6)):
+            raise waves.WaveError(f"{name}: its frequencies differ from the other part's")
+        if freq[-1] < 0.99 * WIDEST_STOP:
+            raise waves.WaveError(f"{name} ends at {freq[-1]:.3g} Hz, short of the widest integral")
+        scale = freq
+        density = waves.column(record, "onoise_spectrum") / divide
+        power = np.concatenate(([0], np.cumsum(np.diff(freq) * 0.5 * (density[1:] ** 2 + density[:-1] ** 2))))
+        axes[0].loglog(freq, density * 1e9, label=label)
+        axes[1].semilogx(freq, np.sqrt(power) * 1e6, label=label)
+        total = total + power
+    axes[1].semilogx(freq, np.sqrt(total) * 1e6, "k", label="both")
+    axes[0].set_xlabel("frequency (Hz)")
+    axes[0].set_ylabel("at the column (nV/sqrt(Hz))")
+    axes[1].set_xlabel("integrated from 1 kHz to (Hz)")
+    axes[1].set_ylabel("at the column (uV rms)")
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=7)
+    finish(figure, png)
+
+
+def offset_histogram(spec, model_csv, png):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    samples = offset_samples(spec)
+    for corner, values in samples.items():
+        axes[0].hist(values, bins=12, histtype="step", label=f"{corner}, {len(values)} samples")
+    axes[0].set_xlabel("output offset (mV)")
+    axes[0].set_ylabel("samples")
+    axes[0].set_title("transistor column, gain 4, 1.62 V", fontsize=8)
+    axes[0].legend(fontsize=7)
+    _, offset, _ = model_columns(model_csv)
+    axes[1].hist(offset, bins=40, color="C4")
+    for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
+        axes[1].axvline(edge, color="k", lw=0.8, ls="--")
+    axes[1].set_xlabel("output offset (mV)")
+    axes[1].set_ylabel("columns")
+    axes[1].set_title(f"model, {len(offset)} columns, tt at 1.62 V", fontsize=8)
+    finish(figure, png)
+
+
+def row_yield(model_csv, png):
+    plt = pyplot()
+    gain, offset, passed = model_columns(model_csv)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=80)
+    axis.plot(offset[passed], gain[passed], ".", ms=3, label=f"pass, {passed.sum()}")
+    axis.plot(offset[~passed], gain[~passed], "x", ms=4, color="C3", label=f"fail, {(~passed).sum()}")
+    axis.add_patch(pyplot().Rectangle((-OFFSET_LIMIT_MV, -GAIN_LIMIT_PCT), 2 * OFFSET_LIMIT_MV, 2 * GAIN_LIMIT_PCT,
+                                      fill=False, ls="--", lw=0.8))
+    axis.set_xlabel("output offset (mV)")
+    axis.set_ylabel("gain error at gain 4 (%)")
+    axis.set_title(f"model, {len(gain)} columns at 1.62 V: {100 * passed.mean():.1f} % pass", fontsize=8)
+    axis.legend(fontsize=7)
+    finish(figure, png)
+
+
+def timing(spec, png, frame_index=4):
+    plt = pyplot()
+    record = waves.load(run_folder(spec, "column", "tt") / "column.dat")
+    time = waves.column(record, "time")
+    found = frames.find(record)
+    frame, following = frames.pick(found, [frame_index, frame_index + 1])
+    start = frame.reset_sample - 1.6e-6
+    stop = following.reset_sample - 1.2e-6
+    window = (time >= start) & (time <= stop)
+    names = ("pixel_reset", "az", "in_track", "cf_reset", "fb", "adc_track")
+    figure, axes = plt.subplots(2, 1, figsize=(8, 4.6), dpi=80, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    shown = (time[window] - start) * 1e6
+    for row, name in enumerate(names):
+        level = waves.column(record, name)[window]
+        high = frames.logic_level(waves.column(record, name))
+        axes[0].plot(shown, row * 1.5 + (level > high), drawstyle="steps-post")
+    axes[0].set_yticks([row * 1.5 + 0.5 for row in range(len(names))], names, fontsize=8)
+    axes[1].plot(shown, waves.column(record, "col")[window], label="column")
+    axes[1].plot(shown, waves.column(record, "sample")[window], label="ADC sample")
+    axes[1].set_ylabel("V")
+    axes[1].set_xlabel("time (us)")
+    axes[1].legend(fontsize=7)
+    finish(figure, png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/cds", help="folder of a signoff run of signoff/cds.toml")
+    parser.add_argument("--out", default="doc/figures")
+    args = parser.parse_args(argv)
+
+    def measure():
+        spec, out = Path(args.run) / "spec", Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        model_csv = run_folder(spec, "model", "tt_vdd_1.62") / "model_columns.csv"
+        timing(spec, out / "timing.png")
+        settling(spec, out / "settling.png")
+        incremental_gain(spec, out / "incremental_gain.png")
+        loop_gains(spec, out / "loop_gain.png")
+        noise(spec, out / "noise.png")
+        offset_histogram(spec, model_csv, out / "offset_histogram.png")
+        row_yield(model_csv, out / "row_yield.png")
+
+    return waves.post("datasheet plots", measure, KeyError)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
