@@ -109,6 +109,7 @@ plots: column gmid
 	cp build/column_tt.png doc/column_tt.png
 	cp build/gmid/gmid.png doc/gmid.png
 	$(PYTHON) layout/cds_core.py --gds build/layout/cds_core.gds --png doc/cds_core_layout.png
+	$(PYTHON) -m readout.plot_datasheet --run build/signoff/cds --out doc/figures
 
 clean:
 	rm -rf build

@@ -72,7 +72,7 @@ was), and the bench or test that now covers it.
      - major
      - The model is to take the effective ratio from a block simulation and
        split injection into fixed and proportional parts.
-     - model_agreement, once the model bench is built (signoff/pending)
+     - model bench; model_agreement (0.076 mV at tt, extracted core)
    * - 7
      - Continuous light at 3 to 4 times full scale discharges the pixel
        during SAMPLE, so the reset sample drops and the frame reads dark.
@@ -94,15 +94,15 @@ was), and the bench or test that now covers it.
      - minor
      - adc_track falls at N, and az and the pixel reset rise at N+1, each on a
        register. Case 14 later moved fb and cf_reset.
-     - column bench; the sequencer's own bench is not built yet
-       (signoff/pending)
+     - column bench; the sequencer's own bench checks the order at N and
+       N+1; logic_bench
    * - 10
      - Range pin changed during HOLD. The range units' plates float and that
        frame reads off by -0.15 to +1.07 V.
      - minor
      - The sequencer latches the range at the start of RESET.
-     - a mid-frame range change in the sequencer's own bench, which is not
-       built yet (signoff/pending)
+     - a range change in the middle of HOLD in the sequencer's own bench;
+       logic_bench
    * - 11
      - Input pair at ss_cold. The pfet_01v8 Vsg is near 1.15 V, which leaves
        about 0.1 V for the tail.
@@ -149,7 +149,8 @@ was), and the bench or test that now covers it.
      - az and the pixel reset rise on the count after adc_track falls, with fb
        still on, so the OTA clears Cf. fb falls 250 ns into RESET and cf_reset
        rises one count later.
-     - column bench's vcm_kick_mv and cf_residue_mv at every corner
+     - column bench's vcm_kick_mv and cf_residue_mv at every corner; the
+       sequencer's own bench checks the order (logic_bench)
    * - 15
      - Clearing Cf in one count at ss_cold. S_az's nmos half cuts off near
        0.8 V and the OTA slews 0.08 to 0.13 V a count, so charge is left when

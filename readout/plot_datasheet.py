@@ -72,20 +72,22 @@ def offset_samples(spec):
 
 
 def model_columns(path):
-    """Gain error (%), offset (mV) and pass of each column the model drew."""
+    """Gain errors (%), offsets (mV) in each range, and pass, of every column the model drew."""
     if not path.is_file():
         raise waves.WaveError(f"no model columns file {path}")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise waves.WaveError(f"{path}: no columns")
+    names = ("gain_error_g1_pct", "gain_error_g4_pct", "offset_g1_mv", "offset_g4_mv")
     try:
-        gain = np.array([float(row["gain_error_pct"]) for row in rows])
-        offset = np.array([float(row["offset_mv"]) for row in rows])
-        passed = np.array([int(row["pass"]) for row in rows]).astype(bool)
-    except (KeyError, ValueError) as error:
+        columns = {name: np.array([float(row[name]) for row in rows]) for name in names}
+        columns["pass"] = np.array([int(row["pass"]) for row in rows]).astype(bool)
+    except (KeyError, ValueError, TypeError) as error:
         raise waves.WaveError(f"{path}: unreadable column ({error})") from None
-    return gain, offset, passed
+    if not all(np.all(np.isfinite(columns[name])) for name in names):
+        raise waves.WaveError(f"{path}: values that are not finite")
+    return columns
 
 
 # curves
@@ -192,36 +194,37 @@ def noise(spec, png, gain=4):
 
 def offset_histogram(spec, model_csv, png):
     plt = pyplot()
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=80)
     samples = offset_samples(spec)
+    model = model_columns(model_csv)["offset_g4_mv"]
+    everything = np.concatenate([model, *map(np.asarray, samples.values())])
+    bins = np.linspace(everything.min(), everything.max(), 16)
+    axis.hist(model, bins=bins, density=True, color="C7", alpha=0.5,
+              label=f"model, tt, {len(model)} columns, sigma {np.std(model):.3f} mV")
     for corner, values in samples.items():
-        axes[0].hist(values, bins=12, histtype="step", label=f"{corner}, {len(values)} samples")
-    axes[0].set_xlabel("output offset (mV)")
-    axes[0].set_ylabel("samples")
-    axes[0].set_title("transistor column, gain 4, 1.62 V", fontsize=8)
-    axes[0].legend(fontsize=7)
-    _, offset, _ = model_columns(model_csv)
-    axes[1].hist(offset, bins=40, color="C4")
-    for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
-        axes[1].axvline(edge, color="k", lw=0.8, ls="--")
-    axes[1].set_xlabel("output offset (mV)")
-    axes[1].set_ylabel("columns")
-    axes[1].set_title(f"model, {len(offset)} columns, tt at 1.62 V", fontsize=8)
+        axis.hist(values, bins=bins, density=True, histtype="step", lw=1.2,
+                  label=f"transistors, {corner}, {len(values)} samples, sigma {np.std(values, ddof=1):.3f} mV")
+    axis.set_xlabel("output offset at gain 4, 1.62 V (mV)")
+    axis.set_ylabel("density (1/mV)")
+    axis.legend(fontsize=7)
     finish(figure, png)
 
 
 def row_yield(model_csv, png):
     plt = pyplot()
-    gain, offset, passed = model_columns(model_csv)
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=80)
-    axis.plot(offset[passed], gain[passed], ".", ms=3, label=f"pass, {passed.sum()}")
-    axis.plot(offset[~passed], gain[~passed], "x", ms=4, color="C3", label=f"fail, {(~passed).sum()}")
-    axis.add_patch(pyplot().Rectangle((-OFFSET_LIMIT_MV, -GAIN_LIMIT_PCT), 2 * OFFSET_LIMIT_MV, 2 * GAIN_LIMIT_PCT,
-                                      fill=False, ls="--", lw=0.8))
-    axis.set_xlabel("output offset (mV)")
-    axis.set_ylabel("gain error at gain 4 (%)")
-    axis.set_title(f"model, {len(gain)} columns at 1.62 V: {100 * passed.mean():.1f} % pass", fontsize=8)
-    axis.legend(fontsize=7)
+    columns = model_columns(model_csv)
+    passed = columns["pass"]
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=80)
+    for axis, gain in zip(axes, (4, 1)):
+        offset, error = columns[f"offset_g{gain}_mv"], columns[f"gain_error_g{gain}_pct"]
+        axis.plot(offset[passed], error[passed], ".", ms=3, label=f"pass, {passed.sum()}")
+        axis.plot(offset[~passed], error[~passed], "x", ms=4, color="C3", label=f"fail, {(~passed).sum()}")
+        axis.add_patch(plt.Rectangle((-OFFSET_LIMIT_MV, -GAIN_LIMIT_PCT), 2 * OFFSET_LIMIT_MV, 2 * GAIN_LIMIT_PCT,
+                                     fill=False, ls="--", lw=0.8))
+        axis.set_xlabel(f"output offset at gain {gain} (mV)")
+        axis.set_ylabel(f"gain error at gain {gain} (%)")
+        axis.legend(fontsize=7)
+    figure.suptitle(f"model, {len(passed)} columns at 1.62 V: {100 * passed.mean():.1f} % pass in both ranges", fontsize=9)
     finish(figure, png)
 
 

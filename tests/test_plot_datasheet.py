@@ -41,17 +41,23 @@ def test_offset_samples_fail_with_no_samples(tmp_path):
         plot_datasheet.offset_samples(tmp_path)
 
 
+HEADER = "column,gain_error_g1_pct,gain_error_g4_pct,offset_g1_mv,offset_g4_mv,pass\n"
+
+
 def test_model_columns_read_each_column(tmp_path):
     path = tmp_path / "model_columns.csv"
-    path.write_text("column,gain_error_pct,offset_mv,pass\n0,0.2,-1.5,1\n1,1.4,0.5,0\n")
-    gain, offset, passed = plot_datasheet.model_columns(path)
-    assert list(gain) == [0.2, 1.4]
-    assert list(offset) == [-1.5, 0.5]
-    assert list(passed) == [True, False]
+    path.write_text(HEADER + "0,-0.1,0.2,0.3,-1.5,1\n1,0.05,1.4,-0.2,0.5,0\n")
+    columns = plot_datasheet.model_columns(path)
+    assert list(columns["gain_error_g4_pct"]) == [0.2, 1.4]
+    assert list(columns["gain_error_g1_pct"]) == [-0.1, 0.05]
+    assert list(columns["offset_g4_mv"]) == [-1.5, 0.5]
+    assert list(columns["offset_g1_mv"]) == [0.3, -0.2]
+    assert list(columns["pass"]) == [True, False]
 
 
-@pytest.mark.parametrize("text", ["column,gain_error_pct,offset_mv,pass\n", "column,gain_error_pct,offset_mv\n0,0.2,1\n",
-                                  "column,gain_error_pct,offset_mv,pass\n0,x,1,1\n"])
+@pytest.mark.parametrize("text", [HEADER, HEADER.replace(",pass", "") + "0,0.1,0.2,0.3,1\n",
+                                  HEADER + "0,0.1,x,0.3,1,1\n", HEADER + "0,0.1,nan,0.3,1,1\n",
+                                  HEADER + "0,0.1,0.2\n"])
 def test_model_columns_refuse_an_empty_or_garbled_file(tmp_path, text):
     path = tmp_path / "model_columns.csv"
     path.write_text(text)

@@ -46,7 +46,7 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `make schematic` of 2026-12-20 at commit c403936, which runs every bench of signoff/cds.toml through `signoff sim` with cds_core simulated from its netlist. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at the same commit, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. That run ended SIGNOFF OPEN, with only the rows of the parts that are not built yet open, and the planted fault that draws Cf as two units failed gain_error_g4, as it must.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `make schematic` of 2026-12-20 at commit c403936, which runs every bench of signoff/cds.toml through `signoff sim` with cds_core simulated from its netlist. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 4fc5568, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. The circuits and the layout are the same at both commits, and the transistor figures of that run equal those of the run at c403936. It ended SIGNOFF PASS. Its three planted faults each failed their row, as they must: Cf drawn as two units failed gain_error_g4, S_fb drawn as its nmos half alone failed model_agreement (404 mV), and a sequencer that releases az on the same count as in_track failed logic_bench (252 failures).
 
 | Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
@@ -64,6 +64,21 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 | start_up (project row) | at most 5 us | 1.78 us (ss_hot) | 1.80 us (ss_hot) |
 | gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.098 % | 0.35 % |
 
+The model and the sequencer are judged at tt alone, in the same run at commit 4fc5568.
+
+| Row | Limit | Figure |
+|---|---|---|
+| model_agreement, model against the extracted core, settled gain-4 output | at most 2 mV | 0.076 mV |
+| model_inl_g1 (stretch) | at most 0.05 % of full scale | 0.0002 % |
+| row_yield (stretch), 1024 columns of the model at 1.62 V | printed | 100 % |
+| logic_bench, failures of the sequencer's self-checking bench | 0 | 0 |
+| logic_reset, unknown outputs after reset | 0 | 0 |
+| flow_violations, after the stock OpenROAD flow | 0 | 0 |
+| flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.39 ns |
+| flow_hold, likewise | at least 0 ns | 0.26 ns |
+
+The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. Its offset sigma under mismatch (0.041 mV at gain 4) is less than half the offset bench's, because it draws only the thresholds of S_az and of the OTA's matched pairs.
+
 The extracted core loses about 0.2 % of gain at gain 4 against the schematic, mostly to wiring from out to sum and on the plates, which adds to Cf (see doc/notes/network-layout-sum-coupling.md).
 
 The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit c403936 ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0052 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
@@ -72,7 +87,9 @@ The crossings of process, supply and temperature that once missed a row stay as 
 
 The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.05 and +0.17 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 7.4 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 126 mV above its 0.15 V compliance (ss_cold, extracted core).
 
-signoff/pending lists what is still open: the model and its rows, the sequencer's own bench, reset test and flow, their faults, and the datasheet. `.ci/run` on a clean clone of commit dab31a1 took 12 minutes on 8 cores on 2026-12-20 (695 s) and gave the same figures. doc/design_review.rst has the review findings with the runs that cover them.
+signoff/pending is empty: every row of the specification is met and every part is built. RELEASE_TEXT doc/design_review.rst has the review findings with the runs that cover them.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 
 ![Column bench at tt](doc/column_tt.png)
 
@@ -96,17 +113,19 @@ Build everything, run the sign-off of the drawn core, of the whole column and of
 
     make check
 
-Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py).
+Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | the IP's subcircuits, one block a file |
-| benches/ | ngspice decks, one for every figure of the specification, and the bench parts (pixel, column line, ADC load, sequencer under co-simulation) |
+| benches/ | ngspice decks, one for every figure of the specification, the bench parts (pixel, column line, ADC load, sequencer under co-simulation), the model's block decks (benches/model) and the sequencer's Icarus benches (benches/sequencer) |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| model/ | the Python model of the column, its block simulations and the row yield |
+| flow/ | the sequencer's configuration, SDC and script for the stock OpenROAD flow |
 | layout/ | the gdstk script that draws cds_core |
 | readout/ | gm/ID tables and the measurement code behind the benches' figures |
-| tests/ | pytest cases of the measurement code, and the planted faults (tests/faults) |
+| tests/ | pytest cases of the measurement code and the model, and the planted faults (tests/faults) |
 | signoff/ | sign-off configurations of the column, of the drawn core and of the crossed corners, the specification's locked limits and the pending list |
-| doc/ | design review, design notes and the generated pictures |
+| doc/ | datasheet, design review, design notes and the generated pictures |

@@ -8,5 +8,6 @@ Cause: noise on vcasp and vcasn couples into the folded-cascode nodes and
 reaches the output above the GBW, where the loop no longer suppresses it.
 
 Fix: 0.4 pF of MIM decoupling on each line in the bias block, referred to the
-rail its cascodes sit on. The follower noise fell to 0.37 mV rms. It is still
-the largest term of the noise row, which stays open (signoff/pending).
+rail its cascodes sit on. The follower noise fell to 0.37 mV rms. It was then
+still the largest term of the noise row; the later fixes that met the row are
+in noise-estimate.md and ota-noise.md.
