@@ -87,7 +87,7 @@ The crossings of process, supply and temperature that once missed a row stay as 
 
 The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.05 and +0.17 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 7.4 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 126 mV above its 0.15 V compliance (ss_cold, extracted core).
 
-signoff/pending is empty: every row of the specification is met and every part is built. RELEASE_TEXT doc/design_review.rst has the review findings with the runs that cover them.
+signoff/pending is empty: every row of the specification is met and every part is built. `signoff run --release` of 2026-12-20 at commit 522de07 ended SIGNOFF PASS on each configuration: signoff/cds.toml (every row and its three faults, 787 s), signoff/cds_core.toml (84 s) and signoff/crossed.toml (75 s). No row stands open and none is out of reach, and the figures equal those of the run at 4fc5568 above. doc/design_review.rst has the review findings with the runs that cover them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 
