@@ -39,6 +39,9 @@ proportional to out - VCM. Each term is one function of model/terms.py.
 | ADC sample step | frame.sp | sample minus out in a dark and a lit gain-4 frame (out 1.2 V above VCM) |
 | noise | benches/noise.sp | stored auto-zero charge and transfer sample, as in the noise row |
 
+Every figure here comes from the model bench in `signoff run signoff/cds.toml`
+of 2026-12-20 at commit 4fc5568, on the extracted core.
+
 The ratio deck sees every wire of the extraction on the plates. At tt it gives
 Cin = 1021.1 fF and Cf = 256.0 fF at gain 4, so the ratio is 3.989 (0.27 %
 low), which is most of the gain error of the transistor column. A0 is about
@@ -55,7 +58,7 @@ The transistor column is benches/model/column.sp, the gain bench's column with
 the sequencer under co-simulation, in two runs of a dark warm-up frame and two
 readings each. The model takes the column step from the transistor record, read
 20 ns before az and adc_track fall, away from their kicks. Extracted core, bias
-and sink from their netlists, model bench of 2026-12-20:
+and sink from their netlists, in that run:
 
 | Column step (mV) | tt, 1.8 V: transistors (mV) | model (mV) | tt, 1.62 V: transistors (mV) | model (mV) |
 |---|---|---|---|---|
@@ -98,7 +101,7 @@ in both ranges. The model bench at tt and 1.62 V gives:
 | yield of the row | 100 % | |
 
 The model's offset sigma is less than half the offset bench's 0.09 to 0.11 mV
-(30 mismatch samples at 1.62 V). The model draws only the thresholds named
+(30 mismatch samples at 1.62 V, offset bench of the same run). The model draws only the thresholds named
 above and leaves the ADC switch out, and we have not traced the rest of the
 difference. Both are far inside 6 mV. The bench writes model_columns.csv, inl_g1.csv and agreement.csv
 into its run folder for the datasheet.
