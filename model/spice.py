@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+from readout import waves
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -124,13 +124,7 @@ def run_all(jobs, folder):
 
 def printed(log, name):
     """The one value a deck printed as 'name = number'."""
-    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(values) != 1:
-        raise SimulationError(f"{name}: printed {len(values)} times, expected once")
     try:
-        value = float(values[0])
-    except ValueError:
-        raise SimulationError(f"{name}: '{values[0]}' is not a number") from None
-    if not np.isfinite(value):
-        raise SimulationError(f"{name} is not finite")
-    return value
+        return waves.printed(log, name)
+    except waves.WaveError as error:
+        raise SimulationError(str(error)) from None

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readout import frames, loop, span, waves
+from readout import frames, loop, settle, span, waves
 
 LOOPS = {"loop_1": "gain-1 range loop", "loop_5": "follower", "loop_2": "auto-zero, gain 4",
          "loop_3": "auto-zero, gain 1", "loop_4": "gain-4 loop, mid-scale"}
@@ -41,20 +41,6 @@ def run_folder(spec, bench, point):
     return folder
 
 
-def printed(text, name):
-    """The one value printed as 'name = number' in a log."""
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(values) != 1:
-        raise waves.WaveError(f"{name}: printed {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise waves.WaveError(f"{name}: '{values[0]}' is not a number") from None
-    if not np.isfinite(value):
-        raise waves.WaveError(f"{name} is not finite")
-    return value
-
-
 def offset_samples(spec):
     """Offsets of the mismatch samples in mV, by corner, from each sample's post log."""
     found = {}
@@ -65,7 +51,7 @@ def offset_samples(spec):
         log = folder / "post.log"
         if not log.is_file():
             raise waves.WaveError(f"no post log in {folder}")
-        found.setdefault(corner[1], []).append(printed(log.read_text(), "offset_mv"))
+        found.setdefault(corner[1], []).append(waves.printed(log.read_text(), "offset_mv"))
     if not found:
         raise waves.WaveError(f"no mismatch samples under {spec / 'offset'}")
     return found
@@ -100,7 +86,7 @@ def settling(spec, png):
         time, out = waves.column(record, "time"), waves.column(record, "sample")
         frame = frames.pick(frames.find(record), [1])[0]
         window = (time >= frame.transfer - 0.1e-6) & (time <= frame.transfer + 2e-6)
-        final = waves.at(time, out, frame.transfer + 5e-6)
+        final = waves.at(time, out, frame.transfer + settle.LATE)
         start = waves.at(time, out, frame.transfer)
         after = (time - frame.transfer)[window] * 1e6
         axes[0].plot(after, out[window], label=corner)
@@ -109,7 +95,7 @@ def settling(spec, png):
     axes[0].set_xlabel("time after transfer starts (us)")
     axes[0].set_ylabel("ADC sample (V)")
     axes[1].axhline(0.1, color="k", lw=0.8, ls="--")
-    axes[1].axvline(1.0, color="k", lw=0.8, ls=":")
+    axes[1].axvline(settle.EARLY * 1e6, color="k", lw=0.8, ls=":")
     axes[1].set_ylim(1e-4, 200)
     axes[1].set_xlabel("time after transfer starts (us)")
     axes[1].set_ylabel("error against 5 us (% of step)")
@@ -122,14 +108,8 @@ def incremental_gain(spec, png):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=80)
     for corner in CORNERS:
         record = waves.load(run_folder(spec, "range", f"{corner}_vdd_1.62") / "range.dat")
-        time = waves.column(record, "time")
-        adc = waves.column(record, "adc_track")
-        starts = waves.crossings(time, adc, frames.logic_level(adc), 1)
-        if len(starts) != 1:
-            raise waves.WaveError(f"range at {corner}: {len(starts)} transfers")
-        ramp = (time >= starts[0] + 0.5e-6) & (time <= starts[0] + 19.2e-6)
-        vcm = float(np.mean(waves.column(record, "vcm")[ramp]))
-        levels, gains = span.incremental_gain(waves.column(record, "col")[ramp], waves.column(record, "out")[ramp])
+        col, out, vcm, _ = span.ramp(record)
+        levels, gains = span.incremental_gain(col, out)
         axis.plot(levels - vcm, gains, label=f"{corner}, 1.62 V")
     axis.axhspan(4 * (1 - span.TOLERANCE), 4 * (1 + span.TOLERANCE), color="g", alpha=0.1)
     axis.axvline(1.2, color="k", lw=0.8, ls="--")

@@ -38,6 +38,18 @@ def span(col, out, vcm, gain, tolerance=TOLERANCE):
     return top - vcm
 
 
+def ramp(record, start=0.5e-6, stop=19.2e-6):
+    """Column, output and mean VCM over the one transfer's ramp, from start to stop after it begins."""
+    time = waves.column(record, "time")
+    adc = waves.column(record, "adc_track")
+    starts = waves.crossings(time, adc, 0.5 * (adc.max() + adc.min()), 1)
+    if len(starts) != 1 or starts[0] + stop > time[-1]:
+        raise waves.WaveError(f"expected one transfer of {stop * 1e6:.1f} us, found {len(starts)}")
+    window = (time >= starts[0] + start) & (time <= starts[0] + stop)
+    vcm = float(np.mean(waves.column(record, "vcm")[window]))
+    return waves.column(record, "col")[window], waves.column(record, "out")[window], vcm, time[window]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default="range.dat")
@@ -48,18 +60,10 @@ def main(argv=None):
 
     def measure():
         record = waves.load(waves.run_dir() / args.data)
-        time = waves.column(record, "time")
-        adc = waves.column(record, "adc_track")
-        starts = waves.crossings(time, adc, 0.5 * (adc.max() + adc.min()), 1)
-        if len(starts) != 1 or starts[0] + args.stop > time[-1]:
-            raise waves.WaveError(f"expected one transfer of {args.stop * 1e6:.1f} us, found {len(starts)}")
-        ramp = (time >= starts[0] + args.start) & (time <= starts[0] + args.stop)
-        vcm = float(np.mean(waves.column(record, "vcm")[ramp]))
-        col = waves.column(record, "col")[ramp]
-        out = waves.column(record, "out")[ramp]
+        col, out, vcm, time = ramp(record, args.start, args.stop)
         waves.figure("span_v", span(col, out, vcm, args.gain))
         waves.figure("out_max_v", float(np.max(out)))
-        waves.figure("ramp_us", float(np.ptp(time[ramp]) * 1e6))
+        waves.figure("ramp_us", float(np.ptp(time) * 1e6))
 
     return waves.post("range", measure)
 

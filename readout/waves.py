@@ -1,6 +1,7 @@
 """Waveform access for ngspice wrdata files."""
 
 import os
+import re
 import sys
 import warnings
 from pathlib import Path
@@ -92,3 +93,17 @@ def figure(name, number):
     if not np.isfinite(number):
         raise WaveError(f"{name} is not a number")
     print(f"{name} = {number:.6g}")
+
+
+def printed(text, name):
+    """The one value printed as 'name = number' in a log."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.M)
+    if len(values) != 1:
+        raise WaveError(f"{name}: printed {len(values)} times, expected once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise WaveError(f"{name}: '{values[0]}' is not a number") from None
+    if not np.isfinite(value):
+        raise WaveError(f"{name} is not finite")
+    return value

@@ -11,14 +11,14 @@ def write_sample(spec, folder, text):
 
 def test_printed_reads_the_named_value():
     text = "column_step_mv = 0.5\noffset_mv = -0.25\n"
-    assert plot_datasheet.printed(text, "offset_mv") == -0.25
-    assert plot_datasheet.printed(text, "column_step_mv") == 0.5
+    assert waves.printed(text, "offset_mv") == -0.25
+    assert waves.printed(text, "column_step_mv") == 0.5
 
 
 @pytest.mark.parametrize("text", ["offset_mv = 1\noffset_mv = 2\n", "offset_mv = nan\n", "offset_mv = 1.2.3\n", ""])
 def test_printed_refuses_a_missing_repeated_or_garbled_value(text):
     with pytest.raises(waves.WaveError):
-        plot_datasheet.printed(text, "offset_mv")
+        waves.printed(text, "offset_mv")
 
 
 def test_offset_samples_are_grouped_by_corner(tmp_path):
