@@ -4,24 +4,30 @@ CDS column reading the bench pixel, dark and lit frames in both ranges
 .include pixel.spice
 .include column_line.spice
 .include adc_load.spice
+.include column_bias.spice
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
 
 * Frame k starts at t0 + k*frame: 0 gain 1 under the calibrating light (not
-* judged), 1 gain 1 dark, 2 gain 1 lit, 3 gain 4 dark, 4 gain 4 lit, 5 gain 4
-* under continuous light at ten times full scale
+* judged), 1 gain 1 dark, 2 gain 1 lit, 3 gain 4 dark, 4 gain 4 lit, then gain 4
+* under continuous light at 10 (frame 5), 4 (frame 6) and 100 (frame 7) times
+* full scale
 .param t0=25.5n frame=4.51u
 .param iph=2.59n $ first guess, the first pass below sets the photocurrent
 .param light_on=1.52u light_off=3.48u
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+
+* VCM and its quiet reference, the array buffer's share
 vvcm vcm_source 0 0.2
-rvcm vcm_source vcm_in 10k
+rvcm vcm_source vcm 10k
+rvcm_quiet vcm_source vcm_quiet 10k
 
 * range latched at the start of frame 3
 vrange range_in 0 pwl(0 0 {t0+3*frame-0.5u} 0 {t0+3*frame-0.499u} {vdd})
-xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q vh frame_drive
 
 * pixel and photocurrent
 * The photocurrent is a light pulse of unit height times a transconductance, so
@@ -34,13 +40,14 @@ xpixel pixel_col pd pixel_reset pixel_select vdd 0 pixel
 vlight light 0 pwl(0 0
 + {t0+2*frame+light_on} 0 {t0+2*frame+light_on+1n} 1 {t0+2*frame+light_off} 1 {t0+2*frame+light_off+1n} 0
 + {t0+4*frame+light_on} 0 {t0+4*frame+light_on+1n} 1 {t0+4*frame+light_off} 1 {t0+4*frame+light_off+1n} 0
-+ {t0+5*frame} 0 {t0+5*frame+1n} 10)
++ {t0+5*frame} 0 {t0+5*frame+1n} 10 {t0+6*frame} 10 {t0+6*frame+1n} 4
++ {t0+7*frame} 4 {t0+7*frame+1n} 100)
 vcalibrate calibrate 0 pwl(0 0 {t0+light_on} 0 {t0+light_on+1n} 1 {t0+light_off} 1 {t0+light_off+1n} 0)
 gphoto pd 0 light 0 {iph}
 gcalibrate pd 0 calibrate 0 {iph}
 xline pixel_col col column_line
 
-xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range_q az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
@@ -48,10 +55,10 @@ xadc out adc_track vdd 0 adc_load
 * column at the reset sample (az falls) and the ADC sample (adc_track falls) as
 * the readout does. It sets the photocurrent of the later frames from that swing
 * and resumes the same run: the co-simulated sequencer cannot start twice.
-save col out xadc.sample xcolumn.vcm az adc_track range_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
+save col out xadc.sample vcm_source vcm vh az adc_track range_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
 save xcolumn.xcore.cfb xcolumn.xcore.sum
 stop when time > 4.6u
-tran 2n 27.15u
+tran 2n 36.17u
 * swing stays 0, and the run stops, if a measurement below fails
 let swing = 0
 let half = 0.5*v(vdd)[0]
@@ -73,12 +80,13 @@ delete all
 resume
 
 let sample = v(xadc.sample)
-let vcm = v(xcolumn.vcm)
+let vcm_line = v(vcm)
+let vcm = v(vcm_source)
 let idd = -i(vdd)
 let cfb = v(xcolumn.xcore.cfb)
 let sum = v(xcolumn.xcore.sum)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat col sample vcm az adc_track range_q fb cfb sum idd in_track cf_reset pixel_reset
+wrdata column.dat col sample vcm vcm_line az adc_track range_q fb cfb sum idd in_track cf_reset pixel_reset vh
 .endc
 .end

@@ -1,10 +1,10 @@
 * Bench clock, sequencer and phase lines with a driver's source resistance
-.subckt frame_drive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q
+.subckt frame_drive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q vh
 * The clock peaks at 5.5 ns and every 10 ns after, where the sequencer takes
 * its rising edge (see the sequencer's clock bridge)
 vclock clk 0 pulse(0 {vdd} 0.5n 5n 5n 0 10n)
 vreset rst_n 0 pwl(0 0 20n 0 21n {vdd})
-xsequencer clk rst_n range_in ph_rst ph_sel ph_az ph_trk ph_cfr ph_fb ph_adc ph_rng sequencer
+xsequencer clk rst_n range_in ph_rst ph_sel ph_az ph_trk ph_cfr ph_fb ph_adc ph_rng ph_vh sequencer
 
 * row driver at the pixel rail
 erow row 0 ph_rst 0 {vrst/vdd}
@@ -20,4 +20,5 @@ rcfr ph_cfr cf_reset 1k
 rfb ph_fb fb 1k
 radc ph_adc adc_track 1k
 rrng ph_rng range_q 1k
+rvh ph_vh vh 1k
 .ends frame_drive

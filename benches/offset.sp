@@ -3,29 +3,34 @@ CDS column output offset of one dark readout at gain 4
 .include sequencer.spice
 .include column_line.spice
 .include adc_load.spice
+.include column_bias.spice
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+
+* VCM and its quiet reference, the array buffer's share
 vvcm vcm_source 0 0.2
-rvcm vcm_source vcm_in 10k
+rvcm vcm_source vcm 10k
+rvcm_quiet vcm_source vcm_quiet 10k
 
 vrange range_in 0 {vdd}
-xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q frame_drive
+xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q vh frame_drive
 
 vcolumn source 0 0.55
 rsource source pixel_col 6k
 xline pixel_col col column_line
 
-xcolumn col out iref vcm_in range_q az in_track cf_reset fb vdd 0 cds_column
+xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range_q az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
-save col xadc.sample xcolumn.vcm az adc_track range_q
+save col xadc.sample vcm_source az adc_track range_q
 tran 2n 9.08u
 let sample = v(xadc.sample)
-let vcm = v(xcolumn.vcm)
+let vcm = v(vcm_source)
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat col sample vcm az adc_track range_q

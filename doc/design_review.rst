@@ -10,7 +10,13 @@ case R1. Once the first cut had landed, its netlists, the waveforms of a whole
 sign-off run, operating points at the four corners and a breakdown of the
 noise by device were read in the same way, which gave cases 12 to 22. Case
 23 came from the first sign-off run on the extracted core, and cases 24 and
-25 from the runs at crossed corners. Each
+25 from the runs at crossed corners. Cases 26 to 36 came from a third
+reading, after the specification was built: the built column, its layout,
+the waveforms of a clean run, short runs of four columns with slow phase
+edges, a supply step and a VCM step, small changes planted in the
+measurement code and the model, and one reviewer of the plan for the row,
+the modes and bright pixels. Case 35 belongs to the bright-pixel clamp,
+which is not built yet, and has no row here. Each
 row gives the failing case, how bad it is, what was changed (or why nothing
 was), and the bench or test that now covers it.
 
@@ -238,3 +244,93 @@ was), and the bench or test that now covers it.
      - The column bench lights frame 0, scales the photocurrent to a 0.3 V
        swing at its corner and resumes the run.
      - read_typical and read_corners; the note on the bench pixel's swing
+   * - 26
+     - A 1024-column sensor with alternate columns read at the top and the
+       bottom. cds_core is 79.3 um wide, so 512 columns span 40.6 mm, and
+       every column carries a bias generator with its own reference pin,
+       25 uA and 3.3 pF of MIM.
+     - blocker for a product
+     - One bias_row per side of the row and one bias_tap per 32 columns in
+       place of the column's own bias. The 20 um cell is drawn after the
+       modes.
+     - row bench (bias_spread, idd_column); every single-column bench on
+       bias_row, one tap and one column
+   * - 27
+     - tt, extracted core, four columns. A 1 mV step of VCM during HOLD moved
+       the gain-4 output by 5.1 mV, because VCM between the two samples
+       reaches the output times 1 / beta. The column bench read out against
+       the column's own vcm node, which hid 4.3 of the 5.1 mV.
+     - major
+     - The OTA's non-inverting input is held on C_vh from S-5, and every
+       bench reads out against the bench's VCM source.
+     - row bench (crosstalk, row_noise); column bench
+   * - 28
+     - ss_cold, gain 4. A pixel at 4 times full scale read 0.81 V above VCM
+       against 1.20 V for full scale, and 3 mV at 10 times. The datasheet said
+       only "far above full scale".
+     - major for a product
+     - The datasheet states the onset. The column bench reads bright frames
+       at 4, 10 and 100 times full scale and prints them with no limit until
+       the clamp exists.
+     - column bench's bright4_out_v, bright_out_v and bright100_out_v
+   * - 29
+     - tt, extracted core. Phase edges of 25 ns at the column's pins moved the
+       dark level by -2.65 mV, because S_az's nmos took az and its dummy
+       az_bar from a local inverter.
+     - major
+     - Every phase is buffered in cds_core, az and az_bar from one chain of
+       matched delay, each first stage current-limited.
+     - edge_offset bench (project row, every corner)
+   * - 30
+     - 26 of 35 small changes planted in model/ and readout/ passed every
+       test: all Cin units or all columns given one draw, range units applied
+       at the wrong gain, a run killed by a signal or stopped on a singular
+       matrix taken as passed, the start-up figure from one case, unrouted
+       nets left out, the lit frame read at the wrong instant, the model
+       compared at the nominal step.
+     - major
+     - A test with a known answer for each of these, worst-of selections in
+       both orders and garbled inputs.
+     - tests/test_model.py, test_frames.py, test_startup.py, test_flow.py
+   * - 31
+     - The row yield printed 100 % whether or not the draws were right,
+       because the gain error sat 16 sigma from its limit at 0.47 %.um. The
+       kit's libs.ref MIM subcircuit gives 2.8 %.um, where one column in about
+       240 misses 1 % at a -0.26 % mean. The model left out S_az's pmos half.
+     - major
+     - The model prints the share of passing columns, the chance that a whole
+       row passes and the mean and sigma of each figure under both MIM
+       figures, and draws S_az's pmos half.
+     - model bench
+   * - 32
+     - Plan: S_cfr tied to the held node. Its pmos leaks 90 pA from out at
+       1.44 V and 85 C (fs) into C_vh, and its charge at S+2 moves the held
+       value after the offset is stored.
+     - major
+     - Only the OTA's input is held. S_cfr and the range units' ties stay on
+       the vcm line.
+     - range bench at the hot corners; offset bench
+   * - 33
+     - Plan: C_vh returned to the local vss. 512 phase buffers switching
+       within the line's delay spread lift the middle column's vss by about
+       7 mV as S_vh opens.
+     - major
+     - C_vh returns to vcm_quiet, a line beside vcm that carries no current.
+       The buffers' first stages limit their current, and the row bench puts
+       each group's crossover current on the rails at its edge.
+     - row bench (crosstalk); edge_offset bench
+   * - 34
+     - Plan: with S_vh open in the transfer and auto-zero states, the held
+       node has no DC path in the loop and noise decks, and the decks stop on
+       their 10 mV check.
+     - major
+     - A noiseless 1 GOhm from the held node to vcm in every small-signal
+       deck, with the 10 mV check kept.
+     - loop and noise benches; the model's open-loop, slew and ratio decks
+   * - 36
+     - Plan: the row yield under the 2.8 %.um figure left at about 1 % of
+       rows, because the gain-4 mean of -0.26 % sits 2.6 sigma from -1 %.
+     - major
+     - The gain-4 ratio is centred on the extracted cell by trimming Cf's
+       drawn side, with the schematic given the same size.
+     - model bench (mean gain error of each range under both figures)

@@ -75,7 +75,7 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def report(model, loop, noise_uv, rows, inl, results, corner):
+def report(model, loop, noise_uv, rows, inl, results, results_libs_ref, corner):
     figure = waves.figure
     mid = loop["a0_mid"]
     inside = (model.levels >= measure.SWEEP_LOW - 1e-9) & (model.levels <= measure.SWEEP_HIGH + 1e-9)
@@ -127,14 +127,18 @@ def report(model, loop, noise_uv, rows, inl, results, corner):
 
     figure("inl_g1_pct", inl)
 
-    for quantity, unit in (("gain_error_g4", "pct"), ("gain_error_g1", "pct"),
-                           ("offset_g4", "mv"), ("offset_g1", "mv")):
-        values = np.array([r[f"{quantity}_{unit}"] for r in results])
-        figure(f"row_{quantity}_mean_{unit}", values.mean())
-        figure(f"row_{quantity}_sigma_{unit}", values.std())
-        figure(f"row_{quantity}_worst_{unit}", values[np.argmax(np.abs(values))])
-    figure("row_columns", len(results))
-    figure("row_yield_pct", row.yield_pct(results))
+    # the combined models' MIM figure, then the libs.ref subcircuit's
+    for prefix, columns in (("row", results), ("row_libs_ref", results_libs_ref)):
+        for quantity, unit in (("gain_error_g4", "pct"), ("gain_error_g1", "pct"),
+                               ("offset_g4", "mv"), ("offset_g1", "mv")):
+            values = np.array([r[f"{quantity}_{unit}"] for r in columns])
+            mean, sigma = row.statistics(columns, f"{quantity}_{unit}")
+            figure(f"{prefix}_{quantity}_mean_{unit}", mean)
+            figure(f"{prefix}_{quantity}_sigma_{unit}", sigma)
+            figure(f"{prefix}_{quantity}_worst_{unit}", values[np.argmax(np.abs(values))])
+        figure(f"{prefix}_columns", len(columns))
+        figure(f"{prefix}_yield_pct", row.yield_pct(columns))
+        figure(f"{prefix}_whole_pct", row.whole_row_pct(columns))
 
 
 def main():
@@ -148,6 +152,7 @@ def main():
         rows = agreement(model, transistor_readings(corner.folder))
         steps, samples, errors, inl = column.inl(model, 1)
         results = row.row(model, sizes)
+        results_libs_ref = row.row(model, sizes, mim=devices.MIM_COEFFICIENT_LIBS_REF)
 
         write_csv(corner.folder / "agreement.csv",
                   ["step_v", "transistor_mv", "model_mv", "difference_mv"],
@@ -160,7 +165,7 @@ def main():
                    "offset_g4_mv", "pass"],
                   [(k, r["gain_error_g1_pct"], r["gain_error_g4_pct"], r["offset_g1_mv"],
                     r["offset_g4_mv"], int(r["pass"])) for k, r in enumerate(results)])
-        report(model, loop, noise_uv, rows, inl, results, corner)
+        report(model, loop, noise_uv, rows, inl, results, results_libs_ref, corner)
     except (spice.SimulationError, terms.ModelError, devices.NetlistError, waves.WaveError,
             OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

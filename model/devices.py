@@ -16,8 +16,10 @@ A_VT = {
     "pfet_01v8_lvt": 10.9e-3,
 }
 
-# MIM capacitance mismatch of the kit, relative sigma times sqrt(W L) in um
+# MIM capacitance mismatch of the kit, relative sigma times sqrt(W L) in um: the
+# combined models that the benches simulate, and the cap_mim_m3_1 subcircuit of libs.ref
 MIM_COEFFICIENT = 0.0047
+MIM_COEFFICIENT_LIBS_REF = 0.028
 
 
 class NetlistError(ValueError):
@@ -80,6 +82,7 @@ class Sizes:
     cf: Device
     range_units: list
     az: Device
+    az_pmos: Device
     az_dummy: Device
     ota_pairs: list      # (side a, side b) device lists whose thresholds set the OTA offset
 
@@ -92,12 +95,13 @@ def column_sizes(network_text, ota_text):
         cf=group(network, "xcf")[0],
         range_units=group(network, "xcr"),
         az=network.get("xaz_n"),
+        az_pmos=network.get("xaz_p"),
         az_dummy=network.get("xaz_dummy"),
         ota_pairs=[(group(ota, a), group(ota, b))
                    for a, b in (("xinn", "xinp"), ("xtopl", "xtopr"), ("xbotl", "xbotr"))],
     )
-    if sizes.az is None or sizes.az_dummy is None:
-        raise NetlistError("cds_network has no xaz_n or xaz_dummy")
+    if sizes.az is None or sizes.az_pmos is None or sizes.az_dummy is None:
+        raise NetlistError("cds_network has no xaz_n, xaz_p or xaz_dummy")
     if len(sizes.cin) != 4 or len(sizes.range_units) != 3:
         raise NetlistError(f"{len(sizes.cin)} Cin units and {len(sizes.range_units)} range units, "
                            "the network has 4 and 3")

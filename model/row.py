@@ -27,10 +27,10 @@ class Mismatch:
     vos: float              # OTA input offset, V
 
 
-def draw(rng, sizes):
+def draw(rng, sizes, mim=devices.MIM_COEFFICIENT):
     """One column's mismatch from the kit's figures for the drawn sizes."""
     def unit(device):
-        return terms.capacitor_sigma(device.w, device.l, devices.MIM_COEFFICIENT)
+        return terms.capacitor_sigma(device.w, device.l, mim)
 
     cin_units = np.array([unit(d) for d in sizes.cin]) * rng.standard_normal(len(sizes.cin))
     cf_unit = unit(sizes.cf) * rng.standard_normal()
@@ -38,10 +38,14 @@ def draw(rng, sizes):
                    * rng.standard_normal(len(sizes.range_units)))
 
     # Half of S_az's channel goes to sum when it opens; the dummy takes its whole
-    # channel from sum. A higher threshold means fewer electrons either way.
+    # channel from sum. A higher threshold means fewer electrons either way. The
+    # pmos half barely conducts at the auto-zero level, so counting half of a full
+    # channel's threshold term for it overstates its share.
     shift_switch = sizes.az.vt_sigma * rng.standard_normal()
+    shift_pmos = sizes.az_pmos.vt_sigma * rng.standard_normal()
     shift_dummy = sizes.az_dummy.vt_sigma * rng.standard_normal()
     az_charge = (0.5 * terms.channel_charge(COX, sizes.az.w, sizes.az.l, shift_switch)
+                 - 0.5 * terms.channel_charge(COX, sizes.az_pmos.w, sizes.az_pmos.l, shift_pmos)
                  - terms.channel_charge(COX, sizes.az_dummy.w, sizes.az_dummy.l, shift_dummy))
 
     # every matched pair of the OTA counts at its whole threshold difference
@@ -78,13 +82,49 @@ def judge(column):
     return result
 
 
-def row(column, sizes, columns=COLUMNS, seed=SEED):
+def row(column, sizes, columns=COLUMNS, seed=SEED, mim=devices.MIM_COEFFICIENT):
     """Every column of a row, each with its own draw from one fixed seed."""
     rng = np.random.default_rng(seed)
-    return [judge(apply(column, draw(rng, sizes))) for _ in range(columns)]
+    return [judge(apply(column, draw(rng, sizes, mim))) for _ in range(columns)]
 
 
 def yield_pct(results):
     if not results:
         raise terms.ModelError("no columns to judge")
     return 100 * sum(r["pass"] for r in results) / len(results)
+
+
+def statistics(results, quantity):
+    """Mean and sigma of one figure over the row's columns."""
+    if len(results) < 2:
+        raise terms.ModelError("a row needs at least two columns for a sigma")
+    values = np.array([r[quantity] for r in results])
+    return float(values.mean()), float(values.std(ddof=1))
+
+
+def outside(mean, sigma, limit):
+    """Chance that a normal figure lies outside +-limit."""
+    if sigma <= 0:
+        return 0.0 if abs(mean) <= limit else 1.0
+    return terms.normal_tail((limit - mean) / sigma) + terms.normal_tail((limit + mean) / sigma)
+
+
+def whole_row_pct(results, columns=COLUMNS):
+    """Chance that every column of a row passes, from each figure's mean and sigma.
+
+    Each figure is taken as normal and the figures of a column as independent, so a
+    column passes with the product of their chances.
+    """
+    if not results:
+        raise terms.ModelError("no columns to judge")
+    column_pass = 1.0
+    for quantity in results[0]:
+        if quantity.startswith("gain_error_g"):
+            limit = GAIN_ERROR_PCT
+        elif quantity.startswith("offset_g"):
+            limit = OFFSET_MV
+        else:
+            continue
+        mean, sigma = statistics(results, quantity)
+        column_pass *= 1.0 - outside(mean, sigma, limit)
+    return 100 * column_pass ** columns

@@ -1,5 +1,7 @@
 """Terms of the column model, one function a term, in the symbols of the architecture."""
 
+import math
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -133,6 +135,11 @@ def threshold_sigma(a_vt, w, l):
     if w <= 0 or l <= 0:
         raise ModelError(f"device of {w} x {l} um")
     return a_vt / np.sqrt(w * l)
+
+
+def normal_tail(z):
+    """Chance that a standard normal lies above z."""
+    return 0.5 * math.erfc(z / math.sqrt(2))
 
 
 def channel_charge(cox, w, l, dvt):

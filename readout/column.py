@@ -32,9 +32,9 @@ def sink_margin(record, readings):
 
 
 def vcm_kick(record, frame, window=KICK_WINDOW):
-    """Largest move of VCM in the RESET that follows a frame's ADC sample, in V."""
+    """Largest move of the column's VCM line in the RESET that follows a frame's ADC sample, in V."""
     time = waves.column(record, "time")
-    vcm = waves.column(record, "vcm")
+    vcm = waves.column(record, "vcm_line")
     if frame.adc_sample + window > time[-1]:
         raise waves.WaveError("the record ends inside the RESET after the frame")
     inside = (time >= frame.adc_sample) & (time <= frame.adc_sample + window)
@@ -53,6 +53,19 @@ def plate_residue(record, frame):
         raise waves.WaveError("fb never falls after the frame")
     cfb = waves.at(time, waves.column(record, "cfb"), edges[0])
     return cfb - waves.at(time, waves.column(record, "sum"), edges[0])
+
+
+def bright_frames(text):
+    """FRAME=LIGHT pairs, the light in multiples of full scale."""
+    pairs = {}
+    for item in text.split(","):
+        frame, light = item.split("=")
+        pairs[int(frame)] = float(light)
+    return pairs
+
+
+def bright_name(light):
+    return "bright_out_v" if light == 10 else f"bright{light:g}_out_v"
 
 
 def report(record, readings_at, bright_at):
@@ -76,9 +89,8 @@ def report(record, readings_at, bright_at):
     waves.figure("cf_residue_mv", plate_residue(record, lit4) * 1e3)
     for k, frame in zip(readings_at, readings):
         waves.figure(f"frame{k}_g{frame.gain}_error_pct", frame.error_pct(FULL_SCALE))
-    if bright_at is not None:
-        bright = frames.pick(found, [bright_at])[0]
-        waves.figure("bright_out_v", bright.output)
+    for k, light in sorted(bright_at.items()):
+        waves.figure(bright_name(light), frames.pick(found, [k])[0].output)
 
 
 def main(argv=None):
@@ -86,7 +98,8 @@ def main(argv=None):
     parser.add_argument("--data", default="column.dat")
     parser.add_argument("--readings", type=indices, default=[1, 2, 3, 4],
                         help="frames judged, counted from 0")
-    parser.add_argument("--bright", type=int, default=5)
+    parser.add_argument("--bright", type=bright_frames, default={5: 10.0, 6: 4.0, 7: 100.0},
+                        help="frames under continuous light, FRAME=LIGHT in multiples of full scale")
     args = parser.parse_args(argv)
 
     def measure():

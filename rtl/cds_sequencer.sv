@@ -3,7 +3,8 @@
 // SAMPLE, HOLD and TRANSFER and decodes every switch phase from the count, so
 // each edge lands on a fixed count and the ordering never depends on driver skew.
 // The range input is latched at the start of RESET and only takes effect from
-// that frame on. A frame ends on the count where adc_track falls, and fb stays on
+// that frame on. vh holds the OTA's VCM input from the start of RESET until five
+// counts before az falls, so the held node has settled when the offset is stored. A frame ends on the count where adc_track falls, and fb stays on
 // into the next RESET so the OTA clears the feedback capacitor inside its own
 // loop before cf_reset ties its plate to VCM. Outputs are registered and the
 // asynchronous reset parks them in the RESET state.
@@ -26,7 +27,8 @@ module cds_sequencer #(
     output logic cf_reset,
     output logic fb,
     output logic adc_track,
-    output logic range_q
+    output logic range_q,
+    output logic vh
 );
 
     // Event counts within a frame
@@ -35,6 +37,7 @@ module cds_sequencer #(
     localparam int N = T + TRANSFER_COUNTS;
     localparam int FRAME = N + 1;
     localparam int FB_RELEASE = 25;
+    localparam int VH_RELEASE = S - 5;
     localparam int WIDTH = $clog2(FRAME + 1);
 
     logic [WIDTH-1:0] count;
@@ -58,6 +61,7 @@ module cds_sequencer #(
     logic next_cf_reset;
     logic next_fb;
     logic next_adc_track;
+    logic next_vh;
 
     always_comb begin
         next_pixel_reset = next_count < WIDTH'(RESET_COUNTS);
@@ -66,6 +70,7 @@ module cds_sequencer #(
         next_cf_reset    = (next_count > WIDTH'(FB_RELEASE)) && (next_count < WIDTH'(S + 2));
         next_fb          = (next_count < WIDTH'(FB_RELEASE)) || (next_count >= WIDTH'(S + 3));
         next_adc_track   = (next_count >= WIDTH'(T)) && (next_count < WIDTH'(N));
+        next_vh          = next_count < WIDTH'(VH_RELEASE);
     end
 
     // Registered outputs
@@ -79,6 +84,7 @@ module cds_sequencer #(
             fb           <= 1'b1;
             adc_track    <= 1'b0;
             range_q      <= 1'b0;
+            vh           <= 1'b1;
         end else begin
             pixel_reset  <= next_pixel_reset;
             pixel_select <= 1'b1;
@@ -87,6 +93,7 @@ module cds_sequencer #(
             cf_reset     <= next_cf_reset;
             fb           <= next_fb;
             adc_track    <= next_adc_track;
+            vh           <= next_vh;
             if (next_count == '0) begin
                 range_q <= range_in;
             end

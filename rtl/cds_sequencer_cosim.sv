@@ -7,7 +7,7 @@ module cds_sequencer_cosim #(
     parameter int TRANSFER_COUNTS = 100
 ) (
     input  logic [2:0] stimulus,
-    output logic [7:0] phases
+    output logic [8:0] phases
 );
 
     cds_sequencer #(
@@ -24,7 +24,8 @@ module cds_sequencer_cosim #(
         .cf_reset    (phases[4]),
         .fb          (phases[5]),
         .adc_track   (phases[6]),
-        .range_q     (phases[7])
+        .range_q     (phases[7]),
+        .vh          (phases[8])
     );
 
 endmodule

@@ -31,7 +31,8 @@ def frame_record(plan, vcm=0.2, step=2e-9, idd=None):
     # fb closes 30 ns after az falls and opens 250 ns into the next RESET
     fb = np.where((local >= 1.53e-6) | ((local < 0.25e-6) & (time >= PERIOD)), VDD, 0.0)
     record = {"time": time, "az": az, "adc_track": adc, "range_q": range_q, "col": col,
-              "sample": held, "vcm": np.full_like(time, vcm), "fb": fb,
+              "sample": held, "vcm": np.full_like(time, vcm),
+              "vcm_line": np.full_like(time, vcm), "fb": fb,
               "cfb": np.full_like(time, vcm), "sum": np.full_like(time, vcm)}
     if idd is not None:
         record["idd"] = idd(time)

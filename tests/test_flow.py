@@ -179,3 +179,14 @@ def test_missing_report_fails(tmp_path, capsys):
 
 def test_one_corner_twice_fails(tmp_path):
     assert flow.main(write_run(tmp_path, fast=corner_log("slow"))) == 1
+
+
+@pytest.mark.parametrize("unrouted", [(3, 0), (0, 3)])
+def test_unrouted_nets_count_as_violations(tmp_path, capsys, unrouted):
+    slow = corner_log("slow", setup=1.66, hold=0.64, unrouted=unrouted[0])
+    fast = corner_log("fast", setup=3.09, hold=0.26, unrouted=unrouted[1])
+    assert flow.main(write_run(tmp_path, drc="", slow=slow, fast=fast)) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["unrouted_nets"] == "3"
+    # no router or antenna marker: the layout's one marker and the three nets
+    assert printed["violations"] == "4"

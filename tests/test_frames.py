@@ -50,6 +50,31 @@ def test_adc_value_is_read_once_its_switch_is_off():
     assert found[0].out == pytest.approx(1.402, abs=1e-6)
 
 
+def test_lit_frame_reads_vcm_and_column_at_the_adc_sample():
+    # VCM sits 10 mV high except around the ADC sample, and the column is 20 mV
+    # off its signal level early in TRANSFER, so a read at the reset sample or at
+    # the start of TRANSFER misses by several tenths of a percent
+    record = frame_record([(4, 0.5, 0.2, 0.2 + 1.2), (4, 0.5, 0.5, 0.2)])
+    local = np.mod(record["time"], PERIOD)
+    near_sample = (local > 4.3e-6) & (local < 4.6e-6)
+    record["vcm"] = np.where(near_sample, 0.2, 0.21)
+    record["vcm_line"] = np.full_like(record["time"], 0.25)
+    record["col"] = record["col"] - 0.02 * ((local >= 3.5e-6) & (local < 4.0e-6))
+    found = frames.find(record)
+    assert found[0].vcm == pytest.approx(0.2)
+    assert found[0].col_signal == pytest.approx(0.2)
+    assert found[0].error_pct(0.3) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bright_frames_are_named_by_their_light():
+    assert column.bright_frames("5=10,6=4,7=100") == {5: 10.0, 6: 4.0, 7: 100.0}
+    assert [column.bright_name(x) for x in (10.0, 4.0, 100.0)] == [
+        "bright_out_v", "bright4_out_v", "bright100_out_v"]
+    for garbled in ("5", "5=ten", "x=4"):
+        with pytest.raises(ValueError):
+            column.bright_frames(garbled)
+
+
 def test_pick_beyond_record_fails():
     found = frames.find(frame_record([(1, 0.5, 0.4, 0.3)]))
     with pytest.raises(waves.WaveError):
@@ -65,12 +90,13 @@ def test_no_switching_fails():
 
 def test_column_report(run_dir, capsys):
     plan = [(1, 0.5, 0.5, 0.2), (1, 0.5, 0.5, 0.2), (1, 0.5, 0.2, 0.5 + 0.0015),
-            (4, 0.5, 0.5, 0.2), (4, 0.5, 0.2, 1.4 - 0.006), (4, 0.3, 0.1, 0.25)]
+            (4, 0.5, 0.5, 0.2), (4, 0.5, 0.2, 1.4 - 0.006), (4, 0.3, 0.1, 0.25),
+            (4, 0.4, 0.2, 0.81), (4, 0.3, 0.3, 0.23)]
     # 100 uA with a 40 uA pulse for a quarter of each frame: mean 110 uA
     record = frame_record(plan, idd=lambda t: 100e-6 + 40e-6 * (np.mod(t, PERIOD) < PERIOD / 4))
     # after the lit gain-4 frame: VCM up 3 mV, and 2 mV left on Cf when fb opens
     next_reset = (record["time"] - 5 * PERIOD)
-    record["vcm"] += 0.003 * ((next_reset > 0.27e-6) & (next_reset < 0.4e-6))
+    record["vcm_line"] += 0.003 * ((next_reset > 0.27e-6) & (next_reset < 0.4e-6))
     record["cfb"] += 0.002 * ((next_reset > 0) & (next_reset < 0.3e-6))
     write_record(run_dir / "column.dat", record)
     assert column.main([]) == 0
@@ -80,6 +106,8 @@ def test_column_report(run_dir, capsys):
     assert float(printed["col_lit_v"]) == pytest.approx(0.2)
     assert float(printed["sink_margin_mv"]) == pytest.approx(50, abs=0.1)
     assert float(printed["bright_out_v"]) == pytest.approx(0.05)
+    assert float(printed["bright4_out_v"]) == pytest.approx(0.61)
+    assert float(printed["bright100_out_v"]) == pytest.approx(0.03)
     assert float(printed["vcm_kick_mv"]) == pytest.approx(3.0, abs=1e-6)
     assert float(printed["cf_residue_mv"]) == pytest.approx(2.0, abs=1e-6)
 
@@ -88,10 +116,10 @@ def test_column_report(run_dir, capsys):
 def test_vcm_kick_is_the_largest_move_with_its_sign(bumps):
     record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])
     later = record["time"] - PERIOD
-    record["vcm"] += bumps[0] * ((later > 0.1e-6) & (later < 0.2e-6))
-    record["vcm"] += bumps[1] * ((later > 0.3e-6) & (later < 0.4e-6))
+    record["vcm_line"] += bumps[0] * ((later > 0.1e-6) & (later < 0.2e-6))
+    record["vcm_line"] += bumps[1] * ((later > 0.3e-6) & (later < 0.4e-6))
     # a larger move after the window is not counted
-    record["vcm"] += 0.05 * (later > 0.7e-6 + column.KICK_WINDOW)
+    record["vcm_line"] += 0.05 * (later > 0.7e-6 + column.KICK_WINDOW)
     frame = frames.find(record)[0]
     assert column.vcm_kick(record, frame) == pytest.approx(-0.005)
 

@@ -1,3 +1,4 @@
+import os
 from dataclasses import replace
 
 import numpy as np
@@ -142,6 +143,15 @@ def test_mismatch_sigmas():
 
 # worst of several
 
+def test_agreement_uses_the_measured_step():
+    model = ideal_column()
+    rows = bench.agreement(model, [(0.3, 0.29, 1.16), (0.1, 0.104, 0.416)])
+    # the model reads the measured 0.29 V step, so it agrees exactly
+    assert [r[0] for r in rows] == [0.3, 0.1]
+    assert rows[0][2] == pytest.approx(1.16, rel=1e-9)
+    assert rows[1][3] == pytest.approx(0.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_agreement_takes_the_largest_difference_of_either_sign(order):
     rows = [(0.0, 0.2e-3, 0.3e-3, 0.1e-3), (0.1, 0.4, 0.4015, 1.5e-3), (0.3, 1.2, 1.198, -2e-3)]
@@ -175,6 +185,83 @@ def test_row_draws_follow_the_kit_figures():
     assert np.std([d.az_charge for d in draws]) == pytest.approx(np.hypot(az, dummy), rel=0.05)
 
 
+def test_az_charge_counts_both_halves_and_the_dummy():
+    sizes = devices.project_sizes()
+    rng = np.random.default_rng(3)
+    draws = [row.draw(rng, sizes) for _ in range(4000)]
+    nmos = 0.5 * row.COX * sizes.az.area * sizes.az.vt_sigma
+    pmos = 0.5 * row.COX * sizes.az_pmos.area * sizes.az_pmos.vt_sigma
+    dummy = row.COX * sizes.az_dummy.area * sizes.az_dummy.vt_sigma
+    expected = np.sqrt(nmos ** 2 + pmos ** 2 + dummy ** 2)
+    assert np.std([d.az_charge for d in draws]) == pytest.approx(expected, rel=0.05)
+
+
+def test_cin_units_are_drawn_apart():
+    sizes = devices.project_sizes()
+    rng = np.random.default_rng(4)
+    units = np.array([row.draw(rng, sizes).cin_units for _ in range(4000)])
+    sigma = 0.0047 / np.sqrt(sizes.cin[0].w * sizes.cin[0].l)
+    # one normal for all four units would give the sum 4 sigma, not 2
+    assert np.std(units.sum(axis=1)) == pytest.approx(2 * sigma, rel=0.06)
+    assert abs(np.corrcoef(units[:, 0], units[:, 1])[0, 1]) < 0.06
+    assert np.std(units[:, 3]) == pytest.approx(sigma, rel=0.06)
+
+
+@pytest.mark.parametrize("mim", [devices.MIM_COEFFICIENT, devices.MIM_COEFFICIENT_LIBS_REF])
+def test_mim_figure_sets_the_unit_sigma(mim):
+    sizes = devices.project_sizes()
+    rng = np.random.default_rng(5)
+    draws = [row.draw(rng, sizes, mim) for _ in range(4000)]
+    unit = mim / np.sqrt(sizes.cf.w * sizes.cf.l)
+    assert np.std([d.cf_unit for d in draws]) == pytest.approx(unit, rel=0.05)
+
+
+def test_every_column_of_a_row_has_its_own_draw():
+    model = ideal_column(a0=1e4, cp=70e-15)
+    results = row.row(model, devices.project_sizes(), columns=16)
+    for quantity in ("gain_error_g4_pct", "gain_error_g1_pct", "offset_g4_mv"):
+        assert len({r[quantity] for r in results}) == 16
+
+
+def test_range_units_join_cf_at_gain_one_only():
+    model = ideal_column()
+    unit = model.range(4).cin / 4
+    mismatch = row.Mismatch(cin_units=np.zeros(4), cf_unit=0.0, range_units=np.array([0.01, 0.0, 0.0]),
+                            az_charge=0.0, vos=0.0)
+    moved = row.apply(model, mismatch)
+    assert moved.range(4).cf == pytest.approx(unit, rel=1e-12)
+    assert moved.range(4).cin == pytest.approx(4 * unit, rel=1e-12)
+    assert moved.range(1).cf == pytest.approx(4 * unit + 0.01 * unit, rel=1e-12)
+    mismatch = replace(mismatch, range_units=np.zeros(3), cin_units=np.array([0.01, 0.0, 0.0, 0.0]))
+    moved = row.apply(model, mismatch)
+    for gain in (1, 4):
+        assert moved.range(gain).cin == pytest.approx(4 * unit + 0.01 * unit, rel=1e-12)
+
+
+@pytest.mark.parametrize("mean", [0.5, -0.5])
+def test_chance_outside_a_limit(mean):
+    # 2 sigma to the near bound and 6 to the far one, on either side
+    assert row.outside(mean, 0.25, 1.0) == pytest.approx(0.0227501 + 9.9e-10, rel=1e-5)
+    assert row.outside(mean, 0.0, 1.0) == 0.0
+    assert row.outside(2 * mean, 0.0, 0.9) == 1.0
+
+
+def test_whole_row_chance_from_the_margins():
+    # gain error of mean 0.5 and sigma 0.25 % in the gain-4 range alone: a column
+    # misses with 2.28 %, so a row of 4 passes whole with 0.9772 ** 4. Two values
+    # 0.25 / sqrt(2) either side of the mean have that sample sigma.
+    values = 0.5 + 0.25 / np.sqrt(2) * np.array([-1.0, 1.0])
+    results = [{"gain_error_g4_pct": v, "offset_g4_mv": 0.0, "pass": True} for v in values]
+    assert row.whole_row_pct(results, columns=4) == pytest.approx(100 * (1 - 0.0227501) ** 4,
+                                                                  rel=1e-5)
+    wide = [{"gain_error_g4_pct": v, "offset_g4_mv": 0.0} for v in 0.5 + 0.5 * np.array([-1.0, 1.0])]
+    assert row.whole_row_pct(wide, columns=4) < row.whole_row_pct(results, columns=4)
+    with pytest.raises(terms.ModelError):
+        row.whole_row_pct([])
+    with pytest.raises(terms.ModelError):
+        row.whole_row_pct(results[:1])
+
+
 def test_row_is_repeatable_with_its_seed():
     model = ideal_column(a0=1e4, cp=70e-15)
     sizes = devices.project_sizes()
@@ -195,6 +282,7 @@ xcr1 c d sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcr2 c d sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcr3 c d sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xaz_n sum az out vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xaz_p sum az_bar out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 xaz_dummy sum az_bar sum vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15
 .ends cds_network
 """
@@ -317,7 +405,11 @@ def test_noise_terms_must_converge():
     (0, " meas tran tx when v(a)=2 rise=1 failed!\nError: measure  tx  when(WHEN) : out of interval\n"),
     (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"),
     (0, "could not find a valid modelname\n"),
-], ids=["exit status", "missing vector", "failed measure", "time step", "model"])
+    (-9, ""),
+    (-15, "Circuit: A title\n"),
+    (0, "Warning: singular matrix:  check node xcolumn.sum\n"),
+], ids=["exit status", "missing vector", "failed measure", "time step", "model", "killed",
+        "terminated", "singular matrix"])
 def test_failed_runs_are_caught(status, log):
     with pytest.raises(spice.SimulationError):
         spice.check("deck", status, log)
@@ -406,3 +498,23 @@ def test_missing_column_record_fails(tmp_path):
     from readout import waves
     with pytest.raises(waves.WaveError):
         bench.transistor_readings(tmp_path)
+
+
+def test_run_fails_when_ngspice_is_killed(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'a = 1'\nkill -9 $$\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(spice.SimulationError):
+        spice.run("deck", "A title\n.end\n", tmp_path)
+
+
+def test_run_fails_on_a_singular_matrix(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'a = 1'\necho 'singular matrix' >&2\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(spice.SimulationError):
+        spice.run("deck", "A title\n.end\n", tmp_path)

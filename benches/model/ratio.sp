@@ -1,6 +1,6 @@
 Effective capacitor ratio of each range from the charge into sum, switches in the transfer state
 .include ../../circuits/cds_core.spice
-.include ../../circuits/bias.spice
+.include ../column_bias.spice
 
 vdd vdd 0 {vdd}
 vhigh hi 0 {vdd}
@@ -10,26 +10,31 @@ vlow lo 0 0
 * plate to col and S_fb joins cfb to out. sum is held at VCM by vsum, out and the
 * OTA output by vout, and col by vcol, each at a level inside its range. The
 * current in vsum is the charge per volt that each plate brings to sum, through
-* the real switches and every wire of the extraction.
+* the real switches and every wire of the extraction. The held VCM input
+* takes the line's level through 1 GOhm, as S_vh is open in transfer.
 iref4 vdd iref4 10u
+xbias4 iref4 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 vdd 0 column_bias
 vvcm4 vcm_source4 0 0.2
-rvcm4 vcm_source4 vcm_in4 10k
-xbias4 iref4 vcm_in4 vcm4 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 vdd 0 bias
-xcore4 col4 out4 out4 vcm4 hi lo hi lo hi vbp4 vcasp4 vcasn4 vabp4 vabn4 vdd 0 cds_core
+rvcm4 vcm_source4 vcm4 10k
+rvcm_quiet4 vcm_source4 vcm_quiet4 10k
+xcore4 col4 out4 out4 vcm4 vcm_quiet4 hi lo hi lo hi lo vbp4 vcasp4 vcasn4 vabp4 vabn4 vdd 0 cds_core
 vcol4 col4 0 dc 0.4 ac 0
 vout4 out4 0 dc 0.8 ac 0
 esum4 sum_level4 0 vcm4 0 1
 vsum4 xcore4.sum sum_level4 dc 0 ac 0
+rhold4 xcore4.vcm_hold vcm4 1g
 
 iref1 vdd iref1 10u
+xbias1 iref1 vbn1 vbc1 vbp1 vcasn1 vcasp1 vabn1 vabp1 vdd 0 column_bias
 vvcm1 vcm_source1 0 0.2
-rvcm1 vcm_source1 vcm_in1 10k
-xbias1 iref1 vcm_in1 vcm1 vbn1 vbc1 vbp1 vcasn1 vcasp1 vabn1 vabp1 vdd 0 bias
-xcore1 col1 out1 out1 vcm1 lo lo hi lo hi vbp1 vcasp1 vcasn1 vabp1 vabn1 vdd 0 cds_core
+rvcm1 vcm_source1 vcm1 10k
+rvcm_quiet1 vcm_source1 vcm_quiet1 10k
+xcore1 col1 out1 out1 vcm1 vcm_quiet1 lo lo hi lo hi lo vbp1 vcasp1 vcasn1 vabp1 vabn1 vdd 0 cds_core
 vcol1 col1 0 dc 0.4 ac 0
 vout1 out1 0 dc 0.35 ac 0
 esum1 sum_level1 0 vcm1 0 1
 vsum1 xcore1.sum sum_level1 dc 0 ac 0
+rhold1 xcore1.vcm_hold vcm1 1g
 
 .control
 * 100 kHz: every switch and the VCM link are settled, leakage is in the real part

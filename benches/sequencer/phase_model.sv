@@ -19,6 +19,7 @@ module phase_model #(
     output logic fb,
     output logic adc_track,
     output logic range_q,
+    output logic vh,
     output int   count
 );
 
@@ -29,6 +30,7 @@ module phase_model #(
     localparam int FRAME_COUNTS = N + 1;
     localparam int FB_OPEN = 25;
     localparam int CF_RESET_CLOSE = FB_OPEN + 1;
+    localparam int VH_OPEN = S - 5;
 
     // Reset parks the phases as at the start of RESET, with the pixel
     // deselected and the range cleared. count is -1 until the first edge,
@@ -42,6 +44,7 @@ module phase_model #(
         fb           = 1'b1;
         adc_track    = 1'b0;
         range_q      = 1'b0;
+        vh           = 1'b1;
         count        = -1;
     endtask
 
@@ -56,6 +59,7 @@ module phase_model #(
             if (count == 0) begin
                 pixel_reset = 1'b1;
                 az          = 1'b1;
+                vh          = 1'b1;
                 range_q     = range_in;
             end
             if (count == FB_OPEN) fb = 1'b0;
@@ -63,6 +67,7 @@ module phase_model #(
 
             // SAMPLE
             if (count == RESET_COUNTS) pixel_reset = 1'b0;
+            if (count == VH_OPEN) vh = 1'b0;
             if (count == S) az = 1'b0;
             if (count == S + 2) begin
                 in_track = 1'b0;

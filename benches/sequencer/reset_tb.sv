@@ -8,8 +8,9 @@ module sequencer_reset_tb;
     localparam int FRAME_COUNTS = 100 + 50 + 200 + 100 + 1;
     localparam realtime PERIOD = 10.0;
     localparam realtime FRAME = FRAME_COUNTS * PERIOD;
-    localparam int OUTPUTS = 8;
+    localparam int OUTPUTS = 9;
     localparam int RANGE_Q = 7;
+    localparam int VH = 8;
     localparam int PRINTED = 100;
 
     // The netlist's registers take one unit delay to clear
@@ -40,7 +41,8 @@ module sequencer_reset_tb;
         .cf_reset    (phases[4]),
         .fb          (phases[5]),
         .adc_track   (phases[6]),
-        .range_q     (phases[RANGE_Q])
+        .range_q     (phases[RANGE_Q]),
+        .vh          (phases[VH])
     );
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
@@ -54,7 +56,8 @@ module sequencer_reset_tb;
             4:       return "cf_reset";
             5:       return "fb";
             6:       return "adc_track";
-            default: return "range_q";
+            RANGE_Q: return "range_q";
+            default: return "vh";
         endcase
     endfunction
 
@@ -132,7 +135,7 @@ module sequencer_reset_tb;
 
         // range_in still unknown after the release. range_q latches range_in at
         // count 0, so it is unknown by design until range_in is driven and a
-        // frame starts; the seven phases are still counted throughout.
+        // frame starts; the eight phases are still counted throughout.
         #(FRAME / 4);
         assert_reset("range_in unknown through the release");
         range_in = 1'bx;

@@ -14,7 +14,8 @@ module sequencer_tb #(
     localparam int N = T + TRANSFER_COUNTS;
     localparam int FRAME_COUNTS = N + 1;
     localparam int FB_OPEN = 25;
-    localparam int OUTPUTS = 8;
+    localparam int VH_OPEN = S - 5;
+    localparam int OUTPUTS = 9;
     localparam realtime PERIOD = 10.0;
 
     // A reset must park the outputs without waiting for an edge. The netlist's
@@ -42,9 +43,10 @@ module sequencer_tb #(
     localparam int FB = 5;
     localparam int ADC_TRACK = 6;
     localparam int RANGE_Q = 7;
+    localparam int VH = 8;
 
-    // pixel_reset, az, in_track and fb on, the rest off
-    localparam logic [OUTPUTS-1:0] PARKED = 8'b0010_1101;
+    // pixel_reset, az, in_track, fb and vh on, the rest off
+    localparam logic [OUTPUTS-1:0] PARKED = 9'b1_0010_1101;
 
     function automatic string phase_name(int index);
         case (index)
@@ -55,7 +57,8 @@ module sequencer_tb #(
             CF_RESET:     return "cf_reset";
             FB:           return "fb";
             ADC_TRACK:    return "adc_track";
-            default:      return "range_q";
+            RANGE_Q:      return "range_q";
+            default:      return "vh";
         endcase
     endfunction
 
@@ -77,7 +80,8 @@ module sequencer_tb #(
         .cf_reset    (dut_phases[CF_RESET]),
         .fb          (dut_phases[FB]),
         .adc_track   (dut_phases[ADC_TRACK]),
-        .range_q     (dut_phases[RANGE_Q])
+        .range_q     (dut_phases[RANGE_Q]),
+        .vh          (dut_phases[VH])
     );
 
     phase_model #(
@@ -94,6 +98,7 @@ module sequencer_tb #(
         .fb          (model_phases[FB]),
         .adc_track   (model_phases[ADC_TRACK]),
         .range_q     (model_phases[RANGE_Q]),
+        .vh          (model_phases[VH]),
         .count       (count)
     );
 
@@ -135,6 +140,8 @@ module sequencer_tb #(
                            previous[IN_TRACK], previous[CF_RESET]));
         if (current[FB] === 1'b1 && current[CF_RESET] === 1'b1)
             fail("fb and cf_reset both on");
+        if (current[VH] === 1'b1 && current[AZ] !== 1'b1)
+            fail("vh on while az is off");
         if (!in_frame) return;
 
         // End of TRANSFER and the start of the next frame
@@ -145,6 +152,7 @@ module sequencer_tb #(
             if (!rose(PIXEL_RESET)) fail("pixel_reset did not rise at N+1");
             if (current[FB] !== 1'b1) fail("fb not on when az rose at N+1");
             if (current[IN_TRACK] !== 1'b1) fail("in_track not on at N+1");
+            if (!rose(VH)) fail("vh did not rise at N+1");
         end
         if (count == FB_OPEN) begin
             if (!fell(FB)) fail("fb did not fall 250 ns into RESET");
@@ -154,6 +162,10 @@ module sequencer_tb #(
             fail("cf_reset did not rise one count after fb fell");
 
         // Release order at the end of SAMPLE
+        if (count == VH_OPEN && !fell(VH))
+            fail("vh did not fall five counts before az");
+        if (count == VH_OPEN - 1 && current[VH] !== 1'b1)
+            fail("vh off before S-5");
         if (count == S) begin
             if (!fell(AZ)) fail("az did not fall at S");
             if (current[IN_TRACK] !== 1'b1) fail("in_track off at S");
