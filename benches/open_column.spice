@@ -25,6 +25,8 @@ rhold xcore.vcm_hold vcm 1g noisy=0
 cwire_vbn vbn vss 20f
 cwire_vbc vbc vss 20f
 cwire_vbp vbp vss 20f
+cwire_vcasp vcasp vss 20f
+cwire_vcasn vcasn vss 20f
 cwire_vabp vabp vss 20f
 cwire_vabn vabn vss 20f
 cwire_out out vss 20f

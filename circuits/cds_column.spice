@@ -9,6 +9,8 @@ xcore col out out vcm vcm_quiet range az in_track cf_reset fb vh vbp vcasp vcasn
 cwire_vbn vbn vss 20f
 cwire_vbc vbc vss 20f
 cwire_vbp vbp vss 20f
+cwire_vcasp vcasp vss 20f
+cwire_vcasn vcasn vss 20f
 cwire_vabp vabp vss 20f
 cwire_vabn vabn vss 20f
 cwire_col col vss 20f
