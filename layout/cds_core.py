@@ -17,10 +17,11 @@ LAYERS = {
 }
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-NETWORK_PORTS = ["col", "sum", "input_plate", "cfb", "out", "vcm", "range", "az",
-                 "in_track", "cf_reset", "fb", "vdd", "vss"]
-CORE_PORTS = ["col", "ota_out", "out", "vcm", "range", "az", "in_track", "cf_reset", "fb",
-              "vbp", "vcasp", "vcasn", "vabp", "vabn", "vdd", "vss"]
+NETWORK_PORTS = ["col", "sum", "input_plate", "cfb", "out", "vcm", "vcm_hold", "vcm_quiet",
+                 "range", "az", "in_track", "cf_reset", "fb", "vh", "vdd", "vss"]
+CORE_PORTS = ["col", "ota_out", "out", "vcm", "vcm_quiet", "range", "az", "in_track",
+              "cf_reset", "fb", "vh", "vbp", "vcasp", "vcasn", "vabp", "vabn", "vdd", "vss"]
+INNER_NETS = ["sum", "input_plate", "cfb", "vcm_hold"]
 BIAS_LINES = ["vbp", "vcasp", "vcasn", "vabp", "vabn"]
 
 # MIM unit: 0.25 pF at w = l = 11.03 um
@@ -207,6 +208,43 @@ def mim_unit(cv, x, y, lanes=(), tie=None, size=CAP):
                 max(tab_y + 0.2, middle_y))
 
 
+# C_vh, one plate of four units' area: (10 + 0.15) x (49.11 + 0.15) um
+HOLD_W = 10.0
+HOLD_L = 49.11
+
+
+def hold_capacitor(cv, x, y, exit_x):
+    """C_vh with its capm's lower left at (x, y); returns a point on its bottom plate.
+
+    The top plate (vcm_hold) leaves downwards on met4 at exit_x, past the bottom
+    plate's edge, and reaches met2 there. The bottom plate (vcm_quiet) is a port
+    on met3.
+    """
+    cv.rect("capm", x, y, x + HOLD_W, y + HOLD_L)
+    cv.rect("met3", x - 0.2, y - 0.2, x + HOLD_W + 0.2, y + HOLD_L + 0.2)
+    columns = int((HOLD_W - 0.2) / 0.4)
+    rows = int((HOLD_L - 0.2) / 0.4)
+    first_x = (HOLD_W - (columns - 1) * 0.4) / 2
+    first_y = (HOLD_L - (rows - 1) * 0.4) / 2
+    for i in range(columns):
+        for j in range(rows):
+            if abs(i - columns // 2) <= 1 or abs(j - rows // 2) <= 1:
+                cv.square("via3", x + first_x + i * 0.4, y + first_y + j * 0.4, 0.2)
+    middle_x = x + first_x + (columns // 2) * 0.4
+    middle_y = y + first_y + (rows // 2) * 0.4
+    cv.rect("met4", x + 0.12, middle_y - 0.6, x + HOLD_W - 0.12, middle_y + 0.6)
+    cv.rect("met4", middle_x - 0.6, y + 0.12, middle_x + 0.6, y + HOLD_L - 0.12)
+
+    # the exit pad keeps 1.2 um from the bottom plate (capm.2b)
+    exit_y = y - 2.0
+    cv.rect("met4", exit_x - 0.45, exit_y - 0.45, exit_x + 0.45, y + 1.0)
+    cv.rect("met4", exit_x - 0.45, y + 0.12, middle_x + 0.6, y + 1.0)
+    via_array(cv, "via3", exit_x - 0.4, exit_y - 0.4, exit_x + 0.4, exit_y + 0.4, 0.2, 0.2)
+    cv.rect("met3", exit_x - 0.45, exit_y - 0.45, exit_x + 0.45, exit_y + 0.45)
+    via_array(cv, "via2", exit_x - 0.4, exit_y - 0.4, exit_x + 0.4, exit_y + 0.4, 0.2, 0.2)
+    return x + 1.0, y + HOLD_L - 2.0
+
+
 def draw_array(cv, x0, y0):
     """Eight units and sixteen dummies on a 5 x 5 grid; returns exit points below it.
 
@@ -320,25 +358,26 @@ def draw_array(cv, x0, y0):
 # schematic. Source is drawn on the left. Devices on sum have a quiet net or sum
 # itself beside each sum run, and the S_az pair keeps its sum and out runs 2.8 um
 # apart, because every femtofarad from out to sum adds to Cf.
+# The buffers under a cluster drive its gates and sit in the strip below it,
+# mirrored to bring their outputs under the cluster's left end. The range
+# switches have no buffer and stand over the last buffer's first stages.
 CLUSTERS = [
-    ([("in_inv_n", "n", 0.42, 0.15, "in_track_bar", "in_track", "vss", 0),
-      ("in_n", "nlvt", 1.0, 0.15, "col", "in_track", "input_plate", 0)],
-     [("in_inv_p", "p", 0.84, 0.15, "in_track_bar", "in_track", "vdd", 0),
-      ("in_p", "plvt", 3.0, 0.35, "col", "in_track_bar", "input_plate", 0)]),
-    ([("cfr_inv_n", "n", 0.42, 0.15, "cf_reset_bar", "cf_reset", "vss", 0),
-      ("cfr_n", "n", 0.42, 0.15, "cfb", "cf_reset", "vcm", 0)],
-     [("cfr_inv_p", "p", 0.84, 0.15, "cf_reset_bar", "cf_reset", "vdd", 0),
-      ("cfr_p", "p", 0.42, 0.15, "cfb", "cf_reset_bar", "vcm", 0)]),
-    ([("az_n", "n", 1.2, 0.15, "sum", "az", "out", 1.0),
-      ("az_dummy", "n", 0.57, 0.15, "sum", "az_bar", "sum", 0),
-      ("az_inv_n", "n", 0.42, 0.15, "az_bar", "az", "vss", 0)],
-     [("az_inv_p", "p", 0.84, 0.15, "az_bar", "az", "vdd", 0),
-      ("az_p", "p", 0.42, 0.5, "sum", "az_bar", "out", 1.0)]),
-    ([("fb_inv_n", "n", 0.42, 0.15, "fb_bar", "fb", "vss", 0),
-      ("fb_n", "nlvt", 1.68, 0.15, "cfb", "fb", "out", 0)],
-     [("fb_inv_p", "p", 0.84, 0.15, "fb_bar", "fb", "vdd", 0),
-      ("fb_p", "plvt", 6.0, 0.35, "cfb", "fb_bar", "out", 0)]),
-    ([("range_inv_n", "n", 0.42, 0.15, "range_bar", "range", "vss", 0),
+    ([("phase", "in_track")],
+     [("in_n", "nlvt", 1.0, 0.15, "col", "in_track_local", "input_plate", 0)],
+     [("in_p", "plvt", 3.0, 0.35, "col", "in_track_bar", "input_plate", 0)]),
+    ([("hold", "vh"), ("phase", "cf_reset")],
+     [("vh_n", "n", 0.42, 0.5, "vcm_hold", "vh_local", "vcm", 0),
+      ("cfr_n", "n", 0.42, 0.15, "cfb", "cf_reset_local", "vcm", 0)],
+     [("cfr_p", "p", 0.42, 0.15, "cfb", "cf_reset_bar", "vcm", 0)]),
+    ([("phase", "az")],
+     [("az_n", "n", 1.2, 0.15, "sum", "az_local", "out", 1.0),
+      ("az_dummy", "n", 0.535, 0.15, "sum", "az_bar", "sum", 0)],
+     [("az_p", "p", 0.42, 0.5, "sum", "az_bar", "out", 1.0)]),
+    ([("phase", "fb")],
+     [("fb_n", "nlvt", 1.68, 0.15, "cfb", "fb_local", "out", 0)],
+     [("fb_p", "plvt", 6.0, 0.35, "cfb", "fb_bar", "out", 0)]),
+    ([],
+     [("range_inv_n", "n", 0.42, 0.15, "range_bar", "range", "vss", 0),
       ("range_sum", "n", 0.42, 0.15, "range_top", "range_bar", "sum", 0),
       ("range_top_vcm", "n", 0.42, 0.15, "range_top", "range", "vcm", 0),
       ("range_bottom_vcm", "n", 0.42, 0.15, "range_bottom", "range", "vcm", 0),
@@ -350,10 +389,11 @@ CLUSTERS = [
 # Track rows, nearest the devices first. Phase lines run below the devices and
 # everything else above. sum lies between vss and range_top, which is at vcm or
 # joined to sum.
-LOWER_ROWS = [["in_track", "cf_reset", "az", "fb", "range"],
+LOWER_ROWS = [["in_track_local", "vh_local", "cf_reset_local", "az_local", "fb_local", "range"],
               ["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"]]
-UPPER_ROWS = [["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"],
-              ["vdd"], ["col", "vcm"], ["input_plate"], ["cfb"],
+# The held node's track has vdd below it and vcm above it along its whole run. A
+# track of out, col or a phase beside it would move it after the offset is stored.
+UPPER_ROWS = [["range_bar"], ["vdd"], ["vcm_hold"], ["col", "vcm"], ["input_plate"], ["cfb"],
               ["range_bottom"], ["vss"], ["sum"], ["range_top"]]
 
 # out leaves S_az and S_fb downwards to a track under the substrate tap, so no
@@ -399,15 +439,30 @@ def device_group(cv, x, devices, implant, keepout):
     return low, high, out, x, tallest
 
 
-def draw_switches(cv, x0, keepout):
-    """Every transistor of the network in one row.
+def draw_switches(cv, x0, keepout, strip_y):
+    """Every switch of the network in one row, and the phase buffers in a strip below it.
 
     keepout holds the x intervals of the met2 lanes that come down from the array.
-    Returns the points for the lower, upper and out tracks and the row's right edge.
+    Returns the points for the lower, upper and out tracks, the buffers' input pins
+    and the row's right edge.
     """
-    low, high, out = [], [], []
+    low, high, out, pins = [], [], [], {}
     x = x0 + 1.0
-    for nmos, pmos in CLUSTERS:
+    buffer_x = x
+    for buffers, nmos, pmos in CLUSTERS:
+        # 1.5 um keeps the buffers' output runs clear of the switches' out runs
+        if buffers:
+            x = max(x, buffer_x + 1.5)
+        for kind, phase in buffers:
+            if kind == "phase":
+                outputs, pin, right = phase_buffer(cv, buffer_x, strip_y, phase, f"{phase}_local",
+                                                   f"{phase}_bar", mirrored=True)
+            else:
+                outputs, pin, right = hold_buffer(cv, buffer_x, strip_y, phase, f"{phase}_local",
+                                                  mirrored=True)
+            low += outputs
+            pins[phase] = pin
+            buffer_x += right + BUFFER_GAP
         found_low, found_high, found_out, x, _ = device_group(cv, x, nmos, "nsdm", keepout)
         low += found_low
         high += found_high
@@ -424,9 +479,9 @@ def draw_switches(cv, x0, keepout):
         cv.rect("nwell", well_left, WELL_Y, right + 0.18, PMOS_Y + tallest + 0.18)
         x = right + 0.18 + 0.5
 
-    right = x + 0.5
+    right = max(x, buffer_x) + 0.5
     high += tap_strip(cv, x0, right, 0.0, "psdm", "vss", [x0 + 0.4, right - 0.4])
-    return low, high, out, right
+    return low, high, out, pins, right
 
 
 def draw_tracks(cv, points, rows, y0):
@@ -454,6 +509,254 @@ def connect(cv, points, track_y):
         end = track_y[net] + (0.16 if track_y[net] > y else -0.16)
         cv.vertical(net, x, y, end, 0.26)
         cv.square("via", x, track_y[net], 0.15)
+
+
+# Phase buffers
+
+# Heights in the buffer strip above its origin, which is the bottom of the vss rail
+STRIP_NTOP = 1.52           # top edge of every nmos island
+STRIP_LOW = 1.92            # gate pads
+STRIP_MID = 2.42
+STRIP_HIGH = 2.92
+STRIP_PBOT = 3.25           # bottom edge of every pmos island
+STRIP_NTAP = 4.36           # n-tap under the vdd rail
+STRIP_TOP = 4.95            # top of the n-well
+BUFFER_GAP = 0.6
+ISLAND_END = 0.145          # contact centre to the end of its island
+GATE_SPACE = 0.345          # gate edge to a contact centre
+BARE = 0.4                  # diffusion between two gates without a contact
+
+
+class Mirror:
+    """Draws in buffer coordinates: x from the buffer's own edge, y from the strip origin.
+
+    A mirrored buffer has its outputs on the left, under the switches they drive.
+    """
+
+    def __init__(self, cv, x0, y0, width, mirrored):
+        self.cv, self.y0 = cv, y0
+        self.origin, self.sign = (x0 + width, -1) if mirrored else (x0, 1)
+
+    def x(self, x):
+        return self.origin + self.sign * x
+
+    def rect(self, layer, x0, y0, x1, y1):
+        a, b = sorted((self.x(x0), self.x(x1)))
+        self.cv.rect(layer, a, self.y0 + y0, b, self.y0 + y1)
+
+    def square(self, layer, x, y, size):
+        self.cv.square(layer, self.x(x), self.y0 + y, size)
+
+    def point(self, net, x, y):
+        return (net, self.x(x), self.y0 + y)
+
+
+def island(out, kind, left, w, tokens):
+    """One diffusion island from its left edge.
+
+    tokens: ("c",) a contact column, ("b",) bare diffusion between two gates,
+    ("g", l) a gate. Returns the contact x and gate x (centres) in order, and the
+    right edge. nmos islands hang from STRIP_NTOP, pmos islands stand on STRIP_PBOT.
+    """
+    bottom = STRIP_NTOP - w if kind == "n" else STRIP_PBOT
+    contacts, gates = [], []
+    x = left
+    previous = None
+    for token in tokens:
+        if token[0] == "c":
+            x = x + ISLAND_END if previous is None else x + GATE_SPACE
+            contacts.append(x)
+        elif token[0] == "g":
+            start = x + (GATE_SPACE if previous == "c" else BARE if previous == "b" else 0.0)
+            gates.append(start + token[1] / 2)
+            x = start + token[1]
+        previous = token[0]
+    right = x + ISLAND_END
+    out.rect("diff", left, bottom, right, bottom + w)
+
+    count = max(1, int((w - 0.29) / 0.36) + 1)
+    first = bottom + w / 2 - (count - 1) * 0.18
+    last = first + (count - 1) * 0.36
+    for cx in contacts:
+        for k in range(count):
+            out.square("licon", cx, first + k * 0.36, 0.17)
+        out.rect("li", cx - 0.085, first - 0.17, cx + 0.085, last + 0.17)
+    return contacts, gates, right, (first - 0.17, last + 0.17)
+
+
+def gate_poly(out, x, l, bottom, top):
+    out.rect("poly", x - l / 2, bottom, x + l / 2, top)
+
+
+def gate_pad(out, x, level, metal=False):
+    """Poly contact on a gate at one of the pad levels, with li and, if asked, met1."""
+    out.rect("poly", x - 0.165, level - 0.165, x + 0.165, level + 0.165)
+    out.square("licon", x, level, 0.17)
+    out.square("npc", x, level, 0.37)
+    out.rect("li", x - 0.085, level - 0.165, x + 0.085, level + 0.165)
+    if metal:
+        met1_pad(out, x, level)
+
+
+def met1_pad(out, x, y):
+    out.square("mcon", x, y, 0.17)
+    out.rect("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+
+
+def rail_tie(out, x, level, up):
+    """A gate pad tied to the vdd rail (up) or the vss rail through met2."""
+    gate_pad(out, x, level, metal=True)
+    rail = STRIP_NTAP + 0.205 if up else 0.205
+    out.square("via", x, level, 0.15)
+    out.square("via", x, rail, 0.15)
+    low, high = sorted((level, rail))
+    out.rect("met2", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
+
+
+def output_via(out, net, x):
+    """mcon, met1 and via1 on an output's li at the high pad level; its met2 run goes up."""
+    met1_pad(out, x, STRIP_HIGH)
+    out.square("via", x, STRIP_HIGH, 0.15)
+    return out.point(net, x, STRIP_HIGH - 0.17)
+
+
+def li_column(out, x, y0, y1):
+    out.rect("li", x - 0.085, min(y0, y1), x + 0.085, max(y0, y1))
+
+
+def to_rail(out, x, span, kind):
+    """Source contact column joined in li to its rail's tap."""
+    if kind == "n":
+        li_column(out, x, 0.085, span[1])
+    else:
+        li_column(out, x, span[0], STRIP_NTAP + 0.325)
+
+
+def inverter(out, left, wn, wp, l, gate_level):
+    """nmos and pmos on one gate, sources to the rails, drains joined in li.
+
+    Returns the gate x, the drain x and the right edge."""
+    (sn, dn), (g,), right, span_n = island(out, "n", left, wn, [("c",), ("g", l), ("c",)])
+    (sp, dp), _, _, span_p = island(out, "p", left, wp, [("c",), ("g", l), ("c",)])
+    gate_poly(out, g, l, STRIP_NTOP - wn - 0.13, STRIP_PBOT + wp + 0.13)
+    gate_pad(out, g, gate_level)
+    to_rail(out, sn, span_n, "n")
+    to_rail(out, sp, span_p, "p")
+    li_column(out, dn, span_n[0], span_p[1])
+    return g, dn, right
+
+
+def jog(out, x0, x1, level):
+    """li from a drain column to the next gate pad."""
+    a, b = sorted((x0, x1))
+    out.rect("li", a - 0.085, level - 0.085, b + 0.085, level + 0.085)
+
+
+def first_stages(out, phase_net):
+    """Current-limited first stage and the second stage; returns the second
+    stage's drain x, the right edge and the input pin."""
+    # nmos: vss | limiter L 4, gate vdd | phase gate | first
+    (vss_x, first_x), (limit_n, phase_x), right, span_n = island(
+        out, "n", 0.0, 0.42, [("c",), ("g", 4.0), ("b",), ("g", 0.15), ("c",)])
+    # pmos: vdd | limiter L 1.5, gate vss | limit_p, then limit_p | phase gate | first
+    b_left = phase_x - 0.075 - GATE_SPACE - ISLAND_END
+    (limit_p_b, first_p), _, _, span_b = island(out, "p", b_left, 0.84,
+                                                [("c",), ("g", 0.15), ("c",)])
+    a_left = b_left - 0.27 - (2 * ISLAND_END + 2 * GATE_SPACE + 1.5)
+    (vdd_x, limit_p_a), (limit_p,), _, span_a = island(out, "p", a_left, 0.42,
+                                                      [("c",), ("g", 1.5), ("c",)])
+    out.rect("li", limit_p_a - 0.085, span_a[0], limit_p_b + 0.085, span_a[1])
+
+    gate_poly(out, limit_n, 4.0, STRIP_NTOP - 0.42 - 0.13, STRIP_LOW + 0.165)
+    rail_tie(out, limit_n - 1.5, STRIP_LOW, up=True)
+    gate_poly(out, limit_p, 1.5, STRIP_HIGH - 0.165, STRIP_PBOT + 0.42 + 0.13)
+    rail_tie(out, limit_p, STRIP_HIGH, up=False)
+    gate_poly(out, phase_x, 0.15, STRIP_NTOP - 0.42 - 0.13, STRIP_PBOT + 0.84 + 0.13)
+    gate_pad(out, phase_x, STRIP_MID, metal=True)
+    to_rail(out, vss_x, span_n, "n")
+    to_rail(out, vdd_x, span_a, "p")
+    li_column(out, first_x, span_n[0], span_b[1])
+    phase_pin = out.point(phase_net, phase_x, STRIP_MID)
+
+    # second stage, L 0.5
+    gate, second_x, right = inverter(out, right + 0.27, 0.42, 0.84, 0.5, STRIP_LOW)
+    jog(out, first_x, gate, STRIP_LOW)
+    return second_x, right, phase_pin
+
+
+def phase_buffer(cv, x0, y0, phase, true_net, bar_net, mirrored):
+    """One phase buffer; returns its output points, its input pin and its width."""
+    out = Mirror(cv, x0, y0, PHASE_BUFFER_WIDTH if mirrored else 0.0, mirrored)
+    second_x, right, phase_pin = first_stages(out, phase)
+
+    # split, then the complement branch: two inverters
+    split_gate, split_x, right = inverter(out, right + 0.27, 0.42, 0.84, 0.15, STRIP_LOW)
+    jog(out, second_x, split_gate, STRIP_LOW)
+    complement_gate, complement_x, right = inverter(out, right + 0.27, 0.42, 0.84, 0.15, STRIP_LOW)
+    jog(out, split_x, complement_gate, STRIP_LOW)
+    bar_gate, bar_x, right = inverter(out, right + 0.27, 0.42, 0.84, 0.15, STRIP_LOW)
+    jog(out, complement_x, bar_gate, STRIP_LOW)
+
+    # true branch: pass gate, the nmos alone and the pmos a little right of it in the well
+    n_left = right + 0.27
+    (split_n, pass_n), (gate_n,), right_n, span_n = island(
+        out, "n", n_left, 0.84, [("c",), ("g", 0.15), ("c",)])
+    (pass_p, split_p), (gate_p,), right_p, span_p = island(
+        out, "p", pass_n - ISLAND_END, 0.84, [("c",), ("g", 0.15), ("c",)])
+    gate_poly(out, gate_n, 0.15, STRIP_NTOP - 0.84 - 0.13, STRIP_LOW + 0.165)
+    rail_tie(out, gate_n, STRIP_LOW, up=True)
+    gate_poly(out, gate_p, 0.15, STRIP_HIGH - 0.165, STRIP_PBOT + 0.84 + 0.13)
+    rail_tie(out, gate_p, STRIP_HIGH, up=False)
+    li_column(out, pass_n, span_n[0], span_p[1])
+    # split runs on met1 at the middle level over the complement branch to both halves
+    li_column(out, split_n, span_n[0], STRIP_MID + 0.085)
+    li_column(out, split_p, STRIP_MID - 0.085, span_p[1])
+    for x in (split_x, split_n, split_p):
+        out.square("mcon", x, STRIP_MID, 0.17)
+        out.rect("met1", x - 0.13, STRIP_MID - 0.17, x + 0.13, STRIP_MID + 0.17)
+    out.rect("met1", split_x - 0.13, STRIP_MID - 0.1, split_p + 0.13, STRIP_MID + 0.1)
+
+    drive_gate, drive_x, right = inverter(out, max(right_n, right_p) + 0.27, 0.42, 0.84, 0.15,
+                                          STRIP_LOW)
+    jog(out, pass_n, drive_gate, STRIP_LOW)
+
+    outputs = [output_via(out, true_net, drive_x), output_via(out, bar_net, bar_x)]
+    return outputs, phase_pin, right
+
+
+def hold_buffer(cv, x0, y0, phase, true_net, mirrored):
+    out = Mirror(cv, x0, y0, HOLD_BUFFER_WIDTH if mirrored else 0.0, mirrored)
+    second_x, right, phase_pin = first_stages(out, phase)
+    return [output_via(out, true_net, second_x)], phase_pin, right
+
+
+def strip_rails(cv, x0, x1, y0):
+    """vss tap and rail along the bottom, n-well, n-tap and vdd rail along the top."""
+    for y, implant in ((0.0, "psdm"), (STRIP_NTAP, "nsdm")):
+        cv.rect("tap", x0, y0 + y, x1, y0 + y + TAP_HEIGHT)
+        cv.rect(implant, x0 - 0.125, y0 + y - 0.125, x1 + 0.125, y0 + y + TAP_HEIGHT + 0.125)
+        middle = y0 + y + TAP_HEIGHT / 2
+        count = int((x1 - x0 - 0.5) / 0.5) + 1
+        start = x0 + (x1 - x0 - (count - 1) * 0.5) / 2
+        for k in range(count):
+            cv.square("licon", start + k * 0.5, middle, 0.17)
+            cv.square("mcon", start + k * 0.5, middle, 0.17)
+        cv.rect("li", start - 0.165, middle - 0.12, start + (count - 1) * 0.5 + 0.165, middle + 0.12)
+        cv.rect("met1", x0, middle - 0.2, x1, middle + 0.2)
+    cv.rect("nwell", x0 - 0.2, y0 + STRIP_PBOT - 0.18, x1 + 0.2, y0 + STRIP_TOP)
+    # device implants along the whole strip, so no gap between buffers is too narrow
+    cv.rect("nsdm", x0, y0 + STRIP_NTOP - 0.84 - 0.125, x1, y0 + STRIP_NTOP + 0.125)
+    cv.rect("psdm", x0, y0 + STRIP_PBOT - 0.125, x1, y0 + STRIP_PBOT + 0.84 + 0.125)
+
+
+def buffer_widths():
+    """Widths of the two buffers, from drawing each once unmirrored."""
+    probe = Canvas("probe")
+    return (phase_buffer(probe, 0.0, 0.0, "p", "t", "b", mirrored=False)[2],
+            hold_buffer(probe, 0.0, 0.0, "p", "t", mirrored=False)[2])
+
+
+PHASE_BUFFER_WIDTH, HOLD_BUFFER_WIDTH = buffer_widths()
 
 
 # OTA
@@ -684,15 +987,15 @@ def input_pair(cv, top):
     that their gate runs pass each other. Dummies and taps are on tail, the
     pair's own well. The quad sits next to the sum spine to keep sum short.
     """
-    upper = f"tap:tail {dummy('tail')} {abba('foldl', 'sum', 'foldr', 'vcm', 'tail', 3)} " \
+    upper = f"tap:tail {dummy('tail')} {abba('foldl', 'sum', 'foldr', 'vcm_hold', 'tail', 3)} " \
             f"{dummy('tail')} tap:tail"
-    lower = f"tap:tail {dummy('tail')} {abba('foldr', 'vcm', 'foldl', 'sum', 'tail', 3)} " \
+    lower = f"tap:tail {dummy('tail')} {abba('foldr', 'vcm_hold', 'foldl', 'sum', 'tail', 3)} " \
             f"{dummy('tail')} tap:tail"
     x = cv.spine_x["sum"] - 2.0 - row_width("p", 2.5, 0.5, upper)
     base, _ = band(cv, top, [(x, "p", 2.5, 0.5, upper)], ["foldl", "tail", "foldr"],
-                   ["sum", "vcm"])
+                   ["sum", "vcm_hold"])
     return band(cv, None, [(x + 0.55, "p", 2.5, 0.5, lower)], ["foldl", "tail", "foldr"],
-                ["vcm", "sum"], flip=True, base=base - 3.0)[1]
+                ["vcm_hold", "sum"], flip=True, base=base - 3.0)[1]
 
 
 def bias_sources(cv, top):
@@ -758,21 +1061,21 @@ def pmos_output(cv, top):
 def draw_ota(cv, top, feeds):
     """The OTA below the switch row, its top edge at top; returns its lower edge.
 
-    sum (inn), vcm (inp), vdd and vss arrive on the network's met2 feeds, which
+    sum (inn), vcm_hold (inp), vdd and vss arrive on the network's met2 feeds, which
     end at the top edge. ota_out and the bias lines leave on met2 pins along the
     same edge. ota_out sits beside out, and nothing in the cell joins them.
     Every net runs vertically on a met3 spine, the bias and internal nets left of
     the rows and the feed nets right of them, and each row's met2 tracks reach
     their spines.
     """
-    cv.spine_x = {net: feeds[net] for net in ("sum", "vcm", "vdd", "vss")}
+    cv.spine_x = {net: feeds[net] for net in ("sum", "vcm_hold", "vdd", "vss")}
     cv.spine_x["ota_out"] = feeds["out"] + 1.2
     cv.spine_x.update({net: 1.0 + k * 1.2 for k, net in enumerate(BIAS_LINES)})
     cv.spine_x.update({net: 6.8 + k * 0.8 for k, net in enumerate(INTERNAL)})
     cv.spine_y = {}
 
     pin_y = top - 0.5
-    for net in ["sum", "vcm", "vdd", "vss", "ota_out"] + BIAS_LINES:
+    for net in ["sum", "vcm_hold", "vdd", "vss", "ota_out"] + BIAS_LINES:
         x = cv.spine_x[net]
         cv.rect("met2", x - 0.2, top - 0.8, x + 0.2, top + (0.2 if net in feeds else 0.0))
         cv.square("via2", x, pin_y, 0.2)
@@ -805,14 +1108,20 @@ def build(network_only):
     probe = Canvas("probe")
     exits, array_width, array_height = draw_array(probe, 0.2, 0.0)
     keepout = [(x - 0.6, x + 0.6) for _, x, _ in exits]
-    low, high, out, row_right = draw_switches(cv, 0.0, keepout)
+    strip_y = OUT_Y - 0.15 - 0.25 - STRIP_NTAP - TAP_HEIGHT
+    low, high, out, pins, row_right = draw_switches(cv, 0.0, keepout, strip_y)
 
     # feeds to the OTA region, right of the switch row
-    feed_nets = ["sum", "vcm", "vdd", "vss", "out"]
+    feed_nets = ["sum", "vcm_hold", "vdd", "vss", "out"]
     feeds = {net: row_right + 1.0 + k * 1.2 for k, net in enumerate(feed_nets)}
-    ota_top = -1.0
+    ota_top = strip_y - 1.0
     high += [(net, x, ota_top) for net, x in feeds.items() if net != "out"]
     out.append(("out", feeds["out"], ota_top))
+
+    # buffer strip rails, joined to the vss and vdd feeds
+    strip_rails(cv, 0.6, feeds["vss"] + 0.4, strip_y)
+    for net, y in (("vss", 0.205), ("vdd", STRIP_NTAP + 0.205)):
+        cv.square("via", feeds[net], strip_y + y, 0.15)
 
     lower_y = LOWER_Y
     upper_y = PMOS_Y + 6.0 + 0.8
@@ -829,21 +1138,41 @@ def build(network_only):
     connect(cv, out, out_y)
     for net, x, y in exits:
         drop_to_met1(cv, net, x, y, upper_y_of[net])
+
+    # C_vh beside the array, 1.34 um from the units' bottom plates (capm.11), its
+    # top plate dropped where no other run comes up
+    hold_x = array_width + 1.8
+    drop_y = (upper_y_of["vcm_hold"] - 0.16, array_y + TAB - 1.55)
+    taken = [(left, right) for net, left, right, bottom, top in cv.verticals
+             if net != "vcm_hold" and bottom < drop_y[1] and top > drop_y[0]]
+    drop_x = clear_of(hold_x + 1.0, 0.8 + 0.28, [(a - 0.14, b + 0.14) for a, b in taken]) + 0.4 + 0.14
+    if drop_x > hold_x + HOLD_W - 1.0:
+        raise SystemExit("no room to drop C_vh's top plate")
+    quiet_point = hold_capacitor(cv, hold_x, array_y + TAB, drop_x)
+    drop_to_met1(cv, "vcm_hold", drop_x, array_y + TAB - 1.55, upper_y_of["vcm_hold"])
     cv.check_verticals()
 
-    width = max(array_width + 0.4, max(feeds.values()) + 3.0)
+    width = max(array_width + 1.8 + HOLD_W + 0.8, max(feeds.values()) + 3.0)
     if not network_only:
         bottom = draw_ota(cv, ota_top, feeds)
         cv.rect("boundary", 0.0, bottom, width, array_y + array_height)
 
-    # port labels on the tracks
-    ports = NETWORK_PORTS if network_only else CORE_PORTS + ["sum", "input_plate", "cfb"]
+    # port labels on the tracks, the buffers' inputs and C_vh's bottom plate
+    places = {"vcm_quiet": ("met3",) + quiet_point}
+    for phase, (_, x, y) in pins.items():
+        places[phase] = ("met1", x, y)
+    for points, rows in ((out, out_y), (low, track_y), (upper_points, upper_y_of)):
+        for net in rows:
+            left = min(x for n, x, _ in points if n == net)
+            places[net] = ("met1", left, rows[net])
+    ports = NETWORK_PORTS if network_only else CORE_PORTS + INNER_NETS
     for net in ports:
-        for points, rows in ((upper_points, upper_y_of), (low, track_y), (out, out_y)):
-            if net in rows:
-                left = min(x for n, x, _ in points if n == net)
-                cv.label("met1", net, left, rows[net])
-                break
+        if net in BIAS_LINES + ["ota_out"] and not network_only:
+            continue
+        if net not in places:
+            raise SystemExit(f"no place to label {net}")
+        layer, x, y = places[net]
+        cv.label(layer, net, x, y)
     return cv
 
 

@@ -1,48 +1,83 @@
 # CDS column readout for SKY130
 
-This is the column readout of a CMOS image sensor on SKY130. One copy sits at the foot of every pixel column. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC. It runs from 1.62 to 1.98 V over -20 to 85 C.
+This is the column readout of a CMOS image sensor on SKY130. One copy sits at the foot of every pixel column. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC. It runs from 1.62 to 1.98 V over -20 to 85 C. Alternate columns are read at the top and the bottom of the array, so a side of the row holds 512 columns at a 20 um pitch, 10.24 mm in all. The columns share one bias_row, a bias_tap for every group of 32 columns, the VCM line with its quiet reference, the supplies and the phase lines.
 
-During RESET the OTA runs as a follower and both capacitors store its offset, with the feedback capacitor's output plate held at VCM (0.20 V). At the end of SAMPLE the auto-zero switch opens first, so only its own charge is kept, and the input capacitor holds the pixel's reset level. In TRANSFER the column's signal level arrives on the input capacitor and the charge difference moves to the feedback capacitor, so the output is VCM + G (reset level - signal level). The range pin switches feedback units only, so the column always sees 1 pF.
+```
+  iref 10 uA        group0 ... group15, 5 uA each on its own line
+ ---> bias_row ====================================================+
+ (end of a side)      |                    |                       |
+                  bias_tap 0           bias_tap 1      ...     bias_tap 15     taps in a strip
+                      | vbn vbc vbp vcasp vcasn vabp vabn (local lines)
+           +----------+---------+--- ... ---+
+        cds_column 0      cds_column 1  ... cds_column 31          32 columns a group
+           |                |                |
+  vcm, vcm_quiet ===========================================================  0.20 V, fed at both ends
+  az in_track cf_reset fb vh range =========================================  phase lines, buffered in each column
+  vdd, vss =================================================================  met5 rails, fed at both ends
+```
+
+During RESET the OTA runs as a follower and both capacitors store its offset, with the feedback capacitor's output plate held at VCM. The OTA's non-inverting input is not the shared vcm line itself but its own hold capacitor C_vh, which S_vh joins to the line until five counts before the auto-zero switch opens, so a move of the shared line after that instant reaches no output. At the end of SAMPLE the auto-zero switch opens first, so only its own charge is kept, and the input capacitor holds the pixel's reset level. In TRANSFER the column's signal level arrives on the input capacitor and the charge difference moves to the feedback capacitor, so the output is VCM + G (reset level - signal level). The range pin switches feedback units only, so the column always sees 1 pF.
 
 ```
  pixel column          Cin, 4 units           OTA
  col ---+--- S_in ---||-----+---- sum -----(-)\
         |                   |                   >---+------------ out ---> ADC TG and 2 pF
-   column_sink              |      vcm -----(+)/    |
+   column_sink              |  vcm_hold ----(+)/    |
+                            |     |                 |
+                            |   C_vh, 1 pF to vcm_quiet; S_vh to vcm until S-5
                             +---- S_az -------------+
                             |                       |
                             +---||---- cfb --- S_fb +
                             Cf, 1 unit   |
                             (4 at gain 1)+--- S_cfr --- vcm
-
- iref (10 uA) and vcm_in (0.20 V through 10 kOhm) --> bias --> vcm, sink and OTA bias lines
 ```
 
-## Pins of cds_column
+## Pins
+
+cds_column:
 
 | Pin | Direction | Function |
 |---|---|---|
 | col | in | pixel column line, loaded by the column sink |
 | out | out | column output to the ADC's track switch, VCM + G (reset level - signal level) |
-| iref | in | 10 uA reference current |
-| vcm_in | in | 0.20 V from the array's VCM buffer, decoupled to 2 pF inside |
+| vcm | in | 0.20 V line from the array's VCM buffer. S_cfr, the range units' ties and S_vh reach it |
+| vcm_quiet | in | 0.20 V reference line beside vcm that carries no current. C_vh returns to it |
+| vbn, vbc | in | column sink gate and cascode gate, from the group's tap |
+| vbp, vcasp, vcasn, vabp, vabn | in | OTA tail and top sources, cascodes and class-AB lines, from the group's tap |
 | range | in | 1 selects gain 4, 0 gain 1. The sequencer latches it at the start of RESET |
-| az, in_track, cf_reset, fb | in | switch phases from the sequencer, asserted high |
+| az, in_track, cf_reset, fb, vh | in | switch phases from the sequencer, asserted high, buffered in the column |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+bias_tap, one per 32 columns:
+
+| Pin | Direction | Function |
+|---|---|---|
+| group | in | the group current (5 uA) that the tap sources into its bias_row output |
+| vbn, vbc, vbp, vcasp, vcasn, vabp, vabn | out | the column bias lines of its 32 columns, made against the local rails |
+| vdd, vss | supply | local rails |
+
+bias_row, one per side of the row:
+
+| Pin | Direction | Function |
+|---|---|---|
+| iref | in | 10 uA reference into the pin. It is held within a diode of vdd when the reference arrives before the supply |
+| group0 to group15 | out | 5 uA sunk from each tap, one line each |
+| vdd, vss | supply | rails at the end of the side |
 
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
+| bias_row | circuits/bias_row.spice | the 10 uA reference, self-cascoded mirrors with one 5 uA output per group, reference clamp |
+| bias_tap | circuits/bias_tap.spice | every column bias line of a group from its current, filtered and decoupled against the local rails, start-up timer |
 | column_sink | circuits/column_sink.spice | cascoded nfet_01v8_lvt sink, 5 uA |
-| bias | circuits/bias.spice | mirrors of the 10 uA reference, cascode and class-AB bias, filtered OTA bias lines, VCM link and 2 pF decoupling |
 | ota | circuits/ota.spice | pfet_01v8 input pair, folded cascode, floating class-AB lvt output, cascoded Miller compensation |
-| cds_network | circuits/cds_network.spice | eight 0.25 pF cap_mim_m3_1 units, TG switches with local drivers, static range switches |
+| cds_network | circuits/cds_network.spice | eight 0.25 pF cap_mim_m3_1 units, TG switches, the VCM hold and the phase buffers, static range switches |
 | cds_core | circuits/cds_core.spice, layout/cds_core.py | ota and cds_network, drawn |
-| cds_column | circuits/cds_column.spice | bias, column_sink and cds_core |
-| sequencer | rtl/cds_sequencer.sv | phases from the 100 MHz clock, range latched at RESET |
+| cds_column | circuits/cds_column.spice | column_sink and cds_core |
+| sequencer | rtl/cds_sequencer.sv | phases from the 100 MHz clock, vh included, range latched at RESET |
 
-cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which cds_column joins to out, so the loop and noise benches can break the loop outside the drawn cell. The nets sum, input_plate and cfb belong to cds_core and are labelled in the layout, so the benches reach them by the same name in the schematic and in the extraction.
+cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which cds_column joins to out, so the loop and noise benches can break the loop outside the drawn cell. The nets sum, input_plate, cfb and vcm_hold belong to cds_core and are labelled in the layout, so the benches reach them by the same name in the schematic and in the extraction.
 
 ## Results
 

@@ -1,0 +1,56 @@
+# Lines of the row bench
+
+The row bench (benches/row.sp) models one side of the row, 512 columns at a
+20 um pitch over 10.24 mm, in 16 groups of 32. bias_row sits at the near
+end, beside the phase drivers. Every long line is a chain of RC segments,
+cut at the group boundaries and at every column that is simulated as
+transistors. The line models are in benches/row_lines.spice.
+
+| Line | Drawn as | End to end at tt, 27 C | Capacitance |
+|---|---|---|---|
+| vdd and vss rails, fed at both ends | met5, 80 um each | 3.5 Ohm each | 0.58 fF/um |
+| phases (az, in_track, cf_reset, fb, vh, range), driven from the near end | met2, 0.3 um | 4.9 kOhm | 0.18 fF/um |
+| group current lines, bias_row to each tap | met2, 0.3 um | 0.47 Ohm/um | 0.18 fF/um |
+| a tap's seven bias lines, along its group | met2, 2 um | 0.07 Ohm/um | 0.21 fF/um |
+| vcm and vcm_quiet, 0.2 V through 20 Ohm at each end | met4, 5 um | 95 Ohm | 0.115 fF/um |
+
+Resistance comes from the kit's metal resistor models
+(sky130_fd_pr__res_generic_m2, _m4 and _m5), so each corner gets its sheet
+resistance and the temperature its coefficient. For met5 that is 27.5 mOhm
+per square at nominal, 32.0 at the high corner and 22.0 at the low one, with
+3.5e-3 per K. ngspice ignores the models' reference temperature of 30 C and
+applies the coefficient from 27 C, which moves every line by about 1 %.
+Capacitance is the nominal area, fringe and sidewall figure of the kit's
+Magic extraction rules for the width drawn, with the neighbours of a bundled
+line counted as ground, and it stays the same at every corner.
+
+The phase lines are driven from one end because the sequencer and its
+drivers sit beside bias_row. A second driver at the far end would need its
+own 10 mm feed, and one end gives the far columns the slowest edges that the
+row can see. The far end's az falls in the time that the bench prints as
+az_far_fall_ns.
+
+## Columns
+
+Group 7 ends at the middle of the side, the farthest point from both feeds.
+Its tap, at the group's centre, and its last eight columns (248 to 255) are
+transistors. Column 252 stays dark, and its seven neighbours step down by
+full scale in the HOLD of the last frame. Group 15 holds the other tap and
+column 511 at its outer edge, beside the far feed, where the rails' gradient
+is steepest.
+
+Every other column is a stand-in. It draws the current of the dark middle
+column from the rails, averaged over 1 us, and the current that tap 7 draws
+besides its group current comes from each stand-in tap. Its loads on the
+lines are those of one column as benches/row_loads.sp measures them at tt on
+the schematic: 1.5 fF on each phase line, 5.4 fF on vcm and 3.2 fF on
+vcm_quiet in HOLD, and C_vh (0.985 pF) and Cf (0.256 pF) switched onto vcm
+by vh and cf_reset. On a tap's lines a column presents 276 fF (vbn),
+44 fF (vbc), 358 fF (vbp), 14 fF (vcasn), 44 fF (vcasp), 26 fF (vabn) and
+29 fF (vabp). The stand-in groups' taps are not simulated, so their group
+lines end in the local vdd.
+
+Each stand-in also draws its phase buffers' crossover current when an edge
+reaches it. The bench holds one copy of the buffers' input stage at
+mid-rail and scales a bell-shaped function of the local phase level by its
+current.
