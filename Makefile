@@ -97,7 +97,7 @@ crossed: all
 
 # The transistor benches on the schematic at the four corners, outside CI: the
 # benches of signoff/cds.toml with cds_core simulated from its netlist.
-SCHEMATIC_BENCHES = column gain settle range offset loop noise startup gain_mismatch
+SCHEMATIC_BENCHES = column gain settle range offset loop noise startup gain_mismatch edge_offset row row_noise
 schematic: all
 	@mkdir -p build/schematic
 	grep -v -E '^\[\[cell\]\]|^name = "cds_core"|^layout = ' signoff/cds.toml \

@@ -97,6 +97,7 @@ def report(model, loop, noise_uv, rows, inl, results, results_libs_ref, corner):
         figure(f"cf_g{gain}_ff", stage.cf * 1e15)
         figure(f"cp_g{gain}_ff", (stage.ctot - stage.cin - stage.cf) * 1e15)
         figure(f"beta_g{gain}", stage.beta)
+        figure(f"hold_g{gain}_ppm", stage.hold_coupling * 1e6)
         figure(f"loop_gain_loss_g{gain}_pct", terms.loop_gain_loss(mid, stage.beta) * 100)
         figure(f"tau_g{gain}_ns", terms.closed_loop_tau(stage.beta, model.gbw) * 1e9)
         figure(f"charge_g{gain}_fc", stage.charge * 1e15)

@@ -21,6 +21,7 @@ class Range:
     cf: float
     ctot: float         # everything on sum: Cin, Cf and Cp
     charge: float = 0.0  # fixed charge left on sum after auto-zero, C
+    hold_coupling: float = 0.0  # share of out's move that wiring puts on the held VCM input
 
     @property
     def ratio(self):
@@ -64,12 +65,14 @@ def finite_gain_step(column, gain, out):
 
 
 def settled_output(column, gain, step):
-    """Settled out - VCM for a column step: G step - q / Cf, less the finite-gain error."""
+    """Settled out - VCM for a column step: G step - q / Cf, less the finite-gain error, plus
+    the held input's move, which reaches out as (Ctot / Cf) k out."""
     stage = column.range(gain)
     base = stage.ratio * step + terms.injection_step(stage.charge, stage.cf)
+    held = stage.ctot / stage.cf * stage.hold_coupling
     out = base
     for _ in range(50):
-        following = base + finite_gain_step(column, gain, out)
+        following = base + finite_gain_step(column, gain, out) + held * out
         if abs(following - out) < 1e-12:
             return following
         out = following

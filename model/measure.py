@@ -50,13 +50,16 @@ def slew(log):
 
 
 def capacitances(log):
-    """Cin, Cf and the total on sum of each range, F."""
+    """Cin, Cf and the total on sum of each range, F, and the output's share on the held input."""
     found = {}
     for gain in (1, 4):
         cin, cf, ctot = (printed(log, f"{name}_g{gain}_ff") * 1e-15 for name in ("cin", "cf", "ctot"))
         if cin <= 0 or cf <= 0 or ctot <= cin + cf:
             raise SimulationError(f"gain {gain}: Cin {cin}, Cf {cf} and Ctot {ctot} do not add up")
-        found[gain] = Range(gain=gain, cin=cin, cf=cf, ctot=ctot)
+        hold = printed(log, f"hold_g{gain}_ppm") * 1e-6
+        if not 0 <= hold < 0.01:
+            raise SimulationError(f"gain {gain}: {hold * 1e6} ppm of the output on the held input")
+        found[gain] = Range(gain=gain, cin=cin, cf=cf, ctot=ctot, hold_coupling=hold)
     return found
 
 

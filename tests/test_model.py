@@ -365,13 +365,39 @@ def test_capacitances_that_do_not_add_up_fail(log):
         measure.capacitances(log)
 
 
+HOLD = "hold_g4_ppm = 630\nhold_g1_ppm = 410\n"
+
+
 def test_capacitances_make_the_ratio():
     log = ("cin_g4_ff = 1020\ncf_g4_ff = 255\nctot_g4_ff = 1345\n"
-           "cin_g1_ff = 1020\ncf_g1_ff = 1020\nctot_g1_ff = 2110\n")
+           "cin_g1_ff = 1020\ncf_g1_ff = 1020\nctot_g1_ff = 2110\n" + HOLD)
     ranges = measure.capacitances(log)
     assert ranges[4].ratio == pytest.approx(4.0)
     assert ranges[4].beta == pytest.approx(255 / 1345)
     assert ranges[1].ratio == pytest.approx(1.0)
+    assert ranges[4].hold_coupling == pytest.approx(630e-6)
+    assert ranges[1].hold_coupling == pytest.approx(410e-6)
+
+
+@pytest.mark.parametrize("hold", ["hold_g4_ppm = 630\n", HOLD.replace("630", "-630"),
+                                  HOLD.replace("630", "20000")], ids=["missing", "negative", "large"])
+def test_held_input_share_must_be_read_and_small(hold):
+    log = ("cin_g4_ff = 1020\ncf_g4_ff = 255\nctot_g4_ff = 1345\n"
+           "cin_g1_ff = 1020\ncf_g1_ff = 1020\nctot_g1_ff = 2110\n" + hold)
+    with pytest.raises(spice.SimulationError):
+        measure.capacitances(log)
+
+
+@pytest.mark.parametrize("coupling", [6.3e-4, 1.2e-3])
+def test_held_input_coupling_raises_the_gain(coupling):
+    # out = G step / (1 - k Ctot / Cf): 0.63e-3 of the output on the held input
+    # at Ctot / Cf = 5 lifts gain 4 by 0.316 %
+    model = ideal_column()
+    model.ranges[4] = replace(model.range(4), hold_coupling=coupling)
+    expected = 4 / (1 - 5 * coupling)
+    assert column.sample_output(model, 4, 0.3) == pytest.approx(0.3 * expected, rel=1e-9)
+    assert column.gain_error(model, 4) == pytest.approx((expected / 4 - 1) * 100, rel=1e-6)
+    assert column.gain_error(model, 1) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_frame_gives_dark_outputs_and_sample_parts():

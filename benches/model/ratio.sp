@@ -53,6 +53,9 @@ alter vout1 acmag = 1
 ac lin 1 100k 100k
 let cf4 = imag(i(vsum4))/omega
 let cf1 = imag(i(vsum1))/omega
+* share of the output that wiring couples onto the held VCM input
+let hold4 = real(v(xcore4.vcm_hold) - v(vcm4))
+let hold1 = real(v(xcore1.vcm_hold) - v(vcm1))
 
 * total capacitance at sum, with the plates held
 alter vout4 acmag = 0
@@ -75,5 +78,9 @@ echo "ctot_g4_ff = $&ctot_g4_ff"
 echo "cin_g1_ff = $&cin_g1_ff"
 echo "cf_g1_ff = $&cf_g1_ff"
 echo "ctot_g1_ff = $&ctot_g1_ff"
+let hold_g4_ppm = 1e6*ac2.hold4
+let hold_g1_ppm = 1e6*ac2.hold1
+echo "hold_g4_ppm = $&hold_g4_ppm"
+echo "hold_g1_ppm = $&hold_g1_ppm"
 .endc
 .end

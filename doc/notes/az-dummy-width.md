@@ -22,3 +22,5 @@ and 0.57 um brings the mean over the four corners nearest zero.
 
 Offset bench without mismatch, schematic, each width in a copy of the
 network netlist.
+
+With the phase buffers in place the best width moved to 0.535 um, because the buffered edges are faster (doc/notes/buffer-az-dummy.md).
