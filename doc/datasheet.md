@@ -1,35 +1,47 @@
 # CDS column readout, SKY130: datasheet
 
-The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. One copy sits at the foot of every column of a 1024-column row. It runs from 1.62 to 1.98 V over -20 to 85 C, draws 105 uA at 1.8 V and 27 C, and the drawn core is 79.3 um wide and 180.2 um tall.
+The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws ROW_IDD uA at 1.8 V and 27 C with its share of the bias. The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
 
-The amplifier stores the OTA's offset on both capacitors during RESET, with the output plate of the feedback capacitor held at VCM, so the offset cancels at the output instead of appearing there with gain 1. The auto-zero switch opens two counts before the input switch, so only its own charge, which does not depend on the signal, is kept. In TRANSFER the column moves from its reset level to its signal level and the output settles to
+The amplifier stores the OTA's offset on both capacitors during RESET, with the output plate of the feedback capacitor held at VCM, so the offset cancels at the output instead of appearing there with gain 1. The OTA's non-inverting input sits on its own hold capacitor C_vh, which S_vh joins to the shared vcm line until 50 ns before auto-zero ends. The auto-zero switch opens two counts before the input switch, so only its own charge, which does not depend on the signal, is kept. In TRANSFER the column moves from its reset level to its signal level and the output settles to
 
     out = VCM + G (reset level - signal level),  G = Cin / Cf = 1 or 4
 
-with VCM = 0.20 V, so dark reads 0.20 V and full scale (0.3 V at the column) reads 0.5 V at gain 1 and 1.4 V at gain 4.
+with VCM = 0.20 V, so dark reads 0.20 V and full scale (0.3 V at the column) reads 0.5 V at gain 1 and 1.4 V at gain 4. The ADC reads out against its own copy of VCM, and every figure here is read that way, against the bench's VCM source.
 
 ## Block diagram
 
 ```
+  iref 10 uA        group0 ... group15, 5 uA each on its own line
+ ---> bias_row ====================================================+
+ (end of a side)      |                    |                       |
+                  bias_tap 0           bias_tap 1      ...     bias_tap 15     taps in a strip
+                      | vbn vbc vbp vcasp vcasn vabp vabn (local lines)
+           +----------+---------+--- ... ---+
+        cds_column 0      cds_column 1  ... cds_column 31          32 columns a group
+  vcm, vcm_quiet ===========================================================  0.20 V, fed at both ends
+  az in_track cf_reset fb vh range =========================================  phase lines
+  vdd, vss =================================================================  rails, fed at both ends
+
  pixel column          Cin, 4 units           OTA
  col ---+--- S_in ---||-----+---- sum -----(-)\
         |                   |                   >---+------------ out ---> ADC TG and 2 pF
-   column_sink              |      vcm -----(+)/    |
+   column_sink              |  vcm_hold ----(+)/    |
+                            |     |                 |
+                            |   C_vh, 1 pF to vcm_quiet; S_vh to vcm until S-5
                             +---- S_az -------------+
                             |                       |
                             +---||---- cfb --- S_fb +
                             Cf, 1 unit   |
                             (4 at gain 1)+--- S_cfr --- vcm
-
- iref (10 uA) and vcm_in (0.20 V through 10 kOhm) --> bias --> vcm, sink and OTA bias lines
 ```
 
 | Block | Content |
 |---|---|
+| bias_row | the 10 uA reference and 16 self-cascoded outputs of 5 uA, one per group, with a clamp that holds iref within a diode of vdd |
+| bias_tap | every column bias line of 32 columns from the group current, made against the local rails, filtered and decoupled, with a start-up timer |
 | column_sink | cascoded nfet_01v8_lvt current sink of 5 uA, the pixel follower's load |
-| bias | mirrors of the 10 uA reference, cascode and class-AB bias lines, VCM link with 2 pF of decoupling |
 | ota | pfet_01v8 input pair, folded cascode, floating class-AB control, lvt class-AB output, cascoded Miller compensation |
-| cds_network | eight 0.25 pF cap_mim_m3_1 units, transmission-gate switches with local drivers, static range switches |
+| cds_network | eight 0.25 pF cap_mim_m3_1 units, transmission-gate switches, the VCM hold (S_vh and C_vh), a buffer for every phase, static range switches |
 | cds_core | ota and cds_network, the drawn cell |
 | cds_sequencer | SystemVerilog phase sequencer from a 100 MHz clock, shared by the columns it drives |
 
@@ -37,17 +49,37 @@ A unit is one cap_mim_m3_1 of 11.03 x 11.03 um. Cin is four units in both ranges
 
 ## Pins
 
+cds_column, one per column:
+
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | col | in | 0.2 to 1.0 V | pixel column line, loaded by the column sink |
 | out | out | 0.2 V (dark) to 1.4 V | column output to the ADC's track switch |
-| iref | in | 10 uA into the pin | bias reference |
-| vcm_in | in | 0.20 V | from the array's VCM buffer, decoupled by 2 pF inside |
-| range | in | logic, vdd | 1 selects gain 4, 0 gain 1. Static; the sequencer latches it at the start of RESET |
-| az, in_track, cf_reset, fb | in | logic, vdd | switch phases from the sequencer, asserted high |
-| vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground; vss taps the substrate |
+| vcm | in | 0.20 V | the array's VCM line. S_vh, S_cfr and the range units' ties reach it |
+| vcm_quiet | in | 0.20 V | reference line beside vcm from the same buffer, carrying no current. C_vh returns to it |
+| vbn, vbc | in | from the tap | column sink gate and cascode gate |
+| vbp, vcasp, vcasn, vabp, vabn | in | from the tap | OTA tail and top sources, cascodes and class-AB lines |
+| range | in | logic, vdd | 1 selects gain 4, 0 gain 1. Static, and the sequencer latches it at the start of RESET |
+| az, in_track, cf_reset, fb, vh | in | logic, vdd | switch phases from the sequencer, asserted high, buffered inside the column |
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground. vss taps the substrate |
 
-The drawn cell cds_core has the OTA output as a pin of its own (ota_out) beside out. cds_column joins them with a strap of no length. The sequencer's pins are listed in rtl/cds_sequencer.sv. Besides the four phases and the latched range it drives the pixel's reset and select lines and the ADC's track switch (adc_track).
+bias_tap, one per 32 columns:
+
+| Pin | Direction | Function |
+|---|---|---|
+| group | in | the group current, 5 uA, which the tap sources into its bias_row output |
+| vbn, vbc, vbp, vcasp, vcasn, vabp, vabn | out | the bias lines of its 32 columns |
+| vdd, vss | supply | the rails under the tap |
+
+bias_row, one per side:
+
+| Pin | Direction | Function |
+|---|---|---|
+| iref | in | 10 uA into the pin |
+| group0 to group15 | out | 5 uA sunk from each tap, one line each |
+| vdd, vss | supply | the rails at the end of the side |
+
+The drawn cell cds_core has the OTA output as a pin of its own (ota_out) beside out. cds_column joins them with a strap of no length. The sequencer's pins are listed below. Besides the five column phases and the latched range it drives the pixel's reset and select lines and the ADC's track switch (adc_track).
 
 ## Operating conditions
 
@@ -55,32 +87,33 @@ The drawn cell cds_core has the OTA output as a pin of its own (ota_out) beside 
 |---|---|---|---|---|
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -20 | 27 | 85 | C |
-| Reference current into iref | | 10 | | uA |
-| vcm_in, source resistance up to 10 kOhm | | 0.20 | | V |
+| Reference current into bias_row's iref | | 10 | | uA |
+| vcm and vcm_quiet | | 0.20 | | V |
+| Phase edges at a column's pins | | | 30 | ns |
 | Sequencer clock | | 100 | | MHz |
 | Column line, as characterised | | 2 pF, 1 kOhm | | |
 | ADC load, lvt track switch and sampling capacitor | | 2 | | pF |
 | Column swing for full scale | | 0.3 | | V |
 | Pixel reset gate (bench pixel, row driver's rail) | | 1.98 | | V |
 
-The corners of the characterisation are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with the passives following the transistors. Seven crossed corners (skewed process at 1.62 V, fast transistors at 1.62 V and 85 C, and the passives against the transistors) are kept in doc/crossed-corners.md.
+The corners of the characterisation are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C), with the passives following the transistors. Seven crossed corners (skewed process at 1.62 V, fast transistors at 1.62 V and 85 C, and the passives against the transistors) are kept in doc/crossed-corners.md, from the column before the row's changes.
 
 ## Phases
 
 The sequencer counts a 100 MHz clock, so one count is 10 ns, and decodes every phase from the count. A frame is RESET, SAMPLE, HOLD and TRANSFER. S is the first count after SAMPLE, T the first count of TRANSFER and N = T + 100 the count at which the ADC samples.
 
-| Window | Length | Pixel | az | in_track | cf_reset | fb | adc_track |
-|---|---|---|---|---|---|---|---|
-| RESET | 1.0 us | reset high | 1 | 1 | 1 from count 26 | 1 until count 25 | 0 |
-| SAMPLE | 0.5 us | reset low | 1, falls at S | 1, falls at S+2 | 1, falls at S+2 | 0, rises at S+3 | 0 |
-| HOLD | parameter, 2.0 us as characterised | integrating | 0 | 0 | 0 | 1 | 0 |
-| TRANSFER | 1.0 us | integrating | 0 | 1 from T | 0 | 1 | 1 from T, falls at N |
+| Window | Length | Pixel | vh | az | in_track | cf_reset | fb | adc_track |
+|---|---|---|---|---|---|---|---|---|
+| RESET | 1.0 us | reset high | 1 | 1 | 1 | 1 from count 26 | 1 until count 25 | 0 |
+| SAMPLE | 0.5 us | reset low | 1, falls at S-5 | 1, falls at S | 1, falls at S+2 | 1, falls at S+2 | 0, rises at S+3 | 0 |
+| HOLD | parameter, 2.0 us as characterised | integrating | 0 | 0 | 0 | 0 | 1 | 0 |
+| TRANSFER | 1.0 us | integrating | 0 | 0 | 1 from T | 0 | 1 | 1 from T, falls at N |
 
-The next frame starts at N+1. az and the pixel reset rise while fb is still on, so the OTA clears Cf inside its own loop, and cf_reset ties Cf's plate to VCM only one count after fb falls, 250 ns into RESET. This keeps the signal charge of Cf off the VCM line that every column of the row shares. A change of range takes effect at the next frame.
+The next frame starts at N+1. az, vh and the pixel reset rise while fb is still on, so the OTA clears Cf inside its own loop, and cf_reset ties Cf's plate to VCM only one count after fb falls, 250 ns into RESET. This keeps the signal charge of Cf off the VCM line that every column of the row shares. S_vh opens 50 ns before S_az, so the follower has settled on the held level, with S_vh's own charge, when the offset is stored. From then on the held node only has to stay still until the ADC samples, and S_vh's charge and its kT/C cancel. A change of range takes effect at the next frame.
 
 ![Phases and signals of one gain-4 frame at tt](figures/timing.png)
 
-The figure shows one lit gain-4 frame of the column bench at tt: the phases as the core's switches receive them, the column line and the ADC sample (RUN_E, extracted core).
+The figure shows one lit gain-4 frame of the column bench at tt: the phases as the core's pins receive them, the column line and the ADC sample (RUN_E, extracted core).
 
 ## Sequencer
 
@@ -92,55 +125,45 @@ rtl/cds_sequencer.sv makes the phases from the 100 MHz clock. Its outputs are re
 | rst_n | in | asynchronous reset, active low |
 | range_in | in | range request, latched into range_q at the start of RESET |
 | pixel_reset, pixel_select | out | pixel row lines |
-| az, in_track, cf_reset, fb | out | switch phases of the columns |
+| vh, az, in_track, cf_reset, fb | out | switch phases of the columns |
 | adc_track | out | the ADC's track switch |
 | range_q | out | latched range, to the columns' range pins |
 
-The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes 86 cells (fill and taps left out), 17 of them registers, in an 80 x 80 um die (flow bench, RUN_E). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
+The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes FLOW_CELLS cells (fill and taps left out) in an 80 x 80 um die (flow bench, RUN_E). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
 
 ## Electrical characteristics
 
 Every row holds at each of the four corners unless it names fewer. The figures come from these runs:
 
-- RUN_S, schematic: `make schematic` of 2026-12-20 at commit c403936, every bench of signoff/cds.toml with cds_core simulated from its netlist.
-- RUN_E, extracted core: `signoff run signoff/cds.toml` of 2026-12-20 at commit 4fc5568, which ended SIGNOFF PASS, with cds_core simulated from its C-only extraction and bias and column_sink from their netlists.
+- RUN_E, extracted core: `signoff run signoff/cds.toml` of RUN_DATE at commit RUN_COMMIT, which ended RUN_VERDICT, with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
 - RUN_M, model: the model bench in RUN_E, whose parameters come from block simulations of the extracted core at the same corner.
 
-"Worst" is the worst of the four corners, named in parentheses.
+"Worst" is the worst of the four corners, named in parentheses. The schematic alone was last run at every corner before the row's changes, so this release gives no schematic column.
 
-| Parameter | Conditions | Limit | Schematic (RUN_S) | Extracted core (RUN_E) | Model (RUN_M) |
-|---|---|---|---|---|---|
-| Reading error of the whole column | bench pixel, both ranges, tt | at most 1 % of full scale | 0.077 % | 0.165 % | |
-| Reading error of the whole column | bench pixel, both ranges, worst | at most 1 % of full scale | 0.110 % (ff_cold) | 0.186 % (ss_hot) | |
-| Settling error at gain 4 | 1 V step into 2 pF, 1.0 us after transfer starts, worst | at most 0.1 % | 0.0023 % (ff_cold) | 0.0052 % (ss_hot) | under 0.0001 % (tt) |
-| Gain error, gain 1 | worst | at most 1 % | 0.010 % (ss_cold) | 0.091 % (ff_cold) | 0.077 % (tt) |
-| Gain error, gain 4 | worst | at most 1 % | 0.066 % (ff_cold) | 0.25 % (ff_cold) | 0.26 % (tt) |
-| Output range | gain 4, incremental gain within 0.5 %, 1.62 V, worst | at least 1.2 V | 1.29 V (ss_hot) | 1.27 V (ss_hot) | |
-| Output offset, sigma | gain 4, 1.62 V, 30 mismatch samples (model: 1024 columns), worst | at most 2 mV | 0.13 mV (ff_cold) | 0.11 mV (ff_cold) | 0.041 mV (tt) |
-| Phase margin, gain 1 | worse of the gain-1 range loop and the follower into 2 pF, worst | at least 55 deg | 73.8 deg (ff_cold) | 72.5 deg (ff_cold) | |
-| Phase margin, auto-zero loop | both ranges, worst | at least 45 deg | 76.1 deg (tt) | 74.6 deg (ss_cold) | |
-| Supply current | tt, 1.8 V, 27 C, with the sink and the reference | at most 200 uA | 105 uA | 105 uA | |
-| Input-referred noise, estimate | gain 4, tt | at most 400 uV rms (stretch 250) | 215 uV | 222 uV | 222 uV |
-| Start-up | 10 us supply ramp, reference on time or 5 us late, worst | at most 5 us (project row) | 1.78 us (ss_hot) | 1.80 us (ss_hot) | |
-| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | 0.098 % | 0.35 % | |
-| Settled gain-4 output, model against the extracted core | 0, 0.4, 0.8 and 1.2 V above VCM, tt | at most 2 mV | | | 0.076 mV |
-| INL at gain 1 | tt | at most 0.05 % of full scale (stretch) | | | 0.0002 % |
-| Row yield | tt, 1.62 V, 1024 columns, gain error within 1 % and offset within 6 mV in both ranges | printed, no limit | | | 100 % |
+| Parameter | Conditions | Limit | Extracted core (RUN_E) | Model (RUN_M) |
+|---|---|---|---|---|
+ELECTRICAL_ROWS
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two samples, each counted once from .noise in that phase's small-signal state: the charge stored on sum when S_az opens, referred to the column, and the noise at the ADC sample in transfer divided by the gain (doc/notes/noise-estimate.md).
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two samples, each counted once from .noise in that phase's small-signal state: the charge stored on sum when S_az opens, referred to the column, and the noise at the ADC sample in transfer divided by the gain (doc/notes/noise-estimate.md). The small-signal decks give the held node a noiseless 1 GOhm to vcm. C_vh's own sample stays on the held node from S-5 until the ADC samples, so it cancels and is not added.
 
-The model's figures are at tt only, because the model bench runs there (at 1.8 V, and again at 1.62 V for the row yield and the offset). Its settling figure is the linear settling left at 1.0 us, which leaves out the slow part of the transistors' tail, and its offset sigma draws only the thresholds of S_az and of the OTA's matched pairs, so it is less than half of the transistors' (doc/notes/column-model.md).
+The model's figures are at tt only, because the model bench runs there (at 1.8 V, and again at 1.62 V for the row yield and the offset). Its settling figure is the linear settling left at 1.0 us, which leaves out the slow part of the transistors' tail (doc/notes/column-model.md).
+
+The row's own figures come from the row bench and its noise deck in RUN_E. They are the project's rows, held like the specification's.
+
+| Parameter | Conditions | Limit | RUN_E |
+|---|---|---|---|
+ROW_ROWS
 
 The sequencer's rows come from its own benches in RUN_E.
 
 | Parameter | Conditions | Limit | RUN_E |
 |---|---|---|---|
-| Failures of the self-checking bench | HOLD of 40, 200 and 700 counts | 0 | 0 |
-| Unknown outputs after reset | reset test in Icarus, every output (range_q is not counted while range_in itself is unknown) | 0 | 0 |
-| Violations after routing | router DRC, KLayout DRC, antennas, unrouted nets | 0 | 0 |
-| Setup slack, worse corner | slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, 5 % derate | at least 0 | 1.39 ns (slow) |
-| Hold slack, worse corner | as above | at least 0 | 0.26 ns (fast) |
-| Failures of the routed netlist | same bench, the kit's functional cell models | | 0 |
+| Failures of the self-checking bench | HOLD of 40, 200 and 700 counts | 0 | SEQ_FAIL |
+| Unknown outputs after reset | reset test in Icarus, every output (range_q is not counted while range_in itself is unknown) | 0 | SEQ_UNK |
+| Violations after routing | router DRC, KLayout DRC, antennas, unrouted nets | 0 | FLOW_VIOL |
+| Setup slack, worse corner | slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, 5 % derate | at least 0 | FLOW_SETUP |
+| Hold slack, worse corner | as above | at least 0 | FLOW_HOLD |
+| Failures of the routed netlist | same bench, the kit's functional cell models | | FLOW_NETLIST |
 
 The fast Liberty of the kit is at 1.95 V, the nearest it has to the column's 1.98 V.
 
@@ -176,12 +199,26 @@ The drawn core, 79.3 x 180.2 um. The unit array sits at the top with Cf at its c
 
 ## Application notes
 
-**Start-up.** Nothing in the bias is self-biased, so the column needs no start-up circuit. The reference current may arrive after the supply: with a 10 us supply ramp and the reference 5 us late, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most 1.80 us (start-up bench, RUN_E, extracted core, ss_hot). The start-up bench reads no frame, so we advise discarding the first frame after power-up.
+**Placing a row.** A side of the row is 512 columns at a 20 um pitch, 10.24 mm in all, in 16 groups of 32. bias_row sits at the end of the side beside the phase drivers and takes the 10 uA reference. It sends 5 uA to each group over a line of its own, and the output holds its current within 0.04 % for 20 mV of drop at the tap, so the line's length does not matter. One bias_tap per group sits in a strip below its 32 columns and makes every column bias line from that current against the rails under it, so a drop along the rails moves a column's currents only by the drop within its group. The tap draws 42.5 uA with its group current, and the whole side 690 uA with the reference, 1.35 uA a column (tap check bench, schematic). Run a tap's seven lines along its group in 2 um of met2 or wider: narrower lines add their own thermal noise after the tap's filters (doc/notes/row-tap-line-noise.md).
 
-**VCM sharing.** vcm_in comes from the array's VCM buffer, and each column sees it through its share of the line (10 kOhm in the benches) with 2 pF of decoupling inside the column. The sequencer clears Cf inside the OTA's loop before cf_reset ties its plate to VCM, so a lit frame kicks the shared line by at most 7.4 mV at the start of the next RESET (column bench, RUN_E, extracted core, ff_cold).
+**VCM and its quiet reference.** The array's VCM buffer feeds the vcm line at both ends of a side, through 20 Ohm at each end as characterised, and a second line, vcm_quiet, from the same output beside it. vcm_quiet must carry no current and connect to nothing but the columns' C_vh, so its level is VCM without the kicks of the columns. Each column stores the line's value when S_az opens on C_vh and on its feedback capacitor, so the dark level of a row moves with the line's value at that instant, alike in every column, and any move of the line after it reaches no output. The buffer must settle the line within the first 1.45 us of RESET. At its start every column's S_cfr dumps the charge left on Cf (cleared in the OTA's loop first) and every C_vh is switched back onto the line.
 
-**Bright pixels.** Under continuous light far above full scale the pixel discharges during SAMPLE, before the reset level is taken, so the CDS difference shrinks and the column reads grey or dark. At ten times full scale the gain-4 output reads 0.003 V (ss_cold) to 0.46 V (ff_cold) above VCM, against 1.2 V for full scale (column bench's bright frame, RUN_E, extracted core; doc/notes/eclipse.md). An anti-eclipse clamp on the column is the usual cure and is not part of this IP.
+**Phase lines.** A phase line of a side runs 10.24 mm and carries 512 columns' buffers, 1.5 fF each. Driven from one end in 0.3 um of met2, its far end sees edges of about ROW_AZ_FAR ns (row bench, tt). Every phase is buffered inside the column, az and az_bar from one chain of matched delay, so the column's switches see the same edges whatever the line delivers: the dark level with 30 ns edges at the pins is within EDGE_WORST mV of the one with 1 ns edges at every corner (edge_offset bench, RUN_E). Because every line of the row has the same RC, the skew between two phases at one column stays well under the tightest non-overlap, 10 ns between cf_reset (S+2) and fb (S+3). The first stage of each buffer is current-limited, so a group of columns crossing together draws a few mA at most from the rails.
+
+**Supplies.** Run vdd and vss over the cells in met5, 80 um each, fed at both ends of the side. That is 3.5 Ohm end to end at tt, and the middle of a side drops ROW_VDD_DROP mV on vdd and rises ROW_VSS_RISE mV on vss (row bench, tt). The taps keep the column currents within BIAS_SPREAD_WORST % of a column beside the feed at every corner (row bench, RUN_E).
+
+**Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most STARTUP_WORST us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_E). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most IREF_WORST V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
+
+**Bright pixels.** Under continuous light far above full scale the pixel discharges during SAMPLE, before the reset level is taken, so the CDS difference shrinks. The output reads grey from about 4 times full scale (0.81 V above VCM at ss_cold against 1.20 V for full scale, design review run on the extracted core) and dark from about 10 times. The column bench reads frames at 4, 10 and 100 times full scale and prints them with no limit (RUN_E, extracted core):
+
+| Light | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 4 times full scale | B4_TT | B4_SH | B4_SC | B4_FC |
+| 10 times | B10_TT | B10_SH | B10_SC | B10_FC |
+| 100 times | B100_TT | B100_SH | B100_SC | B100_FC |
+
+An anti-eclipse clamp on the column is the usual cure and is not part of this IP yet.
 
 **Range changes.** The range pin is latched at the start of RESET, so a change in the middle of a frame takes effect at the next one. A frame read with the range changed during HOLD would otherwise come out wrong by up to a volt.
 
-**Bench conditions.** Every figure here was taken with real edges (1 ns), the pixel as three nfet_01v8_lvt devices with a kit diode for the photodiode, the 2 pF, 1 kOhm column line in three sections, the ADC's lvt track switch and 2 pF of MIM units as the load, and the bias lines' estimated wire loads.
+**Bench conditions.** Every figure here was taken with real edges (1 ns, 30 ns in the edge_offset bench), the pixel as three nfet_01v8_lvt devices with a kit diode for the photodiode, the 2 pF, 1 kOhm column line in three sections, the ADC's lvt track switch and 2 pF of MIM units as the load, bias_row and one tap with the group's other 31 columns as capacitance on the tap's lines, VCM through 10 kOhm, and the bias lines' estimated wire loads. The row bench puts the tap and eight columns of the middle group and the edge column of the end group on RC models of the rails, the group lines, VCM and the phase lines over the whole side, with the other 503 columns as their current, their load on each line and their buffers' crossover current.

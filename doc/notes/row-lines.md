@@ -40,8 +40,8 @@ column 511 at its outer edge, beside the far feed, where the rails' gradient
 is steepest.
 
 Every other column is a stand-in. It draws the current of the dark middle
-column from the rails, averaged over 1 us, and the current that tap 7 draws
-besides its group current comes from each stand-in tap. Its loads on the
+column from the rails, averaged over 1 us, and each stand-in tap draws what
+tap 7 draws besides its group current. A stand-in column's loads on the
 lines are those of one column as benches/row_loads.sp measures them at tt on
 the schematic: 1.5 fF on each phase line, 5.4 fF on vcm and 3.2 fF on
 vcm_quiet in HOLD, and C_vh (0.985 pF) and Cf (0.256 pF) switched onto vcm
