@@ -331,6 +331,9 @@ was), and the bench or test that now covers it.
      - Plan: the row yield under the 2.8 %.um figure left at about 1 % of
        rows, because the gain-4 mean of -0.26 % sits 2.6 sigma from -1 %.
      - major
-     - The gain-4 ratio is centred on the extracted cell by trimming Cf's
-       drawn side, with the schematic given the same size.
-     - model bench (mean gain error of each range under both figures)
+     - Open. The model now counts the share of the output that wiring puts
+       on the held VCM input (803 ppm at gain 4, +0.42 % of gain), which the
+       capacitor ratio alone missed, and prints the mean gain error of each
+       range. The gain-4 mean is +0.118 % at tt against 0.05 %, and
+       gain_centre_g4 stands in signoff/pending with its first attempt.
+     - model bench (gain_centre_g4, project row, pending)

@@ -36,7 +36,7 @@ def main(argv=None):
     parser.add_argument("data")
     parser.add_argument("png")
     parser.add_argument("--title", default="Column bench at tt, extracted core: a calibrating frame, dark and "
-                        "lit frames at gain 1, then gain 4, then a bright frame")
+                        "lit frames at gain 1, then gain 4, then frames at 10, 4 and 100 times full scale")
     args = parser.parse_args(argv)
 
     def measure():

@@ -81,58 +81,60 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The schematic column comes from `make schematic` of 2026-12-20 at commit c403936, which runs every bench of signoff/cds.toml through `signoff sim` with cds_core simulated from its netlist. The extracted column comes from `signoff run signoff/cds.toml` of 2026-12-20 at commit 4fc5568, where cds_core is simulated from its C-only extraction and bias and column_sink from their netlists. The circuits and the layout are the same at both commits, and the transistor figures of that run equal those of the run at c403936. It ended SIGNOFF PASS. Its three planted faults each failed their row, as they must: Cf drawn as two units failed gain_error_g4, S_fb drawn as its nmos half alone failed model_agreement (404 mV), and a sequencer that releases az on the same count as in_track failed logic_bench (252 failures).
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The transistor figures below come from `signoff run signoff/cds.toml`, run by `.ci/run` in a clean clone of commit b50d809 on 2026-12-20 (RUN_E). cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every figure of RUN_E is "extracted core". The model's figures come from `signoff sim signoff/cds.toml model --corner tt` at commit 89afc72 (RUN_M), on the same extracted core. RUN_E's own model bench left out the share of the output that wiring puts on the held VCM input and missed model_agreement with 4.7 mV, which is why RUN_M exists. The schematic was not run at every corner after the row's changes, so no schematic column is given.
 
-| Row | Limit | Schematic, worst | Extracted core, worst |
-|---|---|---|---|
-| read_typical, column reading the bench pixel | at most 1 % | 0.077 % | 0.165 % |
-| read_corners | at most 1 % | 0.110 % (ff_cold) | 0.186 % (ss_hot) |
-| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0023 % (ff_cold) | 0.0052 % (ss_hot) |
-| gain_error_g1 | at most 1 % | 0.010 % (ss_cold) | 0.091 % (ff_cold) |
-| gain_error_g4 | at most 1 % | 0.066 % (ff_cold) | 0.25 % (ff_cold) |
-| output_range at 1.62 V | at least 1.2 V | 1.29 V (ss_hot) | 1.27 V (ss_hot) |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.13 mV (ff_cold) | 0.11 mV (ff_cold) |
-| phase_margin_g1 | at least 55 deg | 73.8 deg (ff_cold) | 72.5 deg (ff_cold) |
-| phase_margin_az | at least 45 deg | 76.1 deg (tt) | 74.6 deg (ss_cold) |
-| supply_current | at most 200 uA | 105 uA | 105 uA |
-| noise_g4, estimate | at most 400 uV (stretch 250) | 215 uV | 222 uV |
-| start_up (project row) | at most 5 us | 1.78 us (ss_hot) | 1.80 us (ss_hot) |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.098 % | 0.35 % |
-
-The model and the sequencer are judged at tt alone, in the same run at commit 4fc5568.
+| Row | Limit | RUN_E, extracted core, worst |
+|---|---|---|
+| read_typical, column reading the bench pixel | at most 1 % | 0.096 % |
+| read_corners | at most 1 % | 0.117 % (ff_cold) |
+| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0046 % (ss_hot) |
+| gain_error_g1 | at most 1 % | 0.144 % (ff_cold) |
+| gain_error_g4 | at most 1 % | 0.098 % (ff_cold) |
+| output_range at 1.62 V | at least 1.2 V | 1.29 V (ss_hot) |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.100 mV (ff_cold) |
+| phase_margin_g1 | at least 55 deg | 69.8 deg (ss_cold) |
+| phase_margin_az | at least 45 deg | 73.1 deg (ss_cold) |
+| supply_current, column bench with bias_row and one tap | at most 200 uA | 133 uA |
+| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV |
+| start_up (project row), reference on time, 5 us late or before the supply | at most 5 us | 2.83 us (ss_cold) |
+| reference_clamp (project row), iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | GM_WORST |
+| edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | EDGE_WORST_ROW |
+ROW_RESULTS
 
 | Row | Limit | Figure |
 |---|---|---|
-| model_agreement, model against the extracted core, settled gain-4 output | at most 2 mV | 0.076 mV |
-| model_inl_g1 (stretch) | at most 0.05 % of full scale | 0.0002 % |
-| row_yield (stretch), 1024 columns of the model at 1.62 V | printed | 100 % |
-| logic_bench, failures of the sequencer's self-checking bench | 0 | 0 |
-| logic_reset, unknown outputs after reset | 0 | 0 |
-| flow_violations, after the stock OpenROAD flow | 0 | 0 |
-| flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.39 ns |
-| flow_hold, likewise | at least 0 ns | 0.26 ns |
+| model_agreement, model against the extracted core, settled gain-4 output (RUN_M) | at most 2 mV | 0.40 mV |
+| model_inl_g1 (stretch, RUN_M) | at most 0.05 % of full scale | 0.0002 % |
+| row_yield (stretch, RUN_M), 1024 columns of the model at 1.62 V | printed | 100 % |
+| gain_centre_g4 (project row, RUN_M), mean gain error at gain 4 of the model's columns | within 0.05 % | 0.118 %, pending |
+| logic_bench, failures of the sequencer's self-checking bench (RUN_E) | 0 | 0 |
+| logic_reset, unknown outputs after reset (RUN_E) | 0 | 0 |
+| flow_violations, after the stock OpenROAD flow (RUN_E) | 0 | 0 |
+| flow_setup, worse of the slow and fast Liberty, 5 % derate (RUN_E) | at least 0 ns | 1.38 ns |
+| flow_hold, likewise (RUN_E) | at least 0 ns | 0.26 ns |
 
-The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. Its offset sigma under mismatch (0.041 mV at gain 4) is less than half the offset bench's, because it draws only the thresholds of S_az and of the OTA's matched pairs.
+The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. It prints the row yield two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit. At 1.62 V the whole-row chance is 100 % under the first and 63 % under the second, with a gain-4 mean of +0.092 % and a sigma of 0.27 % (RUN_M).
 
-The extracted core loses about 0.2 % of gain at gain 4 against the schematic, mostly to wiring from out to sum and on the plates, which adds to Cf (see doc/notes/network-layout-sum-coupling.md).
+The extracted core's gain-4 capacitor ratio is 0.30 % low against the schematic, from wiring on the plates. Wiring from cfb and range_bottom onto the held VCM input (803 ppm of the output at gain 4) lifts the closed-loop gain by 0.42 %, so the column reads +0.08 % at tt (gain bench, RUN_E). Centring the gain-4 ratio to within 0.05 % stays open in signoff/pending, with its first attempt.
 
-The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` of 2026-12-20 at commit c403936 ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0052 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` in the same `.ci/run` (RUN_E) ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0046 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
 
-The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core: output_range_crossed at 1.62 V and 85 C with sf, fs and ff transistors (at least 1.2 V; 1.23 V at fs_hot worst) and read_crossed at sf, 1.62 V, hot and cold (at most 1 %; 0.23 % at sf_hot worst), from its `signoff run` of 2026-12-20 at commit c403936, which ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing (`make crossed`, outside CI).
+The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core (output_range_crossed and read_crossed). Their `signoff run` in RUN_E ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing from the column before the row's changes (`make crossed`, outside CI, not rerun).
 
-The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between +0.05 and +0.17 mV over the four corners, and the VCM kick that a lit gain-4 frame leaves at the next RESET is at most 7.4 mV (ff_cold) (column bench, extracted core). The noise estimate counts the charge stored on sum when S_az opens and the ADC sample in transfer once each, as doc/notes/noise-estimate.md explains. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 126 mV above its 0.15 V compliance (ss_cold, extracted core).
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.52 and -0.68 mV over the four corners (RUN_E). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv now reads 25 to 45 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 127 mV above its 0.15 V compliance (ss_cold).
 
-signoff/pending is empty: every row of the specification is met and every part is built. `signoff run --release` of 2026-12-20 at commit 522de07 ended SIGNOFF PASS on each configuration: signoff/cds.toml (every row and its three faults, 787 s), signoff/cds_core.toml (84 s) and signoff/crossed.toml (75 s). No row stands open and none is out of reach, and the figures equal those of the run at 4fc5568 above. doc/design_review.rst has the review findings with the runs that cover them.
+signoff/pending holds one row, gain_centre_g4, with its best figure. doc/design_review.rst has the review findings with the runs that cover them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 
 ![Column bench at tt](doc/column_tt.png)
 
-The picture shows the column bench at tt (extracted core, `make plots` at commit c403936): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and a frame under light at ten times full scale, which reads dark (see doc/notes/eclipse.md).
+The picture shows the column bench at tt (extracted core, drawn by readout/plot_column.py from the column bench's record in RUN_E): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and frames under continuous light at 10, 4 and 100 times full scale. At tt the 10 and 100 times frames read near dark and the 4 times frame above full scale (see doc/notes/eclipse.md).
 
 ## Layout
 
-layout/cds_core.py draws cds_core with gdstk, layer by layer, as a column cell of 79.3 x 180.2 um. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches and their drivers are in one row under the array. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
+layout/cds_core.py draws cds_core with gdstk, layer by layer, as a cell of 83.4 x 186.4 um. It is not the 20 um column cell of the row yet, which is drawn after the modes. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies, and C_vh (1 pF, 10 x 49.1 um) stands beside the array. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches are in one row under the array, with the phase buffers in a strip below them. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
 
 ![Layout of cds_core](doc/cds_core_layout.png)
 

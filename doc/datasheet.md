@@ -129,20 +129,40 @@ rtl/cds_sequencer.sv makes the phases from the 100 MHz clock. Its outputs are re
 | adc_track | out | the ADC's track switch |
 | range_q | out | latched range, to the columns' range pins |
 
-The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes FLOW_CELLS cells (fill and taps left out) in an 80 x 80 um die (flow bench, RUN_E). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
+The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes 93 cells (fill and taps left out) in an 80 x 80 um die (flow bench, RUN_E). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
 
 ## Electrical characteristics
 
 Every row holds at each of the four corners unless it names fewer. The figures come from these runs:
 
-- RUN_E, extracted core: `signoff run signoff/cds.toml` of RUN_DATE at commit RUN_COMMIT, which ended RUN_VERDICT, with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
-- RUN_M, model: the model bench in RUN_E, whose parameters come from block simulations of the extracted core at the same corner.
+- RUN_E, extracted core: `signoff run signoff/cds.toml` of 2026-12-20 at commit b50d809, which ended RUN_VERDICT, with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
+- RUN_M, model: `signoff sim signoff/cds.toml model --corner tt` of 2026-12-20 at commit 89afc72, whose circuits and layout are those of RUN_E, with its parameters from block simulations of the extracted core at the same corner. The model of RUN_E itself left out the output's share on the held input and missed model_agreement (4.7 mV), which 89afc72 mends.
 
 "Worst" is the worst of the four corners, named in parentheses. The schematic alone was last run at every corner before the row's changes, so this release gives no schematic column.
 
 | Parameter | Conditions | Limit | Extracted core (RUN_E) | Model (RUN_M) |
 |---|---|---|---|---|
-ELECTRICAL_ROWS
+| Reading error of the whole column | bench pixel, both ranges, tt | at most 1 % of full scale | 0.096 % | |
+| Reading error of the whole column | bench pixel, both ranges, worst | at most 1 % of full scale | 0.117 % (ff_cold) | |
+| Settling error at gain 4 | 1 V step into 2 pF, 1.0 us after transfer starts, worst | at most 0.1 % | 0.0046 % (ss_hot) | under 0.0001 % (tt) |
+| Gain error, gain 1 | worst | at most 1 % | 0.144 % (ff_cold) | 0.155 % (tt) |
+| Gain error, gain 4 | worst | at most 1 % | 0.098 % (ff_cold) | 0.118 % (tt) |
+| Output range | gain 4, incremental gain within 0.5 %, 1.62 V, worst | at least 1.2 V | 1.29 V (ss_hot) | |
+| Output offset, sigma | gain 4, 1.62 V, 30 mismatch samples (model: 1024 columns), worst | at most 2 mV | 0.100 mV (ff_cold) | 0.058 mV (tt) |
+| Output offset, mean | gain 4, 1.62 V, 30 mismatch samples | | -0.52 to -0.68 mV | |
+| Phase margin, gain 1 | worse of the gain-1 range loop and the follower into 2 pF, worst | at least 55 deg | 69.8 deg (ss_cold) | |
+| Phase margin, auto-zero loop | both ranges, worst | at least 45 deg | 73.1 deg (ss_cold) | |
+| Supply current of the column bench | tt, 1.8 V, 27 C, with the sink, bias_row and one tap | at most 200 uA | 133 uA | |
+| Input-referred noise, estimate | gain 4, tt | at most 400 uV rms (stretch 250) | 210 uV | 210 uV |
+| Start-up | 10 us supply ramp, reference on time, 5 us late or before the supply, worst | at most 5 us (project row) | 2.83 us (ss_cold) | |
+| Reference input above vdd | reference present from t = 0 while the supply ramps, worst | at most 0.8 V (project row) | 0.61 V (ss_cold) | |
+| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | GM_WORST | |
+| Dark level, 30 ns against 1 ns phase edges | gain 4, worst | within 0.1 mV (project row) | EDGE_WORST_ROW | |
+| Settled gain-4 output, model against the extracted core | 0, 0.4, 0.8 and 1.2 V above VCM, tt | at most 2 mV | | 0.40 mV |
+| INL at gain 1 | tt | at most 0.05 % of full scale (stretch) | | 0.0002 % |
+| Mean gain error at gain 4 | 1024 columns, tt | within 0.05 % (project row, pending) | | 0.118 % |
+| Row yield | 1.62 V, 1024 columns, gain error within 1 % and offset within 6 mV in both ranges | printed, no limit | | 100 % of columns |
+| Whole-row chance | every column of a 1024-column row passing, 1.62 V, combined models' MIM figure (0.47 %.um) and libs.ref's (2.8 %.um) | printed, no limit | | 100 % and 63 % |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two samples, each counted once from .noise in that phase's small-signal state: the charge stored on sum when S_az opens, referred to the column, and the noise at the ADC sample in transfer divided by the gain (doc/notes/noise-estimate.md). The small-signal decks give the held node a noiseless 1 GOhm to vcm. C_vh's own sample stays on the held node from S-5 until the ADC samples, so it cancels and is not added.
 
@@ -158,12 +178,12 @@ The sequencer's rows come from its own benches in RUN_E.
 
 | Parameter | Conditions | Limit | RUN_E |
 |---|---|---|---|
-| Failures of the self-checking bench | HOLD of 40, 200 and 700 counts | 0 | SEQ_FAIL |
-| Unknown outputs after reset | reset test in Icarus, every output (range_q is not counted while range_in itself is unknown) | 0 | SEQ_UNK |
-| Violations after routing | router DRC, KLayout DRC, antennas, unrouted nets | 0 | FLOW_VIOL |
-| Setup slack, worse corner | slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, 5 % derate | at least 0 | FLOW_SETUP |
-| Hold slack, worse corner | as above | at least 0 | FLOW_HOLD |
-| Failures of the routed netlist | same bench, the kit's functional cell models | | FLOW_NETLIST |
+| Failures of the self-checking bench | HOLD of 40, 200 and 700 counts | 0 | 0 |
+| Unknown outputs after reset | reset test in Icarus, every output (range_q is not counted while range_in itself is unknown) | 0 | 0 |
+| Violations after routing | router DRC, KLayout DRC, antennas, unrouted nets | 0 | 0 |
+| Setup slack, worse corner | slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, 5 % derate | at least 0 | 1.38 ns (slow) |
+| Hold slack, worse corner | as above | at least 0 | 0.26 ns (fast) |
+| Failures of the routed netlist | same bench, the kit's functional cell models | | 0 |
 
 The fast Liberty of the kit is at 1.95 V, the nearest it has to the column's 1.98 V.
 
@@ -207,15 +227,15 @@ The drawn core, 79.3 x 180.2 um. The unit array sits at the top with Cf at its c
 
 **Supplies.** Run vdd and vss over the cells in met5, 80 um each, fed at both ends of the side. That is 3.5 Ohm end to end at tt, and the middle of a side drops ROW_VDD_DROP mV on vdd and rises ROW_VSS_RISE mV on vss (row bench, tt). The taps keep the column currents within BIAS_SPREAD_WORST % of a column beside the feed at every corner (row bench, RUN_E).
 
-**Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most STARTUP_WORST us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_E). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most IREF_WORST V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
+**Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most 2.83 us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_E). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most 0.61 V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
 
 **Bright pixels.** Under continuous light far above full scale the pixel discharges during SAMPLE, before the reset level is taken, so the CDS difference shrinks. The output reads grey from about 4 times full scale (0.81 V above VCM at ss_cold against 1.20 V for full scale, design review run on the extracted core) and dark from about 10 times. The column bench reads frames at 4, 10 and 100 times full scale and prints them with no limit (RUN_E, extracted core):
 
 | Light | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 4 times full scale | B4_TT | B4_SH | B4_SC | B4_FC |
-| 10 times | B10_TT | B10_SH | B10_SC | B10_FC |
-| 100 times | B100_TT | B100_SH | B100_SC | B100_FC |
+| 4 times full scale | 1.600 V | 1.377 V | 0.812 V | 1.780 V |
+| 10 times | 0.244 V | 0.116 V | 0.002 V | 0.460 V |
+| 100 times | 0.002 V | 0.001 V | -0.001 V | 0.004 V |
 
 An anti-eclipse clamp on the column is the usual cure and is not part of this IP yet.
 

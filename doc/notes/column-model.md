@@ -21,6 +21,12 @@ depends on the output level, so the last term is what bends the transfer
 curve, and it is the only term that gives the model an INL. With a constant A0
 it is the usual loss of 1 / (1 + A0 beta), beta = Cf / Ctot.
 
+The OTA's non-inverting input is held on C_vh from S-5, and wiring couples a
+share k of the output's move onto it (803 ppm at gain 4 in the extracted
+core). The loop carries that to the output as a further (Ctot / Cf) k out, so
+the settled output is found with that term added (see the note on the model
+against the column with the VCM hold).
+
 In TRANSFER the output moves from its held level to that value. It slews at SR
 until it is within SR tau of the end, then settles as exp(-t / tau) with
 tau = 1 / (2 pi beta GBW), and is read 1.0 us after transfer starts. The ADC's
