@@ -526,20 +526,13 @@ def test_missing_column_record_fails(tmp_path):
         bench.transistor_readings(tmp_path)
 
 
-def test_run_fails_when_ngspice_is_killed(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script", ["echo 'a = 1'\nkill -9 $$\n",
+                                    "echo 'a = 1'\necho 'singular matrix' >&2\n"],
+                         ids=["killed", "singular matrix"])
+def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, script):
     fake = tmp_path / "bin"
     fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'a = 1'\nkill -9 $$\n")
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
-    with pytest.raises(spice.SimulationError):
-        spice.run("deck", "A title\n.end\n", tmp_path)
-
-
-def test_run_fails_on_a_singular_matrix(tmp_path, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'a = 1'\necho 'singular matrix' >&2\n")
+    (fake / "ngspice").write_text("#!/bin/sh\n" + script)
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(spice.SimulationError):
