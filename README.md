@@ -81,7 +81,7 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The transistor figures below come from `signoff run signoff/cds.toml`, run by `.ci/run` in a clean clone of commit b50d809 on 2026-12-20 (RUN_E). cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every figure of RUN_E is "extracted core". The model's figures come from `signoff sim signoff/cds.toml model --corner tt` at commit 89afc72 (RUN_M), on the same extracted core. RUN_E's own model bench left out the share of the output that wiring puts on the held VCM input and missed model_agreement with 4.7 mV, which is why RUN_M exists. The schematic was not run at every corner after the row's changes, so no schematic column is given.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The transistor figures below come from `signoff run signoff/cds.toml`, run by `.ci/run` in a clean clone of commit b50d809 on 2026-12-20 (RUN_E). cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every figure of RUN_E is "extracted core". The model's figures come from `signoff sim signoff/cds.toml model --corner tt` at commit 89afc72 (RUN_M), on the same extracted core. RUN_E's own model bench left out the share of the output that wiring puts on the held VCM input and missed model_agreement with 4.7 mV, which is why RUN_M exists. That run of signoff/cds.toml ended SIGNOFF FAIL, because model_agreement missed (mended in RUN_M) and bias_spread missed at ss_hot (5.13 %, now in signoff/pending). The schematic was not run at every corner after the row's changes, so no schematic column is given.
 
 | Row | Limit | RUN_E, extracted core, worst |
 |---|---|---|
@@ -98,9 +98,12 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 | noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV |
 | start_up (project row), reference on time, 5 us late or before the supply | at most 5 us | 2.83 us (ss_cold) |
 | reference_clamp (project row), iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | GM_WORST |
-| edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | EDGE_WORST_ROW |
-ROW_RESULTS
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.168 % |
+| edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | +0.007 mV (ss_cold) |
+| crosstalk (project row, row bench) | at most 1.2 mV | CT_WORST |
+| bias_spread (project row, row bench) | within 5 % | 5.13 % (ss_hot), pending |
+| idd_column (project row, row bench, tt) | at most 85 uA | 83.5 uA |
+| row_noise (project row, row noise deck, tt) | at most 25 uV | 23.0 uV |
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -124,7 +127,7 @@ The crossings of process, supply and temperature that once missed a row stay as 
 
 The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.52 and -0.68 mV over the four corners (RUN_E). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv now reads 25 to 45 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 127 mV above its 0.15 V compliance (ss_cold).
 
-signoff/pending holds one row, gain_centre_g4, with its best figure. doc/design_review.rst has the review findings with the runs that cover them.
+signoff/pending holds two rows with their best figures: gain_centre_g4 (0.118 % against 0.05 %) and bias_spread (5.13 % at ss_hot against 5 %). `signoff run` ends SIGNOFF OPEN while they stand. doc/design_review.rst has the review findings with the runs that cover them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 

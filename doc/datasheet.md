@@ -1,6 +1,6 @@
 # CDS column readout, SKY130: datasheet
 
-The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws ROW_IDD uA at 1.8 V and 27 C with its share of the bias. The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
+The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws 83.5 uA at 1.8 V and 27 C with its share of the bias. The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
 
 The amplifier stores the OTA's offset on both capacitors during RESET, with the output plate of the feedback capacitor held at VCM, so the offset cancels at the output instead of appearing there with gain 1. The OTA's non-inverting input sits on its own hold capacitor C_vh, which S_vh joins to the shared vcm line until 50 ns before auto-zero ends. The auto-zero switch opens two counts before the input switch, so only its own charge, which does not depend on the signal, is kept. In TRANSFER the column moves from its reset level to its signal level and the output settles to
 
@@ -135,7 +135,7 @@ The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised)
 
 Every row holds at each of the four corners unless it names fewer. The figures come from these runs:
 
-- RUN_E, extracted core: `signoff run signoff/cds.toml` of 2026-12-20 at commit b50d809, which ended RUN_VERDICT, with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
+- RUN_E, extracted core: `signoff run signoff/cds.toml` of 2026-12-20 at commit b50d809, which ended SIGNOFF FAIL because model_agreement missed (mended in RUN_M) and bias_spread missed at ss_hot (now in signoff/pending), with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
 - RUN_M, model: `signoff sim signoff/cds.toml model --corner tt` of 2026-12-20 at commit 89afc72, whose circuits and layout are those of RUN_E, with its parameters from block simulations of the extracted core at the same corner. The model of RUN_E itself left out the output's share on the held input and missed model_agreement (4.7 mV), which 89afc72 mends.
 
 "Worst" is the worst of the four corners, named in parentheses. The schematic alone was last run at every corner before the row's changes, so this release gives no schematic column.
@@ -156,8 +156,8 @@ Every row holds at each of the four corners unless it names fewer. The figures c
 | Input-referred noise, estimate | gain 4, tt | at most 400 uV rms (stretch 250) | 210 uV | 210 uV |
 | Start-up | 10 us supply ramp, reference on time, 5 us late or before the supply, worst | at most 5 us (project row) | 2.83 us (ss_cold) | |
 | Reference input above vdd | reference present from t = 0 while the supply ramps, worst | at most 0.8 V (project row) | 0.61 V (ss_cold) | |
-| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | GM_WORST | |
-| Dark level, 30 ns against 1 ns phase edges | gain 4, worst | within 0.1 mV (project row) | EDGE_WORST_ROW | |
+| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | 0.168 % | |
+| Dark level, 30 ns against 1 ns phase edges | gain 4, worst | within 0.1 mV (project row) | +0.007 mV (ss_cold) | |
 | Settled gain-4 output, model against the extracted core | 0, 0.4, 0.8 and 1.2 V above VCM, tt | at most 2 mV | | 0.40 mV |
 | INL at gain 1 | tt | at most 0.05 % of full scale (stretch) | | 0.0002 % |
 | Mean gain error at gain 4 | 1024 columns, tt | within 0.05 % (project row, pending) | | 0.118 % |
@@ -172,7 +172,12 @@ The row's own figures come from the row bench and its noise deck in RUN_E. They 
 
 | Parameter | Conditions | Limit | RUN_E |
 |---|---|---|---|
-ROW_ROWS
+| Crosstalk | gain 4, the dark column with seven lit neighbours against all dark, worst | at most 1.2 mV | CT_WORST |
+| Bias spread | tail, class-AB output and sink currents, middle column against the edge of the end group, worst | within 5 % | 5.13 % (ss_hot), pending |
+| Column supply current | a column's own current with its sink and its share of bias_row and the tap, tt | at most 85 uA | 83.5 uA |
+| Row noise, estimate | bias_row, the tap, the vcm line and its hold, in every column alike, referred to the column at gain 4, tt | at most 25 uV rms | 23.0 uV |
+| Supply drop at the middle of a side | vdd and vss rails, 80 um of met5 each, fed at both ends, tt | | 17.2 and 18.3 mV |
+| az edge at the far end of a side | 10 to 90 %, driven from one end, tt | | 16.9 ns |
 
 The sequencer's rows come from its own benches in RUN_E.
 
@@ -215,7 +220,7 @@ Gain error against output offset of the model's 1024 columns at tt and 1.62 V, w
 
 ![Layout of cds_core](cds_core_layout.png)
 
-The drawn core, 79.3 x 180.2 um. The unit array sits at the top with Cf at its centre, the four Cin units around it and dummy units at its edges, so the gain-4 ratio is exactly common-centroid and the gain-1 feedback group sits within a quarter of a unit pitch of the same centre. The OTA's input pair is a common-centroid quad with dummies.
+The drawn core, 83.4 x 186.4 um. The unit array sits at the top, with C_vh beside it with Cf at its centre, the four Cin units around it and dummy units at its edges, so the gain-4 ratio is exactly common-centroid and the gain-1 feedback group sits within a quarter of a unit pitch of the same centre. The phase buffers sit in a strip under the switch row. The OTA's input pair is a common-centroid quad with dummies.
 
 ## Application notes
 
@@ -223,9 +228,9 @@ The drawn core, 79.3 x 180.2 um. The unit array sits at the top with Cf at its c
 
 **VCM and its quiet reference.** The array's VCM buffer feeds the vcm line at both ends of a side, through 20 Ohm at each end as characterised, and a second line, vcm_quiet, from the same output beside it. vcm_quiet must carry no current and connect to nothing but the columns' C_vh, so its level is VCM without the kicks of the columns. Each column stores the line's value when S_az opens on C_vh and on its feedback capacitor, so the dark level of a row moves with the line's value at that instant, alike in every column, and any move of the line after it reaches no output. The buffer must settle the line within the first 1.45 us of RESET. At its start every column's S_cfr dumps the charge left on Cf (cleared in the OTA's loop first) and every C_vh is switched back onto the line.
 
-**Phase lines.** A phase line of a side runs 10.24 mm and carries 512 columns' buffers, 1.5 fF each. Driven from one end in 0.3 um of met2, its far end sees edges of about ROW_AZ_FAR ns (row bench, tt). Every phase is buffered inside the column, az and az_bar from one chain of matched delay, so the column's switches see the same edges whatever the line delivers: the dark level with 30 ns edges at the pins is within EDGE_WORST mV of the one with 1 ns edges at every corner (edge_offset bench, RUN_E). Because every line of the row has the same RC, the skew between two phases at one column stays well under the tightest non-overlap, 10 ns between cf_reset (S+2) and fb (S+3). The first stage of each buffer is current-limited, so a group of columns crossing together draws a few mA at most from the rails.
+**Phase lines.** A phase line of a side runs 10.24 mm and carries 512 columns' buffers, 1.5 fF each. Driven from one end in 0.3 um of met2, its far end sees edges of about 17 ns (row bench, tt). Every phase is buffered inside the column, az and az_bar from one chain of matched delay, so the column's switches see the same edges whatever the line delivers: the dark level with 30 ns edges at the pins is within 0.007 mV of the one with 1 ns edges at every corner (edge_offset bench, RUN_E). Because every line of the row has the same RC, the skew between two phases at one column stays well under the tightest non-overlap, 10 ns between cf_reset (S+2) and fb (S+3). The first stage of each buffer is current-limited, so a group of columns crossing together draws a few mA at most from the rails.
 
-**Supplies.** Run vdd and vss over the cells in met5, 80 um each, fed at both ends of the side. That is 3.5 Ohm end to end at tt, and the middle of a side drops ROW_VDD_DROP mV on vdd and rises ROW_VSS_RISE mV on vss (row bench, tt). The taps keep the column currents within BIAS_SPREAD_WORST % of a column beside the feed at every corner (row bench, RUN_E).
+**Supplies.** Run vdd and vss over the cells in met5, 80 um each, fed at both ends of the side. That is 3.5 Ohm end to end at tt, and the middle of a side drops 17.2 mV on vdd and rises 18.3 mV on vss (row bench, tt). The taps keep the tail and class-AB currents of the middle column within 3.9 % of the column at the edge of the end group, but the sink current there is 5.1 % high at ss_hot, over the 5 % row, because vss rises about 2.3 mV between that column and its tap (row bench, RUN_E, doc/notes/row-sink-spread.md).
 
 **Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most 2.83 us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_E). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most 0.61 V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
 
