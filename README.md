@@ -100,7 +100,7 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 | reference_clamp (project row), iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
 | gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.168 % |
 | edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | +0.007 mV (ss_cold) |
-| crosstalk (project row, row bench) | at most 1.2 mV | CT_WORST |
+| crosstalk (project row, row bench) | at most 1.2 mV | 0.141 mV (tt) |
 | bias_spread (project row, row bench) | within 5 % | 5.13 % (ss_hot), pending |
 | idd_column (project row, row bench, tt) | at most 85 uA | 83.5 uA |
 | row_noise (project row, row noise deck, tt) | at most 25 uV | 23.0 uV |

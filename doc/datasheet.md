@@ -172,7 +172,7 @@ The row's own figures come from the row bench and its noise deck in RUN_E. They 
 
 | Parameter | Conditions | Limit | RUN_E |
 |---|---|---|---|
-| Crosstalk | gain 4, the dark column with seven lit neighbours against all dark, worst | at most 1.2 mV | CT_WORST |
+| Crosstalk | gain 4, the dark column with seven lit neighbours against all dark, worst | at most 1.2 mV | 0.141 mV (tt) |
 | Bias spread | tail, class-AB output and sink currents, middle column against the edge of the end group, worst | within 5 % | 5.13 % (ss_hot), pending |
 | Column supply current | a column's own current with its sink and its share of bias_row and the tap, tt | at most 85 uA | 83.5 uA |
 | Row noise, estimate | bias_row, the tap, the vcm line and its hold, in every column alike, referred to the column at gain 4, tt | at most 25 uV rms | 23.0 uV |

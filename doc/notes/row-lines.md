@@ -8,7 +8,8 @@ transistors. The line models are in benches/row_lines.spice.
 
 | Line | Drawn as | End to end at tt, 27 C | Capacitance |
 |---|---|---|---|
-| vdd and vss rails, fed at both ends | met5, 80 um each | 3.5 Ohm each | 0.58 fF/um |
+| vdd rail, fed at both ends | met5, 80 um | 3.5 Ohm | 0.58 fF/um, to vss |
+| vss rail, fed at both ends | met5, 100 um | 2.8 Ohm | |
 | phases (az, in_track, cf_reset, fb, vh, range), driven from the near end | met2, 0.3 um | 4.9 kOhm | 0.18 fF/um |
 | group current lines, bias_row to each tap | met2, 0.3 um | 0.47 Ohm/um | 0.18 fF/um |
 | a tap's seven bias lines, along its group | met2, 2 um | 0.07 Ohm/um | 0.21 fF/um |
@@ -54,3 +55,27 @@ Each stand-in also draws its phase buffers' crossover current when an edge
 reaches it. The bench holds one copy of the buffers' input stage at
 mid-rail and scales a bell-shaped function of the local phase level by its
 current.
+
+## Figures
+
+The frames run at gain 4. Frame 0 lets the bias settle from the operating
+point, every column is dark in frame 1, and in frame 2 the seven columns
+around column 252 step down by full scale in HOLD. Outputs are read at the
+ADC sample against the bench's 0.2 V source.
+
+| Figure | What it measures |
+|---|---|
+| crosstalk_mv | size of the move of column 252's reading from frame 1 to frame 2 |
+| bias_spread_pct | worst relative difference of three currents between any of columns 248 to 255 and column 511, in the HOLD of frame 1 |
+| idd_column_ua | worst over the nine columns of the mean current into a column's vdd pin and its column line, with a 32nd of its tap's and a 512th of bias_row's, over the frame period that ends at frame 2's ADC sample |
+| row_noise_uv | from benches/row_noise.sp: the noise of bias_row with its group line, tap 7 with its lines, and the vcm and vcm_quiet lines, in the charge stored when S_az opens and at the ADC sample over 4, added as independent |
+
+The three currents of bias_spread_pct are read at pins and at bench-side
+copies, so they work on the extracted core as on the schematic. The sink
+current is what flows into the column line while S_in is open. The tail
+current is nine times that of a copy of one tail unit, whose gate and
+source sit on the column's own vbp and vdd. The class-AB output current is
+the column's vdd current less seventeen such units, the tail's nine and the
+top sources' eight. On the schematic at tt these spreads came within 0.1 %
+of those of the devices' own currents (a probe copy of the bench that saved
+them, not kept in the project).
