@@ -9,10 +9,6 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
 
-* At the default reltol of 1e-3 a column's held output came out up to 1.8 mV
-* away from its identical neighbours', more than the crosstalk to be read.
-.option reltol=1e-4
-
 * Frame k starts at t0 + k*frame, all at gain 4. Frames 0 and 1 are dark; in
 * frame 2 the seven columns around column 252 step down by full scale in HOLD.
 .param t0=25.5n frame=4.51u step_at=1.55u back_at=4.51u

@@ -6,15 +6,12 @@
 * drawn, with the neighbours of a bundled line counted as ground.
 
 * Supply rails
-* vdd and vss on met5 over the cells, 3.5 and 2.8 Ohm end to end at tt and
-* 27 C. vss is the wider because the sinks' gm/ID of 22 turns its rise from
-* a tap to the edge of the end group into 2 % of sink current per mV. The
-* segment's own capacitance sits at its right end.
-.param vdd_rail_width=80 vss_rail_width=100
+* vdd and vss on met5, 80 um each over the cells, 3.5 Ohm end to end at tt
+* and 27 C. The segment's own capacitance sits at its right end.
 .subckt rail_segment vdd_left vdd_right vss_left vss_right length=640
-rvdd vdd_left vdd_right sky130_fd_pr__res_generic_m5 w={vdd_rail_width} l={length}
-rvss vss_left vss_right sky130_fd_pr__res_generic_m5 w={vss_rail_width} l={length}
-crails vdd_right vss_right {length*(6.32*vdd_rail_width + 77.7)*1e-18}
+rvdd vdd_left vdd_right sky130_fd_pr__res_generic_m5 w=80 l={length}
+rvss vss_left vss_right sky130_fd_pr__res_generic_m5 w=80 l={length}
+crails vdd_right vss_right {length*0.58f}
 .ends rail_segment
 
 * Phase, group and tap bias lines
