@@ -153,7 +153,7 @@ Build everything, run the sign-off of the drawn core, of the whole column and of
 
     make check
 
-Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
+The clean-clone `.ci/run` of RUN_E took 5345 s on 8 cores, with other simulations sharing the machine. That is far over the 30 minutes aimed at, mostly because the row bench takes about 20 minutes a corner. Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
 
 ## Layout of the repository
 
