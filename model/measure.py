@@ -57,7 +57,8 @@ def capacitances(log):
         if cin <= 0 or cf <= 0 or ctot <= cin + cf:
             raise SimulationError(f"gain {gain}: Cin {cin}, Cf {cf} and Ctot {ctot} do not add up")
         hold = printed(log, f"hold_g{gain}_ppm") * 1e-6
-        if not 0 <= hold < 0.01:
+        # a few ppm either side of zero is the AC solution's own noise
+        if not -1e-5 <= hold < 0.01:
             raise SimulationError(f"gain {gain}: {hold * 1e6} ppm of the output on the held input")
         found[gain] = Range(gain=gain, cin=cin, cf=cf, ctot=ctot, hold_coupling=hold)
     return found
