@@ -72,11 +72,13 @@ test: venv
 check: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; \
-	$(SIGNOFF) run signoff/crossed.toml > build/crossed_check.log 2>&1 & crossed=$$!; \
-	$(SIGNOFF) run signoff/cds_core.toml || status=1; \
-	wait $$crossed || status=1; cat build/crossed_check.log; \
+	$(SIGNOFF) run -j 2 signoff/cds_core.toml > build/cds_core_check.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j 2 signoff/crossed.toml > build/crossed_check.log 2>&1 & crossed=$$!; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	$(SIGNOFF) run signoff/cds.toml || status=1; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	wait $$core || status=1; cat build/cds_core_check.log; \
+	wait $$crossed || status=1; cat build/crossed_check.log; \
+	wait $$tests || status=1; cat build/pytest.log; \
 	exit $$status
 
 # $(call sim_benches,NAME,BENCHES): every bench of build/NAME/NAME.toml through

@@ -41,7 +41,10 @@ xadc out adc_track vdd 0 adc_load
 
 .control
 save col xadc.sample vcm_source az adc_track range_q
-tran 2n 31.7u
+* Steps of at most 5 ns, the spacing of the clock's own time points: against
+* 2 ns they move the gain errors by 0.003 % (gain 1) and 0.0003 % (gain 4)
+* and take 45 % less time (tt, extracted core)
+tran 5n 31.7u
 let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale

@@ -9,6 +9,10 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 .include ../circuits/cds_column.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
 
+* At the default reltol of 1e-3 a column's held output came out up to 1.8 mV
+* away from its identical neighbours', more than the crosstalk to be read.
+.option reltol=1e-4
+
 * Frame k starts at t0 + k*frame, all at gain 4. Frames 0 and 1 are dark; in
 * frame 2 the seven columns around column 252 step down by full scale in HOLD.
 .param t0=25.5n frame=4.51u step_at=1.55u back_at=4.51u
@@ -16,16 +20,13 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 
 * Positions along the side
 * Column j sits at 20 j + 10 um and group g spans 640 g to 640 g + 640 um.
-* Node suffixes name a place: bK the boundary at 640 K um (b0 carries the
-* feeds, the drivers and bias_row, b16 the other feeds), tG the tap of group G
-* at its centre, s7 the stand-ins of group 7, and a column number its column.
+* Node suffixes name a place: bK the boundary at 640 K um (b0 holds the
+* drivers and bias_row), tG the tap of group G at its centre, GqN the centre
+* of quarter N of group G, where stand-in columns draw their current, and a
+* column number its column. Both ends of the rails are the feeds.
 
-* Feeds
+* Supply
 vdd vdd 0 {vdd}
-vfeed_vdd_near vdd vdd_b0 0
-vfeed_vdd_far vdd vdd_b16 0
-vfeed_vss_near vss_b0 0 0
-vfeed_vss_far vss_b16 0 0
 
 * VCM and its quiet reference from the array buffer, 20 Ohm at each end
 vvcm vcm_source 0 0.2
@@ -43,8 +44,8 @@ xdrive range_in pixel_reset pixel_select az_b0 in_track_b0 cf_reset_b0 fb_b0 adc
 * Row bias
 viref vdd iref_supply 0
 iref iref_supply iref 10u
-vrow_supply vdd_b0 row_vdd 0
-xbias_row iref group_out0 group_out1 group_out2 group_out3 group_out4 group_out5 group_out6 group_out7 group_out8 group_out9 group_out10 group_out11 group_out12 group_out13 group_out14 group_out15 row_vdd vss_b0 bias_row
+vrow_supply vdd row_vdd 0
+xbias_row iref group_out0 group_out1 group_out2 group_out3 group_out4 group_out5 group_out6 group_out7 group_out8 group_out9 group_out10 group_out11 group_out12 group_out13 group_out14 group_out15 row_vdd 0 bias_row
 xgroup_line0 group_out0 tap_group0 group_line length=320
 xgroup_line1 group_out1 tap_group1 group_line length=960
 xgroup_line2 group_out2 tap_group2 group_line length=1600
@@ -94,7 +95,7 @@ rpeak crossover_peak 0 1
 
 * group 0
 xgroup0
-+ vdd_b0 vss_b0 vcm_b0 quiet_b0 az_b0 in_track_b0 cf_reset_b0 fb_b0 vh_b0 range_b0
++ vdd 0 vcm_b0 quiet_b0 az_b0 in_track_b0 cf_reset_b0 fb_b0 vh_b0 range_b0
 + vdd_b1 vss_b1 vcm_b1 quiet_b1 az_b1 in_track_b1 cf_reset_b1 fb_b1 vh_b1 range_b1
 + tap_group0 column_supply column_sink tap_supply crossover_peak row_group
 * group 1
@@ -341,6 +342,10 @@ xstandin_references7 vcm_t7 quiet_t7 range_t7 cf_reset_t7 vh_t7 vss_t7 standin_r
 xstandin_bias7 vbn_t7 vbc_t7 vbp_t7 vcasn_t7 vcasp_t7 vabn_t7 vabp_t7 vdd_t7 vss_t7 standin_bias count=16
 xstandin_bias7q3 vbn_7q3 vbc_7q3 vbp_7q3 vcasn_7q3 vcasp_7q3 vabn_7q3 vabp_7q3 vdd_7q3 vss_7q3 standin_bias count=8
 
+* Each measured column has sense sources on its vdd pin and on its column
+* line, and beside it a copy of one OTA tail unit on the column's own vbp and
+* vdd, with its drain held 0.6 V below vdd, near the tail's own Vsd at tt.
+
 * column 248, lit in frame 2
 vsupply248 vdd_248 supply248 0
 xcolumn248 col248 out248 vcm_248 quiet_248 vbn_248 vbc_248 vbp_248 vcasn_248 vcasp_248 vabn_248 vabp_248 range_248 az_248 in_track_248 cf_reset_248 fb_248 vh_248 supply248 vss_248 cds_column
@@ -430,31 +435,31 @@ xrail_t15 vdd_15q2 vdd_t15 vss_15q2 vss_t15 rail_segment length=80
 xrail_15q3 vdd_t15 vdd_15q3 vss_t15 vss_15q3 rail_segment length=80
 xrail_15q4 vdd_15q3 vdd_15q4 vss_15q3 vss_15q4 rail_segment length=150
 xrail_511 vdd_15q4 vdd_511 vss_15q4 vss_511 rail_segment length=80
-xrail_b16 vdd_511 vdd_b16 vss_511 vss_b16 rail_segment length=10
+xrail_b16 vdd_511 vdd vss_511 0 rail_segment length=10
 xvcm_t15 vcm_b15 vcm_t15 vss_t15 reference_segment length=320
 xvcm_511 vcm_t15 vcm_511 vss_511 reference_segment length=310
-xvcm_b16 vcm_511 vcm_b16 vss_b16 reference_segment length=10
+xvcm_b16 vcm_511 vcm_b16 0 reference_segment length=10
 xquiet_t15 quiet_b15 quiet_t15 vss_t15 reference_segment length=320
 xquiet_511 quiet_t15 quiet_511 vss_511 reference_segment length=310
-xquiet_b16 quiet_511 quiet_b16 vss_b16 reference_segment length=10
+xquiet_b16 quiet_511 quiet_b16 0 reference_segment length=10
 xaz_t15 az_b15 az_t15 vss_t15 signal_segment length=320
 xaz_511 az_t15 az_511 vss_511 signal_segment length=310
-xaz_b16 az_511 az_b16 vss_b16 signal_segment length=10
+xaz_b16 az_511 az_b16 0 signal_segment length=10
 xin_track_t15 in_track_b15 in_track_t15 vss_t15 signal_segment length=320
 xin_track_511 in_track_t15 in_track_511 vss_511 signal_segment length=310
-xin_track_b16 in_track_511 in_track_b16 vss_b16 signal_segment length=10
+xin_track_b16 in_track_511 in_track_b16 0 signal_segment length=10
 xcf_reset_t15 cf_reset_b15 cf_reset_t15 vss_t15 signal_segment length=320
 xcf_reset_511 cf_reset_t15 cf_reset_511 vss_511 signal_segment length=310
-xcf_reset_b16 cf_reset_511 cf_reset_b16 vss_b16 signal_segment length=10
+xcf_reset_b16 cf_reset_511 cf_reset_b16 0 signal_segment length=10
 xfb_t15 fb_b15 fb_t15 vss_t15 signal_segment length=320
 xfb_511 fb_t15 fb_511 vss_511 signal_segment length=310
-xfb_b16 fb_511 fb_b16 vss_b16 signal_segment length=10
+xfb_b16 fb_511 fb_b16 0 signal_segment length=10
 xvh_t15 vh_b15 vh_t15 vss_t15 signal_segment length=320
 xvh_511 vh_t15 vh_511 vss_511 signal_segment length=310
-xvh_b16 vh_511 vh_b16 vss_b16 signal_segment length=10
+xvh_b16 vh_511 vh_b16 0 signal_segment length=10
 xrange_t15 range_b15 range_t15 vss_t15 signal_segment length=320
 xrange_511 range_t15 range_511 vss_511 signal_segment length=310
-xrange_b16 range_511 range_b16 vss_b16 signal_segment length=10
+xrange_b16 range_511 range_b16 0 signal_segment length=10
 
 * tap 15 and its lines
 vtap_supply15 vdd_t15 tap_vdd15 0
@@ -506,8 +511,9 @@ vsink511 pixel511 line511 0
 xline511 line511 col511 column_line
 xtail511 tail511 vbp_511 vdd_511 vdd_511 sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 vtail511 vdd_511 tail511 0.6
+
 .control
-save az_252 adc_track range_252 vcm_source az_b0 az_b16 vcm_252 vdd vdd_252 vss_252 vdd_511 vss_511
+save az_252 adc_track range_252 vcm_source az_b0 az_b16 vdd vdd_252 vss_252 vdd_511 vss_511
 save col248 xadc248.sample vsupply248#branch vsink248#branch vtail248#branch
 save col249 xadc249.sample vsupply249#branch vsink249#branch vtail249#branch
 save col250 xadc250.sample vsupply250#branch vsink250#branch vtail250#branch
@@ -518,7 +524,8 @@ save col254 xadc254.sample vsupply254#branch vsink254#branch vtail254#branch
 save col255 xadc255.sample vsupply255#branch vsink255#branch vtail255#branch
 save col511 xadc511.sample vsupply511#branch vsink511#branch vtail511#branch
 save vtap_supply7#branch vtap_supply15#branch vrow_supply#branch viref#branch
-* Steps of at most 5 ns: 2 ns doubles the time for 30 uV on a lit output
+* Steps of at most 5 ns, because 2 ns doubles the time and moves a dark
+* reading by 0.015 mV
 tran 5n 13.6u
 
 * Currents are positive into the column, the tap and bias_row
@@ -527,7 +534,6 @@ let range_q = v(range_252)
 let vcm = v(vcm_source)
 let az_near = v(az_b0)
 let az_far = v(az_b16)
-let vcm_line = v(vcm_252)
 let vdd_feed = v(vdd)
 let vdd_middle = v(vdd_252)
 let vss_middle = v(vss_252)
@@ -574,11 +580,11 @@ let tap15 = i(vtap_supply15)
 let row = i(vrow_supply) + i(viref)
 set wr_singlescale
 set wr_vecnames
-wrdata row.dat az adc_track range_q vcm az_near az_far vcm_line vdd_feed vdd_middle vss_middle
-+ vdd_edge vss_edge col248 sample248 supply248 sink248 tail248 col249 sample249 supply249 sink249
-+ tail249 col250 sample250 supply250 sink250 tail250 col251 sample251 supply251 sink251 tail251
-+ col252 sample252 supply252 sink252 tail252 col253 sample253 supply253 sink253 tail253 col254
-+ sample254 supply254 sink254 tail254 col255 sample255 supply255 sink255 tail255 col511 sample511
-+ supply511 sink511 tail511 tap7 tap15 row
+wrdata row.dat az adc_track range_q vcm az_near az_far vdd_feed vdd_middle vss_middle vdd_edge
++ vss_edge col248 sample248 supply248 sink248 tail248 col249 sample249 supply249 sink249 tail249
++ col250 sample250 supply250 sink250 tail250 col251 sample251 supply251 sink251 tail251 col252
++ sample252 supply252 sink252 tail252 col253 sample253 supply253 sink253 tail253 col254 sample254
++ supply254 sink254 tail254 col255 sample255 supply255 sink255 tail255 col511 sample511 supply511
++ sink511 tail511 tap7 tap15 row
 .endc
 .end

@@ -2,19 +2,22 @@
 
 * Resistance comes from the kit's metal resistor models, so it follows the
 * corner's res setting and the temperature. Capacitance per um is the nominal
-* area and fringe figure of the kit's Magic extraction rules for the width
-* drawn, with the neighbours of a bundled line counted as ground.
+* area, fringe and sidewall figure of the kit's Magic extraction rules for the
+* width drawn, with the neighbours of a bundled line counted as ground.
 
 * Supply rails
-* vdd and vss on met5, 80 um each over the cells, 3.5 Ohm end to end at tt
-* and 27 C. The segment's own capacitance sits at its right end.
+* vdd and vss on met5 over the cells, 3.5 and 2.8 Ohm end to end at tt and
+* 27 C. vss is the wider because the sinks' gm/ID of 22 turns its rise from
+* a tap to the edge of the end group into 2 % of sink current per mV. The
+* segment's own capacitance sits at its right end.
+.param vdd_rail_width=80 vss_rail_width=100
 .subckt rail_segment vdd_left vdd_right vss_left vss_right length=640
-rvdd vdd_left vdd_right sky130_fd_pr__res_generic_m5 w=80 l={length}
-rvss vss_left vss_right sky130_fd_pr__res_generic_m5 w=80 l={length}
-crails vdd_right vss_right {length*0.58f}
+rvdd vdd_left vdd_right sky130_fd_pr__res_generic_m5 w={vdd_rail_width} l={length}
+rvss vss_left vss_right sky130_fd_pr__res_generic_m5 w={vss_rail_width} l={length}
+crails vdd_right vss_right {length*(6.32*vdd_rail_width + 77.7)*1e-18}
 .ends rail_segment
 
-* Phase, group and tap bias lines
+* Phase and group lines
 * met2, 0.3 um wide at 0.3 um spacing, 4.9 kOhm and 1.85 pF over 10.24 mm
 .subckt signal_segment left right ground length=640
 rline left right sky130_fd_pr__res_generic_m2 w=0.3 l={length}
@@ -82,7 +85,7 @@ bvh vdd vss i={count*1m}*v(peak)*exp(-pow((v(vh)-v(vss)-(v(vdd)-v(vss))/2)/0.23,
 
 * Loads on the range and reference lines
 * In HOLD a column's vcm and vcm_quiet pins carry 5.4 and 3.2 fF. While vh is
-* high, vcm also sees C_vh (0.985 pF) to vcm_quiet through S_vh. From S-5 to
+* high, vcm also sees C_vh (1.011 pF) to vcm_quiet through S_vh. From S-5 to
 * S+2, with vh low and cf_reset high, it sees Cf (0.256 pF) through S_cfr and
 * the OTA's input, which then no longer follows vcm. The switches put these in.
 .subckt standin_references vcm quiet range cf_reset vh vss count=1
@@ -90,7 +93,7 @@ crange range vss {count*2.7f}
 cvcm vcm vss {count*5.4f}
 cquiet quiet vss {count*3.2f}
 shold vcm held vh vss standin_closed
-chold held quiet {count*0.985p}
+chold held quiet {count*1.011p}
 scf_reset vcm reset_path cf_reset vss standin_closed
 sfeedback reset_path feedback vss vh standin_open
 cfeedback feedback vss {count*0.256p}
@@ -103,8 +106,8 @@ cfeedback feedback vss {count*0.256p}
 cvbn vbn vss {count*276f}
 cvbc vbc vss {count*44f}
 cvbp vbp vdd {count*358f}
-cvcasn vcasn vss {count*14f}
-cvcasp vcasp vdd {count*44f}
+cvcasn vcasn vss {count*34f}
+cvcasp vcasp vdd {count*64f}
 cvabn vabn vss {count*26f}
 cvabp vabp vdd {count*29f}
 .ends standin_bias

@@ -16,11 +16,12 @@ Row noise at gain 4: what the shared bias and VCM lines put into every column's 
 * noise run leaves every device's integral in its second plot, which is
 * written out, and the post script sums the shared devices' share: bias_row
 * with its group line, tap 7 with its lines, and the vcm and vcm_quiet lines.
-* The array buffer's feeds, the column source and the rails are noiseless.
+* The array buffer's feeds and the column source are noiseless, and the
+* rails are ideal.
 
 * One side, as in benches/row.sp
 * The column sits at the middle of the reference lines, 310 um from tap 7,
-* and every other column of the side is a stand-in load. The rails are ideal.
+* and every other column of the side is a stand-in load.
 .subckt row_slice range az in_track cf_reset fb vh adc_track vdd
 iref vdd iref 10u
 xbias_row iref vdd vdd vdd vdd vdd vdd vdd group_out vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 bias_row

@@ -71,8 +71,10 @@ xcin1 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin2 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin3 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin4 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* Cf, one unit in both ranges
-xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* Cf, one unit in both ranges, drawn 5 nm a side larger than a unit: that
+* centres the gain-4 ratio of the extracted cell with the output's share on the
+* held input, which read +0.118 % at 11.03 (model bench, tt)
+xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.035 l=11.035
 * range units, join Cf at gain 1
 xcr1 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcr2 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -26,6 +26,10 @@ BIAS_LINES = ["vbp", "vcasp", "vcasn", "vabp", "vabn"]
 
 # MIM unit: 0.25 pF at w = l = 11.03 um
 CAP = 11.03
+# Cf 5 nm a side larger than a unit: it centres the extracted gain-4 ratio,
+# which read +0.118 % with Cf at 11.03 (model bench, tt), within 0.05 %
+CF_SIDE = 11.035
+GRID = 0.005
 PITCH_X = CAP + 2.4
 PITCH_Y = CAP + 2.6         # room for the via tab on the south side of each plate
 TAB = 0.8                   # met3 below the capm that carries via2 or the dummy tie
@@ -186,9 +190,12 @@ def mim_unit(cv, x, y, lanes=(), tie=None, size=CAP):
     # Top plate contacted along a centre cross only. Magic counts met4 over the
     # capm as extra met4 to met3 capacitance, so a full plate would add about
     # 10 fF to every unit that the cap model already holds.
-    middle_x, middle_y = x + size / 2, y + size / 2
+    def snap(value):
+        return round(value / GRID) * GRID
+
+    middle_x, middle_y = snap(x + size / 2), snap(y + size / 2)
     count = int((size - 0.2) / 0.4)
-    first = (size - (count - 1) * 0.4) / 2
+    first = snap((size - (count - 1) * 0.4) / 2)
     for i in range(count):
         for j in range(count):
             if abs(i - count // 2) <= 1 or abs(j - count // 2) <= 1:
@@ -277,7 +284,8 @@ def draw_array(cv, x0, y0):
             x, y = corner(i, j)
             net = roles.get((i, j))
             if net:
-                mim_unit(cv, x, y, lanes=[lane(i, lanes[(net, i)])])
+                mim_unit(cv, x, y, lanes=[lane(i, lanes[(net, i)])],
+                         size=CF_SIDE if net == "cfb" else CAP)
             elif (i, j) == (-2, -2):
                 mim_unit(cv, x, y, lanes=[lane(i, "a")], tie="south")
             else:

@@ -45,9 +45,9 @@ column from the rails, averaged over 1 us, and each stand-in tap draws what
 tap 7 draws besides its group current. A stand-in column's loads on the
 lines are those of one column as benches/row_loads.sp measures them at tt on
 the schematic: 1.5 fF on each phase line, 5.4 fF on vcm and 3.2 fF on
-vcm_quiet in HOLD, and C_vh (0.985 pF) and Cf (0.256 pF) switched onto vcm
+vcm_quiet in HOLD, and C_vh (1.011 pF) and Cf (0.256 pF) switched onto vcm
 by vh and cf_reset. On a tap's lines a column presents 276 fF (vbn),
-44 fF (vbc), 358 fF (vbp), 14 fF (vcasn), 44 fF (vcasp), 26 fF (vabn) and
+44 fF (vbc), 358 fF (vbp), 34 fF (vcasn), 64 fF (vcasp), 26 fF (vabn) and
 29 fF (vabp). The stand-in groups' taps are not simulated, so their group
 lines end in the local vdd.
 
@@ -79,3 +79,26 @@ the column's vdd current less seventeen such units, the tail's nine and the
 top sources' eight. On the schematic at tt these spreads came within 0.1 %
 of those of the devices' own currents (a probe copy of the bench that saved
 them, not kept in the project).
+
+## Results
+
+Row bench on the schematic at each corner, with the lines above, reltol 1e-4
+and 5 ns steps, one thread each on a shared machine, and the row noise deck
+at tt. The bench ran before the stand-ins took the column's present loads
+on vcasn and vcasp (34 and 64 fF, from 14 and 44 fF) and on C_vh (1.011 pF,
+from 0.985 pF). The noise deck ran after.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| crosstalk_mv | 0.056 | 0.078 | 0.074 | 0.009 | 1.2 |
+| bias_spread_pct (sink) | 3.46 | 4.15 | 3.27 | 2.71 | 5 |
+| tail and class-AB output spread (%) | 2.55, 2.17 | 3.02, 3.19 | 2.40, 3.01 | 2.03, 1.46 | |
+| idd_column_ua | 83.4 | 80.3 | 73.2 | 87.6 | 85 at tt |
+| dark level of column 252 (mV) | -0.21 | -0.15 | 0.05 | -0.48 | |
+| vdd drop and vss rise at the middle (mV) | 17.2, 14.6 | 23.0, 19.6 | 14.5, 12.5 | 12.2, 10.3 | |
+| az fall, 10 to 90 %, at the far end (ns) | 16.8 | 22.6 | 17.7 | 12.9 | |
+| run time (min) | 23.5 | 21.2 | 22.0 | 26.0 | |
+| row_noise_uv | 20.2 | | | | 25 at tt |
+
+The dark column reads slightly lower beside lit neighbours at tt, ss_hot and
+ss_cold, and slightly higher at ff_cold.
