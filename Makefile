@@ -8,7 +8,8 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
-VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp
+VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp \
+      build/rtl/cds_sequencer_hold600ns.vvp
 COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
 
 .PHONY: all venv gmid rtl layout column signoff test check plots crossed schematic sequencer flow clean
@@ -43,6 +44,11 @@ build/rtl/cds_sequencer_transfer20us.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P cds_sequencer_cosim.TRANSFER_COUNTS=2000 -o $@ $(RTL)
 
+# short HOLD for the row bench
+build/rtl/cds_sequencer_hold600ns.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P cds_sequencer_cosim.HOLD_COUNTS=60 -o $@ $(RTL)
+
 layout: build/layout/cds_core.gds
 
 build/layout/cds_core.gds: layout/cds_core.py $(VENV)/.installed
@@ -67,8 +73,9 @@ signoff: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# every part runs, and any one failing fails the check; the crossed corners run
-# beside the drawn core's configuration, which leaves most cores free
+# every part runs, and any one failing fails the check. The drawn core, the
+# crossed corners and the tests run beside the column's sign-off, whose runs
+# start with the row bench, the longest.
 check: all
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@status=0; \

@@ -7,7 +7,13 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 .include ../circuits/bias_row.spice
 .include ../circuits/bias_tap.spice
 .include ../circuits/cds_column.spice
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer.vvp"]
+* The sequencer is built with HOLD cut from 200 counts to 60 (frames of
+* 3.11 us against 4.51 us), which takes a third off the bench's time. HOLD
+* only lets the column lines settle while in_track is open, and a lit line
+* settles in about 0.1 us here. The lit columns' outputs move at TRANSFER,
+* which is as long as in the product, and a shorter HOLD leaves a kick less
+* time to fade before the dark column's sample.
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cds_sequencer_hold600ns.vvp"]
 
 * At the default reltol of 1e-3 a column's held output came out up to 1.8 mV
 * away from its identical neighbours', more than the crosstalk to be read.
@@ -15,7 +21,7 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 
 * Frame k starts at t0 + k*frame, all at gain 4. Frames 0 and 1 are dark; in
 * frame 2 the seven columns around column 252 step down by full scale in HOLD.
-.param t0=25.5n frame=4.51u step_at=1.55u back_at=4.51u
+.param t0=25.5n frame=3.11u step_at=1.55u back_at=3.11u
 .param level=0.55 full_scale=0.3
 
 * Positions along the side
@@ -526,7 +532,7 @@ save col511 xadc511.sample vsupply511#branch vsink511#branch vtail511#branch
 save vtap_supply7#branch vtap_supply15#branch vrow_supply#branch viref#branch
 * Steps of at most 5 ns, because 2 ns doubles the time and moves a dark
 * reading by 0.015 mV
-tran 5n 13.6u
+tran 5n 9.4u
 
 * Currents are positive into the column, the tap and bias_row
 let az = v(az_252)
