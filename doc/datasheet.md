@@ -45,7 +45,7 @@ with VCM = 0.20 V, so dark reads 0.20 V and full scale (0.3 V at the column) rea
 | cds_core | ota and cds_network, the drawn cell |
 | cds_sequencer | SystemVerilog phase sequencer from a 100 MHz clock, shared by the columns it drives |
 
-A unit is one cap_mim_m3_1 of 11.03 x 11.03 um. Cin is four units in both ranges, so the column always sees 1 pF and the sampled kT/C noise does not change with the range. Cf is one unit at gain 4. At gain 1 three range units join it, so Cf = 1 pF.
+A unit is one cap_mim_m3_1 of 11.03 x 11.03 um. Cin is four units in both ranges, so the column always sees 1 pF and the sampled kT/C noise does not change with the range. Cf is one unit at gain 4, drawn 5 nm a side larger (11.035 um), which centres the gain-4 ratio of the extracted cell with the share of the output that wiring puts on the held VCM input (doc/notes/gain-centre-cf-trim.md). At gain 1 three range units join it, so Cf = 1 pF.
 
 ## Pins
 
