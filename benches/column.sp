@@ -58,10 +58,9 @@ xadc out adc_track vdd 0 adc_load
 save col out xadc.sample vcm_source vcm vh az adc_track range_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
 save xcolumn.xcore.cfb xcolumn.xcore.sum
 stop when time > 4.6u
-* Steps of at most 5 ns, the spacing of the clock's own time points: against
-* 2 ns they move error_pct by 0.001 % and the other figures by at most 1.1 mV
-* (tt, extracted core)
-tran 5n 36.17u
+* Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
+* 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
+tran 2n 36.17u
 * swing stays 0, and the run stops, if a measurement below fails
 let swing = 0
 let half = 0.5*v(vdd)[0]

@@ -54,10 +54,9 @@ xslow_adc out_slow adc_track vdd 0 adc_load
 
 .control
 save az az_slow adc_track range_q col_fast col_slow xfast_adc.sample xslow_adc.sample vcm_source
-* Steps of at most 5 ns, the spacing of the clock's own time points: against
-* 2 ns they move edge_offset_mv by 0.0006 mV and take a quarter less time
-* (ss_cold, schematic)
-tran 5n 9.08u
+* Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
+* 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
+tran 2n 9.08u
 let sample_fast = v(xfast_adc.sample)
 let sample_slow = v(xslow_adc.sample)
 let vcm = v(vcm_source)

@@ -41,10 +41,9 @@ xadc out adc_track vdd 0 adc_load
 
 .control
 save col xadc.sample vcm_source az adc_track range_q
-* Steps of at most 5 ns, the spacing of the clock's own time points: against
-* 2 ns they move the gain errors by 0.003 % (gain 1) and 0.0003 % (gain 4)
-* and take 45 % less time (tt, extracted core)
-tran 5n 31.7u
+* Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
+* 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
+tran 2n 31.7u
 let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale

@@ -28,10 +28,9 @@ xadc out adc_track vdd 0 adc_load
 
 .control
 save col xadc.sample vcm_source az adc_track range_q
-* Steps of at most 5 ns, the spacing of the clock's own time points: against
-* 2 ns they move the dark output by 3.5 uV and take 25 % less time (one
-* mismatch sample at tt, 1.62 V, schematic)
-tran 5n 9.08u
+* Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
+* 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
+tran 2n 9.08u
 let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale
