@@ -331,9 +331,13 @@ was), and the bench or test that now covers it.
      - Plan: the row yield under the 2.8 %.um figure left at about 1 % of
        rows, because the gain-4 mean of -0.26 % sits 2.6 sigma from -1 %.
      - major
-     - Open. The model now counts the share of the output that wiring puts
-       on the held VCM input (803 ppm at gain 4, +0.42 % of gain), which the
+     - The model counts the share of the output that wiring puts on the
+       held VCM input (803 ppm at gain 4, +0.42 % of gain), which the
        capacitor ratio alone missed, and prints the mean gain error of each
-       range. The gain-4 mean is +0.118 % at tt against 0.05 %, and
-       gain_centre_g4 stands in signoff/pending with its first attempt.
-     - model bench (gain_centre_g4, project row, pending)
+       range. Cf is drawn one 5 nm grid step a side larger than a unit
+       (11.035 um, doc/notes/gain-centre-cf-trim.md), which moves the
+       gain-4 mean from +0.118 % to +0.030 % at tt. At 1.62 V under the
+       2.8 %.um figure the gain-4 mean is +0.004 % with a sigma of 0.27 %,
+       and the whole-row chance rises from 63 % to 79 % (model bench in the
+       clean-clone .ci/run of commit fda7908, 2026-12-21).
+     - model bench (gain_centre_g4, project row)

@@ -81,59 +81,61 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). The transistor figures below come from `signoff run signoff/cds.toml`, run by `.ci/run` in a clean clone of commit b50d809 on 2026-12-20 (RUN_E). cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every figure of RUN_E is "extracted core". The model's figures come from `signoff sim signoff/cds.toml model --corner tt` at commit 89afc72 (RUN_M), on the same extracted core. RUN_E's own model bench left out the share of the output that wiring puts on the held VCM input and missed model_agreement with 4.7 mV, which is why RUN_M exists. That run of signoff/cds.toml ended SIGNOFF FAIL, because model_agreement missed (mended in RUN_M) and bias_spread missed at ss_hot (5.13 %, now in signoff/pending). The schematic was not run at every corner after the row's changes, so no schematic column is given.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Every figure below comes from one run, RUN_F: `.ci/run` in a clean clone of commit fda7908 on 2026-12-21, with an empty HOME. cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every transistor figure is "extracted core"; the model's figures are marked "model", and its parameters come from block simulations of the same extracted core. The schematic was not run at every corner after the row's changes, so no schematic column is given. In RUN_F, signoff/cds.toml ended SIGNOFF PASS.
 
-| Row | Limit | RUN_E, extracted core, worst |
+| Row | Limit | RUN_F, extracted core, worst |
 |---|---|---|
 | read_typical, column reading the bench pixel | at most 1 % | 0.096 % |
 | read_corners | at most 1 % | 0.117 % (ff_cold) |
 | settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0046 % (ss_hot) |
-| gain_error_g1 | at most 1 % | 0.144 % (ff_cold) |
-| gain_error_g4 | at most 1 % | 0.098 % (ff_cold) |
+| gain_error_g1 | at most 1 % | 0.122 % (ff_cold) |
+| gain_error_g4 | at most 1 % | 0.029 % (ss_cold) |
 | output_range at 1.62 V | at least 1.2 V | 1.29 V (ss_hot) |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.100 mV (ff_cold) |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.100 mV (ff_cold, sigma of 30 samples) |
 | phase_margin_g1 | at least 55 deg | 69.8 deg (ss_cold) |
 | phase_margin_az | at least 45 deg | 73.1 deg (ss_cold) |
 | supply_current, column bench with bias_row and one tap | at most 200 uA | 133 uA |
 | noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV |
 | start_up (project row), reference on time, 5 us late or before the supply | at most 5 us | 2.83 us (ss_cold) |
 | reference_clamp (project row), iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.168 % |
+| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.104 % |
 | edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | +0.007 mV (ss_cold) |
-| crosstalk (project row, row bench) | at most 1.2 mV | 0.141 mV (tt) |
-| bias_spread (project row, row bench) | within 5 % | 5.13 % (ss_hot), pending |
-| idd_column (project row, row bench, tt) | at most 85 uA | 83.5 uA |
-| row_noise (project row, row noise deck, tt) | at most 25 uV | 23.0 uV |
+| crosstalk (project row, row bench) | at most 1.2 mV | 0.124 mV (tt) |
+| bias_spread (project row, row bench) | within 5 % | 4.12 % (ss_hot) |
+| idd_column (project row, row bench, tt) | at most 85 uA | 83.4 uA |
+| row_noise (project row, row noise deck, tt) | at most 25 uV | 21.0 uV |
 
-| Row | Limit | Figure |
+| Row | Limit | RUN_F |
 |---|---|---|
-| model_agreement, model against the extracted core, settled gain-4 output (RUN_M) | at most 2 mV | 0.40 mV |
-| model_inl_g1 (stretch, RUN_M) | at most 0.05 % of full scale | 0.0002 % |
-| row_yield (stretch, RUN_M), 1024 columns of the model at 1.62 V | printed | 100 % |
-| gain_centre_g4 (project row, RUN_M), mean gain error at gain 4 of the model's columns | within 0.05 % | 0.118 %, pending |
-| logic_bench, failures of the sequencer's self-checking bench (RUN_E) | 0 | 0 |
-| logic_reset, unknown outputs after reset (RUN_E) | 0 | 0 |
-| flow_violations, after the stock OpenROAD flow (RUN_E) | 0 | 0 |
-| flow_setup, worse of the slow and fast Liberty, 5 % derate (RUN_E) | at least 0 ns | 1.38 ns |
-| flow_hold, likewise (RUN_E) | at least 0 ns | 0.26 ns |
+| model_agreement, model against the extracted core, settled gain-4 output | at most 2 mV | 0.40 mV |
+| model_inl_g1 (stretch), model | at most 0.05 % of full scale | 0.0002 % |
+| row_yield (stretch), 1024 columns of the model at 1.62 V | printed | 100 % |
+| gain_centre_g4 (project row), mean gain error at gain 4 of the model's columns, tt | within 0.05 % | +0.030 % |
+| logic_bench, failures of the sequencer's self-checking bench | 0 | 0 |
+| logic_reset, unknown outputs after reset | 0 | 0 |
+| flow_violations, after the stock OpenROAD flow | 0 | 0 |
+| flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.38 ns |
+| flow_hold, likewise | at least 0 ns | 0.26 ns |
 
-The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. It prints the row yield two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit. At 1.62 V the whole-row chance is 100 % under the first and 63 % under the second, with a gain-4 mean of +0.092 % and a sigma of 0.27 % (RUN_M).
+The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. It prints the row yield two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit. At 1.62 V the whole-row chance is 100 % under the first and 79 % under the second, with a gain-4 mean of +0.004 % and a sigma of 0.27 % (model, RUN_F).
 
-The extracted core's gain-4 capacitor ratio is 0.30 % low against the schematic, from wiring on the plates. Wiring from cfb and range_bottom onto the held VCM input (803 ppm of the output at gain 4) lifts the closed-loop gain by 0.42 %, so the column reads +0.08 % at tt (gain bench, RUN_E). Centring the gain-4 ratio to within 0.05 % stays open in signoff/pending, with its first attempt.
+Wiring from cfb and range_bottom onto the held VCM input (803 ppm of the output at gain 4) lifts the closed-loop gain by 0.42 %. Cf is drawn one 5 nm grid step a side larger than a unit (11.035 um), so that the extracted core's gain-4 capacitor ratio sits 0.40 % below 4 (model at tt), and the two cancel: the model's mean gain error at gain 4 is +0.030 % at tt, where it was +0.118 % with Cf at 11.03 um, and the gain bench reads 0.007 % at tt (doc/notes/gain-centre-cf-trim.md).
 
-The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` in the same `.ci/run` (RUN_E) ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0046 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` in RUN_F ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0046 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
 
-The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core (output_range_crossed and read_crossed). Their `signoff run` in RUN_E ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing from the column before the row's changes (`make crossed`, outside CI, not rerun).
+The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core (output_range_crossed and read_crossed). Their `signoff run` in RUN_F ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing from the column before the row's changes (`make crossed`, outside CI, not rerun).
 
-The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.52 and -0.68 mV over the four corners (RUN_E). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv now reads 25 to 45 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 127 mV above its 0.15 V compliance (ss_cold).
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.68 and -0.52 mV over the four corners (RUN_F). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv reads 25 to 45 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 127 mV above its 0.15 V compliance (ss_cold).
 
-signoff/pending holds two rows with their best figures: gain_centre_g4 (0.118 % against 0.05 %) and bias_spread (5.13 % at ss_hot against 5 %). `signoff run` ends SIGNOFF OPEN while they stand. doc/design_review.rst has the review findings with the runs that cover them.
+The row bench runs a sequencer build whose HOLD is 0.6 us instead of 2 us, which shortens its three frames by a third; HOLD only lets the column lines settle, and TRANSFER, where the lit columns' outputs move, keeps its length (doc/notes/row-run-time.md).
+
+signoff/pending is empty: every row of the specification and every project row is met in RUN_F. doc/design_review.rst has the review findings with the runs that cover them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 
 ![Column bench at tt](doc/column_tt.png)
 
-The picture shows the column bench at tt (extracted core, drawn by readout/plot_column.py from the column bench's record in RUN_E): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and frames under continuous light at 10, 4 and 100 times full scale. At tt the 10 and 100 times frames read near dark and the 4 times frame above full scale (see doc/notes/eclipse.md).
+The picture shows the column bench at tt (extracted core, drawn by readout/plot_column.py from the column bench's record in RUN_F): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and frames under continuous light at 10, 4 and 100 times full scale. At tt the 10 and 100 times frames read near dark and the 4 times frame above full scale (see doc/notes/eclipse.md).
 
 ## Layout
 
@@ -153,7 +155,7 @@ Build everything, run the sign-off of the drawn core, of the whole column and of
 
     make check
 
-The clean-clone `.ci/run` of RUN_E took 5345 s on 8 cores, with other simulations sharing the machine. That is far over the 30 minutes aimed at, mostly because the row bench takes about 20 minutes a corner. Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
+RUN_F took 3612 s on this machine's 8 cores, against the 30 minutes aimed at. With eight simulations at once each one runs about 2.8 times slower than alone, and in RUN_F the row bench took 27 to 31 minutes a corner on the extracted core and the 120 offset samples 6974 s of CPU time, so the run stays near an hour (doc/notes/ci-run-time.md). `make check` runs the drawn core's and the crossed corners' sign-offs and the tests beside the column's sign-off, whose row bench starts first. Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
 
 ## Layout of the repository
 
@@ -167,5 +169,5 @@ The clean-clone `.ci/run` of RUN_E took 5345 s on 8 cores, with other simulation
 | layout/ | the gdstk script that draws cds_core |
 | readout/ | gm/ID tables and the measurement code behind the benches' figures |
 | tests/ | pytest cases of the measurement code and the model, and the planted faults (tests/faults) |
-| signoff/ | sign-off configurations of the column, of the drawn core and of the crossed corners, the specification's locked limits and the pending list |
+| signoff/ | sign-off configurations of the column, of the drawn core and of the crossed corners, the specification's locked limits, the row's own rows (row.limits.toml) and the pending list |
 | doc/ | datasheet, design review, design notes and the generated pictures |

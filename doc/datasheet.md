@@ -1,6 +1,6 @@
 # CDS column readout, SKY130: datasheet
 
-The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws 83.5 uA at 1.8 V and 27 C with its share of the bias. The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
+The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws 83.4 uA at 1.8 V and 27 C with its share of the bias (row bench, RUN_F). The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
 
 The amplifier stores the OTA's offset on both capacitors during RESET, with the output plate of the feedback capacitor held at VCM, so the offset cancels at the output instead of appearing there with gain 1. The OTA's non-inverting input sits on its own hold capacitor C_vh, which S_vh joins to the shared vcm line until 50 ns before auto-zero ends. The auto-zero switch opens two counts before the input switch, so only its own charge, which does not depend on the signal, is kept. In TRANSFER the column moves from its reset level to its signal level and the output settles to
 
@@ -113,7 +113,7 @@ The next frame starts at N+1. az, vh and the pixel reset rise while fb is still 
 
 ![Phases and signals of one gain-4 frame at tt](figures/timing.png)
 
-The figure shows one lit gain-4 frame of the column bench at tt: the phases as the core's pins receive them, the column line and the ADC sample (RUN_E, extracted core).
+The figure shows one lit gain-4 frame of the column bench at tt: the phases as the core's pins receive them, the column line and the ADC sample (RUN_F, extracted core).
 
 ## Sequencer
 
@@ -129,59 +129,56 @@ rtl/cds_sequencer.sv makes the phases from the 100 MHz clock. Its outputs are re
 | adc_track | out | the ADC's track switch |
 | range_q | out | latched range, to the columns' range pins |
 
-The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes 93 cells (fill and taps left out) in an 80 x 80 um die (flow bench, RUN_E). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
+The HOLD length is a module parameter (HOLD_COUNTS, 200 counts as characterised). Through the stock OpenROAD flow on sky130hd it takes 93 cells (fill and taps left out) in an 80 x 80 um die (flow bench, RUN_F). The SDC leaves the row's phase distribution 6 ns of each count, so every phase edge leaves the block within 4 ns of the clock.
 
 ## Electrical characteristics
 
-Every row holds at each of the four corners unless it names fewer. The figures come from these runs:
-
-- RUN_E, extracted core: `signoff run signoff/cds.toml` of 2026-12-20 at commit b50d809, which ended SIGNOFF FAIL because model_agreement missed (mended in RUN_M) and bias_spread missed at ss_hot (now in signoff/pending), with cds_core simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists.
-- RUN_M, model: `signoff sim signoff/cds.toml model --corner tt` of 2026-12-20 at commit 89afc72, whose circuits and layout are those of RUN_E, with its parameters from block simulations of the extracted core at the same corner. The model of RUN_E itself left out the output's share on the held input and missed model_agreement (4.7 mV), which 89afc72 mends.
+Every row holds at each of the four corners unless it names fewer. Every figure comes from one run, RUN_F: `.ci/run` in a clean clone of commit fda7908 on 2026-12-21, in which `signoff run signoff/cds.toml` ended SIGNOFF PASS. cds_core is simulated from its C-only extraction and bias_row, bias_tap and column_sink from their netlists. The model's parameters come from block simulations of the same extracted core at the same corner.
 
 "Worst" is the worst of the four corners, named in parentheses. The schematic alone was last run at every corner before the row's changes, so this release gives no schematic column.
 
-| Parameter | Conditions | Limit | Extracted core (RUN_E) | Model (RUN_M) |
+| Parameter | Conditions | Limit | Extracted core (RUN_F) | Model (RUN_F) |
 |---|---|---|---|---|
 | Reading error of the whole column | bench pixel, both ranges, tt | at most 1 % of full scale | 0.096 % | |
 | Reading error of the whole column | bench pixel, both ranges, worst | at most 1 % of full scale | 0.117 % (ff_cold) | |
 | Settling error at gain 4 | 1 V step into 2 pF, 1.0 us after transfer starts, worst | at most 0.1 % | 0.0046 % (ss_hot) | under 0.0001 % (tt) |
-| Gain error, gain 1 | worst | at most 1 % | 0.144 % (ff_cold) | 0.155 % (tt) |
-| Gain error, gain 4 | worst | at most 1 % | 0.098 % (ff_cold) | 0.118 % (tt) |
+| Gain error, gain 1 | worst | at most 1 % | 0.122 % (ff_cold) | 0.132 % (tt) |
+| Gain error, gain 4 | worst | at most 1 % | 0.029 % (ss_cold) | 0.030 % (tt) |
 | Output range | gain 4, incremental gain within 0.5 %, 1.62 V, worst | at least 1.2 V | 1.29 V (ss_hot) | |
-| Output offset, sigma | gain 4, 1.62 V, 30 mismatch samples (model: 1024 columns), worst | at most 2 mV | 0.100 mV (ff_cold) | 0.058 mV (tt) |
-| Output offset, mean | gain 4, 1.62 V, 30 mismatch samples | | -0.52 to -0.68 mV | |
+| Output offset, sigma | gain 4, 1.62 V, 30 mismatch samples (model: 1024 columns), worst | at most 2 mV | 0.100 mV (ff_cold, sigma of 30 samples) | 0.058 mV (tt) |
+| Output offset, mean | gain 4, 1.62 V, 30 mismatch samples | | -0.68 to -0.52 mV | |
 | Phase margin, gain 1 | worse of the gain-1 range loop and the follower into 2 pF, worst | at least 55 deg | 69.8 deg (ss_cold) | |
 | Phase margin, auto-zero loop | both ranges, worst | at least 45 deg | 73.1 deg (ss_cold) | |
 | Supply current of the column bench | tt, 1.8 V, 27 C, with the sink, bias_row and one tap | at most 200 uA | 133 uA | |
 | Input-referred noise, estimate | gain 4, tt | at most 400 uV rms (stretch 250) | 210 uV | 210 uV |
 | Start-up | 10 us supply ramp, reference on time, 5 us late or before the supply, worst | at most 5 us (project row) | 2.83 us (ss_cold) | |
 | Reference input above vdd | reference present from t = 0 while the supply ramps, worst | at most 0.8 V (project row) | 0.61 V (ss_cold) | |
-| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | 0.168 % | |
+| Gain error under mismatch | gain 4, ss_cold, 1.62 V, 30 samples, worst sample | at most 1 % (project row) | 0.104 % | |
 | Dark level, 30 ns against 1 ns phase edges | gain 4, worst | within 0.1 mV (project row) | +0.007 mV (ss_cold) | |
 | Settled gain-4 output, model against the extracted core | 0, 0.4, 0.8 and 1.2 V above VCM, tt | at most 2 mV | | 0.40 mV |
 | INL at gain 1 | tt | at most 0.05 % of full scale (stretch) | | 0.0002 % |
-| Mean gain error at gain 4 | 1024 columns, tt | within 0.05 % (project row, pending) | | 0.118 % |
+| Mean gain error at gain 4 | 1024 columns, tt | within 0.05 % (project row) | | +0.030 % |
 | Row yield | 1.62 V, 1024 columns, gain error within 1 % and offset within 6 mV in both ranges | printed, no limit | | 100 % of columns |
-| Whole-row chance | every column of a 1024-column row passing, 1.62 V, combined models' MIM figure (0.47 %.um) and libs.ref's (2.8 %.um) | printed, no limit | | 100 % and 63 % |
+| Whole-row chance | every column of a 1024-column row passing, 1.62 V, combined models' MIM figure (0.47 %.um) and libs.ref's (2.8 %.um) | printed, no limit | | 100 % and 79 % |
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two samples, each counted once from .noise in that phase's small-signal state: the charge stored on sum when S_az opens, referred to the column, and the noise at the ADC sample in transfer divided by the gain (doc/notes/noise-estimate.md). The small-signal decks give the held node a noiseless 1 GOhm to vcm. C_vh's own sample stays on the held node from S-5 until the ADC samples, so it cancels and is not added.
 
 The model's figures are at tt only, because the model bench runs there (at 1.8 V, and again at 1.62 V for the row yield and the offset). Its settling figure is the linear settling left at 1.0 us, which leaves out the slow part of the transistors' tail (doc/notes/column-model.md).
 
-The row's own figures come from the row bench and its noise deck in RUN_E. They are the project's rows, held like the specification's.
+The row's own figures come from the row bench and its noise deck in RUN_F. They are the project's rows, held like the specification's. The row bench runs the sequencer with a HOLD of 0.6 us instead of 2 us.
 
-| Parameter | Conditions | Limit | RUN_E |
+| Parameter | Conditions | Limit | RUN_F |
 |---|---|---|---|
-| Crosstalk | gain 4, the dark column with seven lit neighbours against all dark, worst | at most 1.2 mV | 0.141 mV (tt) |
-| Bias spread | tail, class-AB output and sink currents, middle column against the edge of the end group, worst | within 5 % | 5.13 % (ss_hot), pending |
-| Column supply current | a column's own current with its sink and its share of bias_row and the tap, tt | at most 85 uA | 83.5 uA |
-| Row noise, estimate | bias_row, the tap, the vcm line and its hold, in every column alike, referred to the column at gain 4, tt | at most 25 uV rms | 23.0 uV |
-| Supply drop at the middle of a side | vdd and vss rails, 80 um of met5 each, fed at both ends, tt | | 17.2 and 18.3 mV |
-| az edge at the far end of a side | 10 to 90 %, driven from one end, tt | | 16.9 ns |
+| Crosstalk | gain 4, the dark column with seven lit neighbours against all dark, worst | at most 1.2 mV | 0.124 mV (tt) |
+| Bias spread | tail, class-AB output and sink currents, middle column against the edge of the end group, worst | within 5 % | 4.12 % (ss_hot) |
+| Column supply current | a column's own current with its sink and its share of bias_row and the tap, tt | at most 85 uA | 83.4 uA |
+| Row noise, estimate | bias_row, the tap, the vcm line and its hold, in every column alike, referred to the column at gain 4, tt | at most 25 uV rms | 21.0 uV |
+| Supply drop at the middle of a side | vdd (80 um) and vss (100 um) rails of met5, fed at both ends, tt | | 17.2 and 14.6 mV |
+| az edge at the far end of a side | 10 to 90 %, driven from one end, tt | | 16.8 ns |
 
-The sequencer's rows come from its own benches in RUN_E.
+The sequencer's rows come from its own benches in RUN_F.
 
-| Parameter | Conditions | Limit | RUN_E |
+| Parameter | Conditions | Limit | RUN_F |
 |---|---|---|---|
 | Failures of the self-checking bench | HOLD of 40, 200 and 700 counts | 0 | 0 |
 | Unknown outputs after reset | reset test in Icarus, every output (range_q is not counted while range_in itself is unknown) | 0 | 0 |
@@ -196,27 +193,27 @@ The fast Liberty of the kit is at 1.95 V, the nearest it has to the column's 1.9
 
 ![Settling of the 1 V step at gain 4](figures/settling.png)
 
-Settling of the 1 V output step at gain 4 into the ADC's 2 pF, at the four corners (settle bench, RUN_E, extracted core). The error is read against the output 5 us after transfer starts, and the dashed lines mark 0.1 % at 1.0 us.
+Settling of the 1 V output step at gain 4 into the ADC's 2 pF, at the four corners (settle bench, RUN_F, extracted core). The error is read against the output 5 us after transfer starts, and the dashed lines mark 0.1 % at 1.0 us.
 
 ![Incremental gain across the output range at gain 4](figures/incremental_gain.png)
 
-Incremental gain at gain 4 against the output level, at 1.62 V (range bench, RUN_E, extracted core). The shaded band is the 0.5 % tolerance of the output range, and the dashed line 1.2 V above VCM.
+Incremental gain at gain 4 against the output level, at 1.62 V (range bench, RUN_F, extracted core). The shaded band is the 0.5 % tolerance of the output range, and the dashed line 1.2 V above VCM.
 
 ![Loop gain of each loop at tt](figures/loop_gain.png)
 
-Loop gain of each loop into 2 pF at tt, measured with a Tian probe at the OTA's output (loop bench, RUN_E, extracted core). The legend gives each loop's phase margin.
+Loop gain of each loop into 2 pF at tt, measured with a Tian probe at the OTA's output (loop bench, RUN_F, extracted core). The legend gives each loop's phase margin.
 
 ![Noise spectrum at gain 4](figures/noise.png)
 
-Noise density at the column at gain 4, tt, and its integral from 1 kHz (noise bench, RUN_E, extracted core). The transfer part is the ADC sample's noise divided by 4.
+Noise density at the column at gain 4, tt, and its integral from 1 kHz (noise bench, RUN_F, extracted core). The transfer part is the ADC sample's noise divided by 4.
 
 ![Offset of the mismatch samples and of the model's columns](figures/offset_histogram.png)
 
-Output offset at gain 4 and 1.62 V: left, the 30 mismatch samples of the transistor column at each corner (offset bench, RUN_E, extracted core); right, the 1024 columns of the model at tt and 1.62 V (RUN_M).
+Output offset at gain 4 and 1.62 V: left, the 30 mismatch samples of the transistor column at each corner (offset bench, RUN_F, extracted core); right, the 1024 columns of the model at tt and 1.62 V (RUN_F).
 
 ![Row yield](figures/row_yield.png)
 
-Gain error against output offset of the model's 1024 columns at tt and 1.62 V, with the pass box of 1 % and 6 mV (RUN_M).
+Gain error against output offset of the model's 1024 columns at tt and 1.62 V, with the pass box of 1 % and 6 mV (RUN_F).
 
 ![Layout of cds_core](cds_core_layout.png)
 
@@ -228,18 +225,18 @@ The drawn core, 83.4 x 186.4 um. The unit array sits at the top, with C_vh besid
 
 **VCM and its quiet reference.** The array's VCM buffer feeds the vcm line at both ends of a side, through 20 Ohm at each end as characterised, and a second line, vcm_quiet, from the same output beside it. vcm_quiet must carry no current and connect to nothing but the columns' C_vh, so its level is VCM without the kicks of the columns. Each column stores the line's value when S_az opens on C_vh and on its feedback capacitor, so the dark level of a row moves with the line's value at that instant, alike in every column, and any move of the line after it reaches no output. The buffer must settle the line within the first 1.45 us of RESET. At its start every column's S_cfr dumps the charge left on Cf (cleared in the OTA's loop first) and every C_vh is switched back onto the line.
 
-**Phase lines.** A phase line of a side runs 10.24 mm and carries 512 columns' buffers, 1.5 fF each. Driven from one end in 0.3 um of met2, its far end sees edges of about 17 ns (row bench, tt). Every phase is buffered inside the column, az and az_bar from one chain of matched delay, so the column's switches see the same edges whatever the line delivers: the dark level with 30 ns edges at the pins is within 0.007 mV of the one with 1 ns edges at every corner (edge_offset bench, RUN_E). Because every line of the row has the same RC, the skew between two phases at one column stays well under the tightest non-overlap, 10 ns between cf_reset (S+2) and fb (S+3). The first stage of each buffer is current-limited, so a group of columns crossing together draws a few mA at most from the rails.
+**Phase lines.** A phase line of a side runs 10.24 mm and carries 512 columns' buffers, 1.5 fF each. Driven from one end in 0.3 um of met2, its far end sees edges of about 16.8 ns (row bench, tt, RUN_F). Every phase is buffered inside the column, az and az_bar from one chain of matched delay, so the column's switches see the same edges whatever the line delivers: the dark level with 30 ns edges at the pins is within 0.007 mV of the one with 1 ns edges at every corner (edge_offset bench, RUN_F). Because every line of the row has the same RC, the skew between two phases at one column stays well under the tightest non-overlap, 10 ns between cf_reset (S+2) and fb (S+3). The first stage of each buffer is current-limited, so a group of columns crossing together draws a few mA at most from the rails.
 
-**Supplies.** Run vdd and vss over the cells in met5, 80 um each, fed at both ends of the side. That is 3.5 Ohm end to end at tt, and the middle of a side drops 17.2 mV on vdd and rises 18.3 mV on vss (row bench, tt). The taps keep the tail and class-AB currents of the middle column within 3.9 % of the column at the edge of the end group, but the sink current there is 5.1 % high at ss_hot, over the 5 % row, because vss rises about 2.3 mV between that column and its tap (row bench, RUN_E, doc/notes/row-sink-spread.md).
+**Supplies.** Run vdd over the cells in 80 um of met5 and vss in 100 um, both fed at both ends of the side. That is 3.5 and 2.8 Ohm end to end at tt, and the middle of a side drops 17.2 mV on vdd and rises 14.6 mV on vss (row bench, tt, RUN_F). The taps keep the tail, class-AB and sink currents of the middle columns within 4.12 % (ss_hot) of the column at the edge of the end group (row bench, RUN_F). The sink sets that figure: vss rises between the edge column and its tap 310 um away, and the sink's gm/ID near 22 turns each mV into about 2 % of current, which is why vss is the wider rail (doc/notes/row-sink-spread.md).
 
-**Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most 2.83 us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_E). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most 0.61 V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
+**Start-up.** bias_tap has a timer that doubles its branch currents and then shorts its filter resistors for about 2 us once the group current arrives, and no current flows in it afterwards. With a 10 us supply ramp, every bias line is within 10 mV of its operating point and the auto-zeroed output within 10 mV of VCM after at most 2.83 us, whether the reference is on time, 5 us late or present before the supply (start-up bench, RUN_F). A reference that is present before the supply is held within a diode of vdd by a clamp in bias_row (at most 0.61 V above vdd), where it once lifted the input to tens or hundreds of volts. The start-up bench reads no frame, so we advise discarding the first frame after power-up.
 
-**Bright pixels.** Under continuous light far above full scale the pixel discharges during SAMPLE, before the reset level is taken, so the CDS difference shrinks. The output reads grey from about 4 times full scale (0.81 V above VCM at ss_cold against 1.20 V for full scale, design review run on the extracted core) and dark from about 10 times. The column bench reads frames at 4, 10 and 100 times full scale and prints them with no limit (RUN_E, extracted core):
+**Bright pixels.** Under continuous light far above full scale the pixel discharges during SAMPLE, before the reset level is taken, so the CDS difference shrinks. The output reads grey from about 4 times full scale (0.81 V above VCM at ss_cold against 1.20 V for full scale, design review run on the extracted core) and dark from about 10 times. The column bench reads frames at 4, 10 and 100 times full scale and prints them with no limit (RUN_F, extracted core):
 
 | Light | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 4 times full scale | 1.600 V | 1.377 V | 0.812 V | 1.780 V |
-| 10 times | 0.244 V | 0.116 V | 0.002 V | 0.460 V |
+| 4 times full scale | 1.600 V | 1.376 V | 0.811 V | 1.780 V |
+| 10 times | 0.244 V | 0.116 V | 0.002 V | 0.459 V |
 | 100 times | 0.002 V | 0.001 V | -0.001 V | 0.004 V |
 
 An anti-eclipse clamp on the column is the usual cure and is not part of this IP yet.
