@@ -29,7 +29,6 @@ CAP = 11.03
 # Cf 5 nm a side larger than a unit: it centres the extracted gain-4 ratio,
 # which read +0.118 % with Cf at 11.03 (model bench, tt), within 0.05 %
 CF_SIDE = 11.035
-GRID = 0.005
 PITCH_X = CAP + 2.4
 PITCH_Y = CAP + 2.6         # room for the via tab on the south side of each plate
 TAB = 0.8                   # met3 below the capm that carries via2 or the dummy tie
@@ -190,9 +189,6 @@ def mim_unit(cv, x, y, lanes=(), tie=None, size=CAP):
     # Top plate contacted along a centre cross only. Magic counts met4 over the
     # capm as extra met4 to met3 capacitance, so a full plate would add about
     # 10 fF to every unit that the cap model already holds.
-    def snap(value):
-        return round(value / GRID) * GRID
-
     middle_x, middle_y = snap(x + size / 2), snap(y + size / 2)
     count = int((size - 0.2) / 0.4)
     first = snap((size - (count - 1) * 0.4) / 2)
