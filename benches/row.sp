@@ -8,7 +8,7 @@ CDS row, one side: the middle group's tap and eight columns and the edge column 
 .include ../circuits/bias_tap.spice
 .include ../circuits/cds_column.spice
 * The sequencer is built with HOLD cut from 200 counts to 60 (frames of
-* 3.11 us against 4.51 us), which takes a third off the bench's time. HOLD
+* 3.11 us against 4.51 us), which takes a third off the simulated time. HOLD
 * only lets the column lines settle while in_track is open, and a lit line
 * settles in about 0.1 us here. The lit columns' outputs move at TRANSFER,
 * which is as long as in the product, and a shorter HOLD leaves a kick less
