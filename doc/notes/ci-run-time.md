@@ -26,7 +26,7 @@ about three cores' worth of simulation. The spec check of signoff/cds.toml
 took 2952 s, its planted faults 275 s, and the row bench alone 30 to 35
 minutes a corner, which no ordering can hide.
 
-What was done (the runs of 257c405 and fda7908 already had all of it):
+What was done (the first three are in both clean-clone runs, 257c405 and fda7908):
 - The row bench's rows sit in signoff/row.limits.toml, included before the
   specification's limits, so its four runs start first (they had started
   last, after the 120 offset runs).
