@@ -5,7 +5,7 @@ Load of one column on each bias line, from the current that 1 V at 100 kHz draws
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+xbias iref 0 vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
 
 * The probes sit between the tap's lines and the column. The tap side holds
 * tens of pF, so nearly all of each probe's volt falls across the column.
@@ -28,7 +28,7 @@ rfb vdd fb 1k
 rcfr cf_reset 0 1k
 rrange vdd range 1k
 xcolumn col out vcm vcm_quiet vbn_column vbc_column vbp_column vcasn_column vcasp_column vabn_column vabp_column
-+ range az in_track cf_reset fb vh vdd 0 cds_column
++ range range az in_track cf_reset fb vh vdd 0 cds_column
 xadc out vdd vdd 0 adc_load
 
 .control

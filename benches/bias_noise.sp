@@ -4,7 +4,7 @@ Noise of the tap's lines, row bias and one tap with 31 columns of load
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+xbias iref 0 vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
 
 * the column's own sink on its line, column held by a noiseless follower stand-in
 vsource source 0 dc 0.55 ac 1

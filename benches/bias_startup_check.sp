@@ -6,15 +6,15 @@ Row bias and one tap from a supply ramp, reference late and before the supply
 
 vsupply0 supply0 0 {vdd}
 iset0 0 iref0 10u
-xsteady iref0 vbn0 vbc0 vbp0 vcasn0 vcasp0 vabn0 vabp0 supply0 0 column_bias
+xsteady iref0 0 vbn0 vbc0 vbp0 vcasn0 vcasp0 vabn0 vabp0 supply0 0 column_bias
 
 vsupply2 supply2 0 pwl(0 0 {ramp} {vdd})
 iset2 0 iref2 pwl(0 0 {late} 0 {late+0.1u} 10u)
-xlate iref2 vbn2 vbc2 vbp2 vcasn2 vcasp2 vabn2 vabp2 supply2 0 column_bias
+xlate iref2 0 vbn2 vbc2 vbp2 vcasn2 vcasp2 vabn2 vabp2 supply2 0 column_bias
 
 vsupply3 supply3 0 pwl(0 0 {ramp} {vdd})
 iset3 0 iref3 10u
-xearly iref3 vbn3 vbc3 vbp3 vcasn3 vcasp3 vabn3 vabp3 supply3 0 column_bias
+xearly iref3 0 vbn3 vbc3 vbp3 vcasn3 vcasp3 vabn3 vabp3 supply3 0 column_bias
 
 .control
 tran 10n 30u

@@ -8,14 +8,14 @@ Bias tap lines against the per-column bias generator and the benches' bias part,
 vrow row_supply 0 {vdd}
 vtap tap_supply 0 {vdd}
 iref row_supply iref 10u
-xrow iref group row_supply row_supply row_supply row_supply row_supply row_supply row_supply row_supply
+xrow iref 0 group row_supply row_supply row_supply row_supply row_supply row_supply row_supply row_supply
 + row_supply row_supply row_supply row_supply row_supply row_supply row_supply row_supply 0 bias_row
 xtap group vbn vbc vbp vcasn vcasp vabn vabp tap_supply 0 bias_tap
 
 * the single-column benches' bias part, which must give the same lines
 vbench bench_supply 0 {vdd}
 ibench bench_supply ibench 10u
-xbench ibench vbn_bench vbc_bench vbp_bench vcasn_bench vcasp_bench vabn_bench vabp_bench bench_supply 0 column_bias
+xbench ibench 0 vbn_bench vbc_bench vbp_bench vcasn_bench vcasp_bench vabn_bench vabp_bench bench_supply 0 column_bias
 
 * per-column bias block
 vold old_supply 0 {vdd}

@@ -18,7 +18,7 @@ CDS column reading the bench pixel, dark and lit frames in both ranges
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+xbias iref lp_q vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
 
 * VCM and its quiet reference, the array buffer's share
 vvcm vcm_source 0 0.2
@@ -26,8 +26,10 @@ rvcm vcm_source vcm 10k
 rvcm_quiet vcm_source vcm_quiet 10k
 
 * range latched at the start of frame 3
-vrange range_in 0 pwl(0 0 {t0+3*frame-0.5u} 0 {t0+3*frame-0.499u} {vdd})
-xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q vh frame_drive
+vrange1 range1_in 0 pwl(0 0 {t0+3*frame-0.5u} 0 {t0+3*frame-0.499u} {vdd})
+vrange0 range0_in 0 0
+vlp lp_in 0 0
+xdrive range1_in range0_in lp_in pixel_reset pixel_select az in_track cf_reset fb adc_track range1_q range0_q vh lp_q frame_drive
 
 * pixel and photocurrent
 * The photocurrent is a light pulse of unit height times a transconductance, so
@@ -47,7 +49,7 @@ gphoto pd 0 light 0 {iph}
 gcalibrate pd 0 calibrate 0 {iph}
 xline pixel_col col column_line
 
-xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range_q az in_track cf_reset fb vh vdd 0 cds_column
+xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range1_q range0_q az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
@@ -55,7 +57,7 @@ xadc out adc_track vdd 0 adc_load
 * column at the reset sample (az falls) and the ADC sample (adc_track falls) as
 * the readout does. It sets the photocurrent of the later frames from that swing
 * and resumes the same run: the co-simulated sequencer cannot start twice.
-save col out xadc.sample vcm_source vcm vh az adc_track range_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
+save col out xadc.sample vcm_source vcm vh az adc_track range1_q range0_q fb vdd vdd#branch pixel_col in_track cf_reset pixel_reset
 save xcolumn.xcore.cfb xcolumn.xcore.sum
 stop when time > 4.6u
 * Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
@@ -89,6 +91,6 @@ let cfb = v(xcolumn.xcore.cfb)
 let sum = v(xcolumn.xcore.sum)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat col sample vcm vcm_line az adc_track range_q fb cfb sum idd in_track cf_reset pixel_reset vh
+wrdata column.dat col sample vcm vcm_line az adc_track range1_q range0_q fb cfb sum idd in_track cf_reset pixel_reset vh
 .endc
 .end

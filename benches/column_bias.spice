@@ -1,10 +1,10 @@
 * Row bias for a single column: bias_row and the tap of group 0
 
-.subckt column_bias iref vbn vbc vbp vcasn vcasp vabn vabp vdd vss
+.subckt column_bias iref lp vbn vbc vbp vcasn vcasp vabn vabp vdd vss
 
 * The other 15 outputs go to vss, where they carry no current, so that the
 * bench supply holds one tap and the reference but not the rest of the row.
-xrow iref group vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss bias_row
+xrow iref lp group vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss bias_row
 
 * group line, about 1 mm of narrow metal to the tap
 rgroup1 group group_mid 50

@@ -13,28 +13,28 @@ vlow lo 0 0
 * close sum to out through 1 GOhm, which gives sum a DC level and a pole near 110 Hz.
 
 * gain-1 transfer, ADC tracking
-xg1 a1 b1 m1 lo lo hi lo hi hi lo vdd 0 open_column
+xg1 a1 b1 m1 lo lo lo lo hi lo hi hi lo vdd 0 open_column
 vinj1 b1 a1 dc 0 ac 0
 iinj1 0 b1 dc 0 ac 0
 rdc1 b1 xg1.xcore.sum 1g noisy=0
 
 * auto-zero at gain 4 and at gain 1
-xaz4 a2 b2 m2 hi hi hi hi lo lo lo vdd 0 open_column
+xaz4 a2 b2 m2 hi hi lo hi hi hi lo lo lo vdd 0 open_column
 vinj2 b2 a2 dc 0 ac 0
 iinj2 0 b2 dc 0 ac 0
-xaz1 a3 b3 m3 lo hi hi hi lo lo lo vdd 0 open_column
+xaz1 a3 b3 m3 lo lo lo hi hi hi lo lo lo vdd 0 open_column
 vinj3 b3 a3 dc 0 ac 0
 iinj3 0 b3 dc 0 ac 0
 
 * gain-4 transfer with the output held near mid-scale by 0.6 nA out of sum
-xg4 a4 b4 m4 hi lo hi lo hi hi lo vdd 0 open_column
+xg4 a4 b4 m4 hi hi lo lo hi lo hi hi lo vdd 0 open_column
 vinj4 b4 a4 dc 0 ac 0
 iinj4 0 b4 dc 0 ac 0
 rdc4 b4 xg4.xcore.sum 1g noisy=0
 imid4 xg4.xcore.sum 0 0.6n
 
 * OTA as a follower into the ADC's 2 pF: auto-zero at gain 1 with the ADC tracking
-xfollower a5 b5 m5 lo hi hi hi lo hi lo vdd 0 open_column
+xfollower a5 b5 m5 lo lo lo hi hi hi lo hi lo vdd 0 open_column
 vinj5 b5 a5 dc 0 ac 0
 iinj5 0 b5 dc 0 ac 0
 

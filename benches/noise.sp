@@ -26,7 +26,7 @@ vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k noisy=0
 
 * auto-zero at gain 4
-xaz o1 o1 m1 hi hi hi hi lo lo lo vdd 0 open_column
+xaz o1 o1 m1 hi hi lo hi hi hi lo lo lo vdd 0 open_column
 
 * Stored charge over Cin, read by noiseless VCVSs in series. The first gain
 * becomes (Cin + Cf + Cp) / Cin and the last -Cf / Cin once the AC runs below
@@ -36,7 +36,7 @@ eq_input q_input q_sum xaz.xcore.input_plate 0 -1
 eq_cfb q q_input xaz.xcore.cfb 0 0
 
 * transfer at gain 4, ADC tracking; 1 GOhm gives sum its DC level
-xtr o2 o2 m2 hi lo hi lo hi hi lo vdd 0 open_column
+xtr o2 o2 m2 hi hi lo lo hi lo hi hi lo vdd 0 open_column
 rdc2 o2 xtr.xcore.sum 1g noisy=0
 
 * Capacitance at sum, auto-zero state. Each of sum, input_plate, cfb and out
@@ -45,7 +45,7 @@ rdc2 o2 xtr.xcore.sum 1g noisy=0
 * Grounding the input plate adds Cin, grounding cfb as well adds Cf. vcm is
 * held, because S_cfr would carry the cfb drive onto the OTA's other input and
 * hide its input capacitance. The held VCM input is held for the same reason.
-xcp o3 o3 m3 hi hi hi hi lo lo lo vdd 0 open_column
+xcp o3 o3 m3 hi hi lo hi hi hi lo lo lo vdd 0 open_column
 chold_vcm m3 0 1
 chold_held xcp.xcore.vcm_hold 0 1
 vdrive_sum drive_sum 0 dc 0 ac 1

@@ -9,25 +9,27 @@ CDS column output offset of one dark readout at gain 4
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
+xbias iref lp_q vbn vbc vbp vcasn vcasp vabn vabp vdd 0 column_bias
 
 * VCM and its quiet reference, the array buffer's share
 vvcm vcm_source 0 0.2
 rvcm vcm_source vcm 10k
 rvcm_quiet vcm_source vcm_quiet 10k
 
-vrange range_in 0 {vdd}
-xdrive range_in pixel_reset pixel_select az in_track cf_reset fb adc_track range_q vh frame_drive
+vrange1 range1_in 0 {vdd}
+vrange0 range0_in 0 0
+vlp lp_in 0 0
+xdrive range1_in range0_in lp_in pixel_reset pixel_select az in_track cf_reset fb adc_track range1_q range0_q vh lp_q frame_drive
 
 vcolumn source 0 0.55
 rsource source pixel_col 6k
 xline pixel_col col column_line
 
-xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range_q az in_track cf_reset fb vh vdd 0 cds_column
+xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range1_q range0_q az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 .control
-save col xadc.sample vcm_source az adc_track range_q
+save col xadc.sample vcm_source az adc_track range1_q range0_q
 * Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
 * 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
 tran 2n 9.08u
@@ -35,6 +37,6 @@ let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat col sample vcm az adc_track range_q
+wrdata offset.dat col sample vcm az adc_track range1_q range0_q
 .endc
 .end

@@ -44,14 +44,18 @@ rquiet_far vcm_source quiet_b16 20
 * Phases
 * One sequencer drives every phase line from the b0 end, as the row's drivers
 * sit beside bias_row. The far end then sees the slowest edges of the row.
-vrange range_in 0 {vdd}
-xdrive range_in pixel_reset pixel_select az_b0 in_track_b0 cf_reset_b0 fb_b0 adc_track range_b0 vh_b0 frame_drive
+* Both bits of every column's range code hang on one range line, so the row
+* reads code 11 (gain 4), and lp stays clear
+vrange1 range1_in 0 {vdd}
+vrange0 range0_in 0 {vdd}
+vlp lp_in 0 0
+xdrive range1_in range0_in lp_in pixel_reset pixel_select az_b0 in_track_b0 cf_reset_b0 fb_b0 adc_track range_b0 range0_unused vh_b0 lp_row frame_drive
 
 * Row bias
 viref vdd iref_supply 0
 iref iref_supply iref 10u
 vrow_supply vdd row_vdd 0
-xbias_row iref group_out0 group_out1 group_out2 group_out3 group_out4 group_out5 group_out6 group_out7 group_out8 group_out9 group_out10 group_out11 group_out12 group_out13 group_out14 group_out15 row_vdd 0 bias_row
+xbias_row iref lp_row group_out0 group_out1 group_out2 group_out3 group_out4 group_out5 group_out6 group_out7 group_out8 group_out9 group_out10 group_out11 group_out12 group_out13 group_out14 group_out15 row_vdd 0 bias_row
 xgroup_line0 group_out0 tap_group0 group_line length=320
 xgroup_line1 group_out1 tap_group1 group_line length=960
 xgroup_line2 group_out2 tap_group2 group_line length=1600
@@ -354,7 +358,7 @@ xstandin_bias7q3 vbn_7q3 vbc_7q3 vbp_7q3 vcasn_7q3 vcasp_7q3 vabn_7q3 vabp_7q3 v
 
 * column 248, lit in frame 2
 vsupply248 vdd_248 supply248 0
-xcolumn248 col248 out248 vcm_248 quiet_248 vbn_248 vbc_248 vbp_248 vcasn_248 vcasp_248 vabn_248 vabp_248 range_248 az_248 in_track_248 cf_reset_248 fb_248 vh_248 supply248 vss_248 cds_column
+xcolumn248 col248 out248 vcm_248 quiet_248 vbn_248 vbc_248 vbp_248 vcasn_248 vcasp_248 vabn_248 vabp_248 range_248 range_248 az_248 in_track_248 cf_reset_248 fb_248 vh_248 supply248 vss_248 cds_column
 xadc248 out248 adc_track vdd 0 adc_load
 rsource248 lit pixel248 6k
 vsink248 pixel248 line248 0
@@ -364,7 +368,7 @@ vtail248 vdd_248 tail248 0.6
 
 * column 249, lit in frame 2
 vsupply249 vdd_249 supply249 0
-xcolumn249 col249 out249 vcm_249 quiet_249 vbn_249 vbc_249 vbp_249 vcasn_249 vcasp_249 vabn_249 vabp_249 range_249 az_249 in_track_249 cf_reset_249 fb_249 vh_249 supply249 vss_249 cds_column
+xcolumn249 col249 out249 vcm_249 quiet_249 vbn_249 vbc_249 vbp_249 vcasn_249 vcasp_249 vabn_249 vabp_249 range_249 range_249 az_249 in_track_249 cf_reset_249 fb_249 vh_249 supply249 vss_249 cds_column
 xadc249 out249 adc_track vdd 0 adc_load
 rsource249 lit pixel249 6k
 vsink249 pixel249 line249 0
@@ -374,7 +378,7 @@ vtail249 vdd_249 tail249 0.6
 
 * column 250, lit in frame 2
 vsupply250 vdd_250 supply250 0
-xcolumn250 col250 out250 vcm_250 quiet_250 vbn_250 vbc_250 vbp_250 vcasn_250 vcasp_250 vabn_250 vabp_250 range_250 az_250 in_track_250 cf_reset_250 fb_250 vh_250 supply250 vss_250 cds_column
+xcolumn250 col250 out250 vcm_250 quiet_250 vbn_250 vbc_250 vbp_250 vcasn_250 vcasp_250 vabn_250 vabp_250 range_250 range_250 az_250 in_track_250 cf_reset_250 fb_250 vh_250 supply250 vss_250 cds_column
 xadc250 out250 adc_track vdd 0 adc_load
 rsource250 lit pixel250 6k
 vsink250 pixel250 line250 0
@@ -384,7 +388,7 @@ vtail250 vdd_250 tail250 0.6
 
 * column 251, lit in frame 2
 vsupply251 vdd_251 supply251 0
-xcolumn251 col251 out251 vcm_251 quiet_251 vbn_251 vbc_251 vbp_251 vcasn_251 vcasp_251 vabn_251 vabp_251 range_251 az_251 in_track_251 cf_reset_251 fb_251 vh_251 supply251 vss_251 cds_column
+xcolumn251 col251 out251 vcm_251 quiet_251 vbn_251 vbc_251 vbp_251 vcasn_251 vcasp_251 vabn_251 vabp_251 range_251 range_251 az_251 in_track_251 cf_reset_251 fb_251 vh_251 supply251 vss_251 cds_column
 xadc251 out251 adc_track vdd 0 adc_load
 rsource251 lit pixel251 6k
 vsink251 pixel251 line251 0
@@ -394,7 +398,7 @@ vtail251 vdd_251 tail251 0.6
 
 * column 252, dark in every frame
 vsupply252 vdd_252 supply252 0
-xcolumn252 col252 out252 vcm_252 quiet_252 vbn_252 vbc_252 vbp_252 vcasn_252 vcasp_252 vabn_252 vabp_252 range_252 az_252 in_track_252 cf_reset_252 fb_252 vh_252 supply252 vss_252 cds_column
+xcolumn252 col252 out252 vcm_252 quiet_252 vbn_252 vbc_252 vbp_252 vcasn_252 vcasp_252 vabn_252 vabp_252 range_252 range_252 az_252 in_track_252 cf_reset_252 fb_252 vh_252 supply252 vss_252 cds_column
 xadc252 out252 adc_track vdd 0 adc_load
 rsource252 dark pixel252 6k
 vsink252 pixel252 line252 0
@@ -404,7 +408,7 @@ vtail252 vdd_252 tail252 0.6
 
 * column 253, lit in frame 2
 vsupply253 vdd_253 supply253 0
-xcolumn253 col253 out253 vcm_253 quiet_253 vbn_253 vbc_253 vbp_253 vcasn_253 vcasp_253 vabn_253 vabp_253 range_253 az_253 in_track_253 cf_reset_253 fb_253 vh_253 supply253 vss_253 cds_column
+xcolumn253 col253 out253 vcm_253 quiet_253 vbn_253 vbc_253 vbp_253 vcasn_253 vcasp_253 vabn_253 vabp_253 range_253 range_253 az_253 in_track_253 cf_reset_253 fb_253 vh_253 supply253 vss_253 cds_column
 xadc253 out253 adc_track vdd 0 adc_load
 rsource253 lit pixel253 6k
 vsink253 pixel253 line253 0
@@ -414,7 +418,7 @@ vtail253 vdd_253 tail253 0.6
 
 * column 254, lit in frame 2
 vsupply254 vdd_254 supply254 0
-xcolumn254 col254 out254 vcm_254 quiet_254 vbn_254 vbc_254 vbp_254 vcasn_254 vcasp_254 vabn_254 vabp_254 range_254 az_254 in_track_254 cf_reset_254 fb_254 vh_254 supply254 vss_254 cds_column
+xcolumn254 col254 out254 vcm_254 quiet_254 vbn_254 vbc_254 vbp_254 vcasn_254 vcasp_254 vabn_254 vabp_254 range_254 range_254 az_254 in_track_254 cf_reset_254 fb_254 vh_254 supply254 vss_254 cds_column
 xadc254 out254 adc_track vdd 0 adc_load
 rsource254 lit pixel254 6k
 vsink254 pixel254 line254 0
@@ -424,7 +428,7 @@ vtail254 vdd_254 tail254 0.6
 
 * column 255, lit in frame 2
 vsupply255 vdd_255 supply255 0
-xcolumn255 col255 out255 vcm_255 quiet_255 vbn_255 vbc_255 vbp_255 vcasn_255 vcasp_255 vabn_255 vabp_255 range_255 az_255 in_track_255 cf_reset_255 fb_255 vh_255 supply255 vss_255 cds_column
+xcolumn255 col255 out255 vcm_255 quiet_255 vbn_255 vbc_255 vbp_255 vcasn_255 vcasp_255 vabn_255 vabp_255 range_255 range_255 az_255 in_track_255 cf_reset_255 fb_255 vh_255 supply255 vss_255 cds_column
 xadc255 out255 adc_track vdd 0 adc_load
 rsource255 lit pixel255 6k
 vsink255 pixel255 line255 0
@@ -510,7 +514,7 @@ xstandin_bias15q4 vbn_15q4 vbc_15q4 vbp_15q4 vcasn_15q4 vcasp_15q4 vabn_15q4 vab
 
 * column 511, dark in every frame
 vsupply511 vdd_511 supply511 0
-xcolumn511 col511 out511 vcm_511 quiet_511 vbn_511 vbc_511 vbp_511 vcasn_511 vcasp_511 vabn_511 vabp_511 range_511 az_511 in_track_511 cf_reset_511 fb_511 vh_511 supply511 vss_511 cds_column
+xcolumn511 col511 out511 vcm_511 quiet_511 vbn_511 vbc_511 vbp_511 vcasn_511 vcasp_511 vabn_511 vabp_511 range_511 range_511 az_511 in_track_511 cf_reset_511 fb_511 vh_511 supply511 vss_511 cds_column
 xadc511 out511 adc_track vdd 0 adc_load
 rsource511 dark pixel511 6k
 vsink511 pixel511 line511 0
@@ -536,7 +540,8 @@ tran 5n 9.4u
 
 * Currents are positive into the column, the tap and bias_row
 let az = v(az_252)
-let range_q = v(range_252)
+let range1_q = v(range_252)
+let range0_q = v(range_252)
 let vcm = v(vcm_source)
 let az_near = v(az_b0)
 let az_far = v(az_b16)
@@ -586,7 +591,7 @@ let tap15 = i(vtap_supply15)
 let row = i(vrow_supply) + i(viref)
 set wr_singlescale
 set wr_vecnames
-wrdata row.dat az adc_track range_q vcm az_near az_far vdd_feed vdd_middle vss_middle vdd_edge
+wrdata row.dat az adc_track range1_q range0_q vcm az_near az_far vdd_feed vdd_middle vss_middle vdd_edge
 + vss_edge col248 sample248 supply248 sink248 tail248 col249 sample249 supply249 sink249 tail249
 + col250 sample250 supply250 sink250 tail250 col251 sample251 supply251 sink251 tail251 col252
 + sample252 supply252 sink252 tail252 col253 sample253 supply253 sink253 tail253 col254 sample254

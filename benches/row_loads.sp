@@ -12,7 +12,7 @@ Column loads on the row's lines, the small-signal capacitance of every pin
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn_line vbc_line vbp_line vcasn_line vcasp_line vabn_line vabp_line vdd 0 column_bias
+xbias iref 0 vbn_line vbc_line vbp_line vcasn_line vcasp_line vabn_line vabp_line vdd 0 column_bias
 cac_vbn vbn_line 0 1
 cac_vbc vbc_line 0 1
 cac_vbp vbp_line 0 1
@@ -52,7 +52,7 @@ vprobe_vh vh_line vh 0 ac 0
 vcolumn source 0 0.55
 rsource source pixel 6k
 xline pixel col column_line
-xcolumn col out vcm quiet vbn vbc vbp vcasn vcasp vabn vabp range az in_track cf_reset fb vh vdd 0 cds_column
+xcolumn col out vcm quiet vbn vbc vbp vcasn vcasp vabn vabp range range az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_low vdd 0 adc_load
 vadc adc_low 0 0
 

@@ -24,7 +24,7 @@ Row noise at gain 4: what the shared bias and VCM lines put into every column's 
 * and every other column of the side is a stand-in load.
 .subckt row_slice range az in_track cf_reset fb vh adc_track vdd
 iref vdd iref 10u
-xbias_row iref vdd vdd vdd vdd vdd vdd vdd group_out vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 bias_row
+xbias_row iref 0 vdd vdd vdd vdd vdd vdd vdd group_out vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 bias_row
 xgroup_line group_out tap_group group_line length=4800
 xtap tap_group vbn_tap vbc_tap vbp_tap vcasn_tap vcasp_tap vabn_tap vabp_tap vdd 0 bias_tap
 
@@ -125,7 +125,7 @@ xstandin16 vcm16 quiet16 range cf_reset vh 0 standin_references count=32
 vcolumn source 0 0.55
 rsource source pixel 6k noisy=0
 xline pixel col column_line
-xcolumn col out vcm8 quiet8 vbn vbc vbp vcasn vcasp vabn vabp range az in_track cf_reset fb vh vdd 0 cds_column
+xcolumn col out vcm8 quiet8 vbn vbc vbp vcasn vcasp vabn vabp range range az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
 * The held VCM input has no DC path while S_vh is open
@@ -161,7 +161,7 @@ eq_input q_input q_sum xrow.xcolumn.xcore.input_plate 0 -1
 eq_cfb q q_input xrow.xcolumn.xcore.cfb 0 0
 
 * Capacitance at sum, auto-zero state, measured as in noise.sp
-xcp o3 o3 m3 hi hi hi hi lo lo lo vdd 0 open_column
+xcp o3 o3 m3 hi hi lo hi hi hi lo lo lo vdd 0 open_column
 chold_vcm m3 0 1
 chold_held xcp.xcore.vcm_hold 0 1
 vdrive_sum drive_sum 0 dc 0 ac 1

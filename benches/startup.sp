@@ -38,7 +38,7 @@ xearly supply3 iref3 out3 common3 vcm3 vbn3 vbc3 vbp3 vcasn3 vcasp3 vabn3 vabp3 
 * The bench mirror runs a few percent below 10 uA, which moves vcasn by up to
 * 10 mV, so the early case is held to a copy on the same ideal source.
 iset4 0 iref4 10u
-xsteady_ideal iref4 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 supply0 0 column_bias
+xsteady_ideal iref4 0 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 supply0 0 column_bias
 vcommon4 vcm4 0 0.2
 
 .control

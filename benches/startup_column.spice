@@ -2,7 +2,7 @@
 .subckt startup_column supply iref out common vcm vbn vbc vbp vcasn vcasp vabn vabp
 + level=0.55 vcm_level=0.2
 
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp supply 0 column_bias
+xbias iref 0 vbn vbc vbp vcasn vcasp vabn vabp supply 0 column_bias
 
 * VCM buffer share and column source, both on the ramping supply
 bvcm common 0 v={min(vcm_level, v(supply))}
@@ -20,7 +20,7 @@ rfb supply fb 1k
 rcfr cf_reset 0 1k
 rrange supply range 1k
 
-xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range az in_track cf_reset fb vh supply 0 cds_column
+xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range range az in_track cf_reset fb vh supply 0 cds_column
 xadc out supply supply 0 adc_load
 .ends startup_column
 

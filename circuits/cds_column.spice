@@ -1,9 +1,9 @@
 * CDS column readout: column sink and core on the row's bias lines
-.subckt cds_column col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range az in_track cf_reset fb vh vdd vss
+.subckt cds_column col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range1 range0 az in_track cf_reset fb vh vdd vss
 xsink col vbn vbc vss column_sink
 
 * OTA output strapped to out here
-xcore col out out vcm vcm_quiet range az in_track cf_reset fb vh vbp vcasp vcasn vabp vabn vdd vss cds_core
+xcore col out out vcm vcm_quiet range1 range0 az in_track cf_reset fb vh vbp vcasp vcasn vabp vabn vdd vss cds_core
 
 * Bias lines run the column's height from the tap strip, and out runs to the ADC
 cwire_vbn vbn vss 20f

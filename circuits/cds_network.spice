@@ -1,20 +1,30 @@
 * CDS capacitor network with its switches and drivers
 
-.subckt cds_network col sum input_plate cfb out vcm vcm_hold vcm_quiet range az in_track cf_reset fb vh vdd vss
+.subckt cds_network col sum input_plate cfb out vcm vcm_hold vcm_quiet range1 range0 az in_track cf_reset fb vh vdd vss
 
 * Phase buffers
 * Every switch phase is regenerated here, so the switches see the same edges
-* whether the line delivers 1 ns or 30 ns. Only range, which is static, keeps a
-* plain inverter.
+* whether the line delivers 1 ns or 30 ns. The range code, which is static,
+* goes through plain gates.
 xaz_buffer az az_local az_bar vdd vss phase_buffer
 xin_buffer in_track in_track_local in_track_bar vdd vss phase_buffer
 xcfr_buffer cf_reset cf_reset_local cf_reset_bar vdd vss phase_buffer
 xfb_buffer fb fb_local fb_bar vdd vss phase_buffer
 xvh_buffer vh vh_local vdd vss hold_buffer
+
+* Range decode
+* range1 parks r1 (gain 4). r2 and r3 join only at code 00 (gain 1), so they
+* park on range23 = range1 or range0.
 * static, minimum size
-xrange_inv_n range_bar range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange1_inv_n range1_bar range1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * static, minimum size
-xrange_inv_p range_bar range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrange1_inv_p range1_bar range1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrange_nor_n1 range23_bar range1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_nor_n0 range23_bar range0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_nor_p1 range_nor_mid range1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrange_nor_p0 range23_bar range0 range_nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrange23_inv_n range23 range23_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange23_inv_p range23 range23_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * S_in, column to input plate
 * A standard-Vt gate has both halves off near 0.85 V at ss_cold (0.4 MOhm), inside
@@ -75,27 +85,37 @@ xcin4 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * centres the gain-4 ratio of the extracted cell with the output's share on the
 * held input, which read +0.118 % at 11.03 (model bench, tt)
 xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.035 l=11.035
-* range units, join Cf at gain 1
-xcr1 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcr2 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcr3 range_top range_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* range units: r1 joins Cf at gains 2 and 1, r2 and r3 at gain 1
+xcr1 r1_top r1_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcr2 r23_top r23_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcr3 r23_top r23_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Range switches
-* Both plates of the range units go to vcm at gain 4 (range = 1). The top
-* switch keeps them off sum, and the bottom switch keeps their 0.75 pF off cfb,
-* which S_fb ties to out during transfer. Holding both plates at vcm also
-* leaves the units discharged for a later gain-1 frame.
-* top plate to sum at gain 1, only ever at 0.2 V, 3.6 kOhm at ss_cold, small junction on sum
-xrange_sum range_top range_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* top plate to vcm at gain 4, no signal current, minimum
-xrange_top_vcm range_top range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bottom plate to vcm at gain 4, no signal current, minimum
-xrange_bottom_vcm range_bottom range vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bottom plate to cfb at gain 1 swings with out, same lvt gate as S_fb
-xrange_cfb_n range_bottom range_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* standard Vt, minimum: gain-1 outputs stay low enough for the lvt nmos, and an
-* lvt pmos here leaked from out into vcm at gain 4 with out near VDD at fs, 85 C
-xrange_cfb_p range_bottom range cfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A parked group has both plates at vcm. The top switch keeps it off sum, and
+* the bottom switch keeps it off cfb, which S_fb ties to out during transfer.
+* Holding both plates at vcm also leaves the units discharged for a later frame
+* at a lower gain. Each group's bottom switch is sized for its share of the
+* 0.75 pF that one lvt 1.68 um switch carried before the split, so the gain-1
+* feedback path keeps its time constant.
+
+* r1: top plate to sum, only ever at 0.2 V, 3.6 kOhm at ss_cold, small junction on sum
+xr1_sum r1_top range1_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* parking, no signal current, minimum
+xr1_top_vcm r1_top range1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1_bottom_vcm r1_bottom range1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bottom plate to cfb swings with out, lvt like S_fb, a third of the old width
+xr1_cfb_n r1_bottom range1_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=0.56 l=0.15 nf=1 ad=0.1624 as=0.1624 pd=1.70 ps=1.70
+* standard Vt, minimum: an lvt pmos here leaked from out into vcm at gain 4
+* with out near VDD at fs, 85 C
+xr1_cfb_p r1_bottom range1 cfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* r2 and r3, the same switches on range23
+xr23_sum r23_top range23_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr23_top_vcm r23_top range23 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr23_bottom_vcm r23_bottom range23 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two thirds of the old width
+xr23_cfb_n r23_bottom range23_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.15 nf=1 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xr23_cfb_p r23_bottom range23 cfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cds_network
 

@@ -37,16 +37,18 @@ def logic_level(signal):
     return 0.5 * (np.max(signal) + np.min(signal))
 
 
-def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track", gain_pin="range_q"):
+def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track",
+         code_pins=("range1_q", "range0_q")):
     """Every complete frame: reset sample at az falling, ADC sample at adc_track falling."""
     time = waves.column(record, "time")
     az_wave = waves.column(record, az)
     adc_wave = waves.column(record, adc)
-    range_wave = waves.column(record, gain_pin)
+    range1_wave = waves.column(record, code_pins[0])
+    range0_wave = waves.column(record, code_pins[1])
     if np.ptp(az_wave) < 0.5 or np.ptp(adc_wave) < 0.5:
         raise waves.WaveError("az or adc_track never switches")
     # az swings rail to rail in every record, so it sets the threshold of every
-    # phase, including a range pin that never changes
+    # phase, including a range code that never changes
     threshold = logic_level(az_wave)
     resets = waves.crossings(time, az_wave, threshold, -1)
     starts = waves.crossings(time, adc_wave, threshold, 1)
@@ -60,7 +62,12 @@ def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track", g
         transfer, sample = later_starts[0], later_stops[0]
         if sample < transfer or sample + READ_DELAY > time[-1]:
             break
-        gain = 4 if waves.at(time, range_wave, reset) > threshold else 1
+        if waves.at(time, range1_wave, reset) > threshold:
+            gain = 4
+        elif waves.at(time, range0_wave, reset) > threshold:
+            gain = 2
+        else:
+            gain = 1
         frames.append(Frame(
             reset_sample=reset, transfer=transfer, adc_sample=sample, gain=gain,
             col_reset=waves.at(time, waves.column(record, col), reset),

@@ -21,7 +21,7 @@ def draw(record, png, title):
     axes[1].set_ylabel("V")
     axes[2].plot(time, waves.column(record, "az"), label="az")
     axes[2].plot(time, waves.column(record, "adc_track"), label="adc_track")
-    axes[2].plot(time, waves.column(record, "range_q"), ":", label="range (1: gain 4)")
+    axes[2].plot(time, waves.column(record, "range1_q"), ":", label="range1 (1: gain 4)")
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)

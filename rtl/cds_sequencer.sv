@@ -2,8 +2,8 @@
 // A frame counter running from the 100 MHz bench clock steps through RESET,
 // SAMPLE, HOLD and TRANSFER and decodes every switch phase from the count, so
 // each edge lands on a fixed count and the ordering never depends on driver skew.
-// The range input is latched at the start of RESET and only takes effect from
-// that frame on. vh holds the OTA's VCM input from the start of RESET until five
+// The range code and lp are latched at the start of RESET and only take effect
+// from that frame on. With lp set TRANSFER is stretched to LP_TRANSFER_COUNTS. vh holds the OTA's VCM input from the start of RESET until five
 // counts before az falls, so the held node has settled when the offset is stored. A frame ends on the count where adc_track falls, and fb stays on
 // into the next RESET so the OTA clears the feedback capacitor inside its own
 // loop before cf_reset ties its plate to VCM. Outputs are registered and the
@@ -15,11 +15,14 @@ module cds_sequencer #(
     parameter int RESET_COUNTS    = 100,
     parameter int SAMPLE_COUNTS   = 50,
     parameter int HOLD_COUNTS     = 200,
-    parameter int TRANSFER_COUNTS = 100
+    parameter int TRANSFER_COUNTS = 100,
+    parameter int LP_TRANSFER_COUNTS = 200
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic range_in,
+    input  logic range1_in,
+    input  logic range0_in,
+    input  logic lp_in,
     output logic pixel_reset,
     output logic pixel_select,
     output logic az,
@@ -27,8 +30,10 @@ module cds_sequencer #(
     output logic cf_reset,
     output logic fb,
     output logic adc_track,
-    output logic range_q,
-    output logic vh
+    output logic range1_q,
+    output logic range0_q,
+    output logic vh,
+    output logic lp_q
 );
 
     // Event counts within a frame
@@ -36,14 +41,21 @@ module cds_sequencer #(
     localparam int T = S + HOLD_COUNTS;
     localparam int N = T + TRANSFER_COUNTS;
     localparam int FRAME = N + 1;
+    localparam int LP_N = T + LP_TRANSFER_COUNTS;
+    localparam int LP_FRAME = LP_N + 1;
     localparam int FB_RELEASE = 25;
     localparam int VH_RELEASE = S - 5;
-    localparam int WIDTH = $clog2(FRAME + 1);
+    localparam int WIDTH = $clog2((LP_FRAME > FRAME ? LP_FRAME : FRAME) + 1);
 
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] next_count;
+    logic [WIDTH-1:0] last_count;
+    logic [WIDTH-1:0] transfer_end;
 
-    assign next_count = (count == WIDTH'(FRAME - 1)) ? '0 : count + 1'b1;
+    // The running frame's length follows its own latched lp
+    assign last_count   = lp_q ? WIDTH'(LP_FRAME - 1) : WIDTH'(FRAME - 1);
+    assign transfer_end = lp_q ? WIDTH'(LP_N) : WIDTH'(N);
+    assign next_count   = (count == last_count) ? '0 : count + 1'b1;
 
     // Frame counter, parked on the last count so the first edge opens RESET
     always_ff @(posedge clk or negedge rst_n) begin
@@ -69,7 +81,7 @@ module cds_sequencer #(
         next_in_track    = (next_count < WIDTH'(S + 2)) || (next_count >= WIDTH'(T));
         next_cf_reset    = (next_count > WIDTH'(FB_RELEASE)) && (next_count < WIDTH'(S + 2));
         next_fb          = (next_count < WIDTH'(FB_RELEASE)) || (next_count >= WIDTH'(S + 3));
-        next_adc_track   = (next_count >= WIDTH'(T)) && (next_count < WIDTH'(N));
+        next_adc_track   = (next_count >= WIDTH'(T)) && (next_count < transfer_end);
         next_vh          = next_count < WIDTH'(VH_RELEASE);
     end
 
@@ -83,8 +95,10 @@ module cds_sequencer #(
             cf_reset     <= 1'b0;
             fb           <= 1'b1;
             adc_track    <= 1'b0;
-            range_q      <= 1'b0;
+            range1_q     <= 1'b0;
+            range0_q     <= 1'b0;
             vh           <= 1'b1;
+            lp_q         <= 1'b0;
         end else begin
             pixel_reset  <= next_pixel_reset;
             pixel_select <= 1'b1;
@@ -95,7 +109,9 @@ module cds_sequencer #(
             adc_track    <= next_adc_track;
             vh           <= next_vh;
             if (next_count == '0) begin
-                range_q <= range_in;
+                range1_q <= range1_in;
+                range0_q <= range0_in;
+                lp_q     <= lp_in;
             end
         end
     end

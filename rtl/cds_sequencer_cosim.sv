@@ -3,20 +3,24 @@
 `timescale 1ns / 1ps
 
 module cds_sequencer_cosim #(
-    parameter int HOLD_COUNTS     = 200,
-    parameter int TRANSFER_COUNTS = 100
+    parameter int HOLD_COUNTS        = 200,
+    parameter int TRANSFER_COUNTS    = 100,
+    parameter int LP_TRANSFER_COUNTS = 200
 ) (
-    input  logic [2:0] stimulus,
-    output logic [8:0] phases
+    input  logic [4:0]  stimulus,
+    output logic [10:0] phases
 );
 
     cds_sequencer #(
-        .HOLD_COUNTS    (HOLD_COUNTS),
-        .TRANSFER_COUNTS(TRANSFER_COUNTS)
+        .HOLD_COUNTS       (HOLD_COUNTS),
+        .TRANSFER_COUNTS   (TRANSFER_COUNTS),
+        .LP_TRANSFER_COUNTS(LP_TRANSFER_COUNTS)
     ) sequencer (
         .clk         (stimulus[0]),
         .rst_n       (stimulus[1]),
-        .range_in    (stimulus[2]),
+        .range1_in   (stimulus[2]),
+        .range0_in   (stimulus[3]),
+        .lp_in       (stimulus[4]),
         .pixel_reset (phases[0]),
         .pixel_select(phases[1]),
         .az          (phases[2]),
@@ -24,8 +28,10 @@ module cds_sequencer_cosim #(
         .cf_reset    (phases[4]),
         .fb          (phases[5]),
         .adc_track   (phases[6]),
-        .range_q     (phases[7]),
-        .vh          (phases[8])
+        .range1_q    (phases[7]),
+        .vh          (phases[8]),
+        .range0_q    (phases[9]),
+        .lp_q        (phases[10])
     );
 
 endmodule

@@ -22,7 +22,8 @@ def frame_record(plan, vcm=0.2, step=2e-9, idd=None):
 
     az = np.where(local < 1.5e-6, VDD, 0.0)
     adc = np.where((local >= 3.5e-6) & (local < 4.5e-6), VDD, 0.0)
-    range_q = np.where(gains == 4, VDD, 0.0)
+    range1_q = np.where(gains == 4, VDD, 0.0)
+    range0_q = np.where(gains == 2, VDD, 0.0)
     # column: 0.1 V above its reset level while the pixel resets, then the reset
     # level, then the signal level from 2.0 us
     col = np.where(local < 1.0e-6, resets + 0.1, np.where(local < 2.0e-6, resets, signals))
@@ -30,7 +31,7 @@ def frame_record(plan, vcm=0.2, step=2e-9, idd=None):
     held = np.where(local < 3.5e-6, previous, outs)
     # fb closes 30 ns after az falls and opens 250 ns into the next RESET
     fb = np.where((local >= 1.53e-6) | ((local < 0.25e-6) & (time >= PERIOD)), VDD, 0.0)
-    record = {"time": time, "az": az, "adc_track": adc, "range_q": range_q, "col": col,
+    record = {"time": time, "az": az, "adc_track": adc, "range1_q": range1_q, "range0_q": range0_q, "col": col,
               "sample": held, "vcm": np.full_like(time, vcm),
               "vcm_line": np.full_like(time, vcm), "fb": fb,
               "cfb": np.full_like(time, vcm), "sum": np.full_like(time, vcm)}

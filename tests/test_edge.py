@@ -25,7 +25,8 @@ def edge_record(dark_fast, dark_slow, gain=4, edge_time=30e-9):
     slow = frame_record([(gain, 0.5, 0.5, 0.2 + dark_slow)] * 2)
     time = fast["time"]
     return {"time": time, "az": fast["az"], "az_slow": ramp_phase(time, fast["az"], edge_time),
-            "adc_track": fast["adc_track"], "range_q": fast["range_q"],
+            "adc_track": fast["adc_track"], "range1_q": fast["range1_q"],
+            "range0_q": fast["range0_q"],
             "col_fast": fast["col"], "col_slow": slow["col"],
             "sample_fast": fast["sample"], "sample_slow": slow["sample"], "vcm": fast["vcm"]}
 

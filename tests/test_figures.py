@@ -58,7 +58,8 @@ def settle_record(tau, start=0.2, step=1.0):
     moving = np.clip(time - transfer, 0, None)
     out = start + step * (1 - np.exp(-moving / tau))
     out = np.where(time >= end, np.interp(end, time, out), out)
-    return {"time": time, "az": az, "adc_track": adc, "range_q": np.full_like(time, 1.8),
+    return {"time": time, "az": az, "adc_track": adc, "range1_q": np.full_like(time, 1.8),
+            "range0_q": np.zeros_like(time),
             "col": np.full_like(time, 0.5), "sample": out, "vcm": np.full_like(time, 0.2)}
 
 

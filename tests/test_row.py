@@ -28,7 +28,7 @@ def row_record(outputs=None, swings=None, currents=None, tap=20e-6, bias_row=10.
         plan = [(4, LEVEL, LEVEL - s, 0.2 + o) for s, o in zip(swing, output)]
         one = frame_record(plan)
         if record is None:
-            record = {name: one[name] for name in ("time", "az", "adc_track", "range_q", "vcm")}
+            record = {name: one[name] for name in ("time", "az", "adc_track", "range1_q", "range0_q", "vcm")}
         record[f"col{column}"] = one["col"]
         record[f"sample{column}"] = one["sample"]
         values = {"supply": 76.5e-6, "sink": 5e-6, "tail": 2.5e-6, **currents.get(column, {})}
@@ -114,7 +114,7 @@ def test_light_in_the_dark_frame_fails():
 
 def test_gain_one_frame_fails():
     record = row_record()
-    record["range_q"] = np.where(record["time"] < PERIOD, 0.0, VDD)
+    record["range1_q"] = np.where(record["time"] < PERIOD, 0.0, VDD)
     with pytest.raises(waves.WaveError, match="gain 4"):
         row.readings(record, row.DARK)
 

@@ -33,7 +33,7 @@ vlow lo 0 0
 * capacitance, as in the loop and noise benches.
 .subckt frame_column out reference range az in_track cf_reset fb adc_track vh vdd vss level=0.55 step=0
 iref vdd iref 10u
-xbias iref vbn vbc vbp vcasn vcasp vabn vabp vdd vss column_bias
+xbias iref vss vbn vbc vbp vcasn vcasp vabn vabp vdd vss column_bias
 vvcm reference vss 0.2
 rvcm reference vcm 10k
 rvcm_quiet reference vcm_quiet 10k
@@ -41,7 +41,7 @@ vcolumn source vss pwl(0 {level} 1.35u {level} 1.37u {level-step})
 rsource source col 7k
 ccolumn col vss 2p
 xsink col vbn vbc vss column_sink
-xcore col out out vcm vcm_quiet range az in_track cf_reset fb vh vbp vcasp vcasn vabp vabn vdd vss cds_core
+xcore col out out vcm vcm_quiet range range az in_track cf_reset fb vh vbp vcasp vcasn vabp vabn vdd vss cds_core
 xadc out adc_track vdd vss adc_load
 cwire_vbn vbn vss 20f
 cwire_vbc vbc vss 20f

@@ -10,7 +10,7 @@ vhigh hi 0 {vdd}
 vlow lo 0 0
 
 * Transfer at gain 4 with the ADC tracking, OTA output strapped to out
-xol o o m hi lo hi lo hi hi lo vdd 0 open_column
+xol o o m hi hi lo lo hi lo hi hi lo vdd 0 open_column
 
 * A servo sets the output level at the operating point. It reaches sum through
 * 1 GH and a 1 F hold, so in AC sum follows vdrive alone. The tanh keeps sum

@@ -13,11 +13,11 @@ vlow lo 0 0
 * the real switches and every wire of the extraction. The held VCM input
 * takes the line's level through 1 GOhm, as S_vh is open in transfer.
 iref4 vdd iref4 10u
-xbias4 iref4 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 vdd 0 column_bias
+xbias4 iref4 0 vbn4 vbc4 vbp4 vcasn4 vcasp4 vabn4 vabp4 vdd 0 column_bias
 vvcm4 vcm_source4 0 0.2
 rvcm4 vcm_source4 vcm4 10k
 rvcm_quiet4 vcm_source4 vcm_quiet4 10k
-xcore4 col4 out4 out4 vcm4 vcm_quiet4 hi lo hi lo hi lo vbp4 vcasp4 vcasn4 vabp4 vabn4 vdd 0 cds_core
+xcore4 col4 out4 out4 vcm4 vcm_quiet4 hi hi lo hi lo hi lo vbp4 vcasp4 vcasn4 vabp4 vabn4 vdd 0 cds_core
 vcol4 col4 0 dc 0.4 ac 0
 vout4 out4 0 dc 0.8 ac 0
 esum4 sum_level4 0 vcm4 0 1
@@ -25,11 +25,11 @@ vsum4 xcore4.sum sum_level4 dc 0 ac 0
 rhold4 xcore4.vcm_hold vcm4 1g
 
 iref1 vdd iref1 10u
-xbias1 iref1 vbn1 vbc1 vbp1 vcasn1 vcasp1 vabn1 vabp1 vdd 0 column_bias
+xbias1 iref1 0 vbn1 vbc1 vbp1 vcasn1 vcasp1 vabn1 vabp1 vdd 0 column_bias
 vvcm1 vcm_source1 0 0.2
 rvcm1 vcm_source1 vcm1 10k
 rvcm_quiet1 vcm_source1 vcm_quiet1 10k
-xcore1 col1 out1 out1 vcm1 vcm_quiet1 lo lo hi lo hi lo vbp1 vcasp1 vcasn1 vabp1 vabn1 vdd 0 cds_core
+xcore1 col1 out1 out1 vcm1 vcm_quiet1 lo lo lo hi lo hi lo vbp1 vcasp1 vcasn1 vabp1 vabn1 vdd 0 cds_core
 vcol1 col1 0 dc 0.4 ac 0
 vout1 out1 0 dc 0.35 ac 0
 esum1 sum_level1 0 vcm1 0 1

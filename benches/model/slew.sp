@@ -10,7 +10,7 @@ vhigh hi 0 {vdd}
 vlow lo 0 0
 
 * Transfer at gain 4 with the ADC tracking, OTA output strapped to out
-xol o o m hi lo hi lo hi hi lo vdd 0 open_column
+xol o o m hi hi lo lo hi lo hi hi lo vdd 0 open_column
 
 * The servo puts out at mid-scale for the operating point and is held there by
 * 1 GH and 1 F during the transient, while sum steps 0.25 V about its level:
