@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 RTL = rtl/cds_sequencer.sv rtl/cds_sequencer_cosim.sv
 VVP = build/rtl/cds_sequencer.vvp build/rtl/cds_sequencer_transfer5us.vvp build/rtl/cds_sequencer_transfer20us.vvp \
-      build/rtl/cds_sequencer_hold600ns.vvp
+      build/rtl/cds_sequencer_hold600ns.vvp build/rtl/cds_sequencer_lp_transfer5us.vvp
 COLUMN_RUN = build/signoff/cds.sim.column/spec/column/tt
 
 .PHONY: all venv gmid rtl layout column signoff test check plots crossed schematic sequencer flow clean
@@ -48,6 +48,11 @@ build/rtl/cds_sequencer_transfer20us.vvp: $(RTL)
 build/rtl/cds_sequencer_hold600ns.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P cds_sequencer_cosim.HOLD_COUNTS=60 -o $@ $(RTL)
+
+# TRANSFER held only while lp is latched, for the lp settling bench
+build/rtl/cds_sequencer_lp_transfer5us.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P cds_sequencer_cosim.LP_TRANSFER_COUNTS=510 -o $@ $(RTL)
 
 layout: build/layout/cds_core.gds
 

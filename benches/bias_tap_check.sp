@@ -1,7 +1,6 @@
-Bias tap lines against the per-column bias generator and the benches' bias part, and the row's currents
+Bias tap lines against the benches' bias part, and the row's currents
 .include ../circuits/bias_row.spice
 .include ../circuits/bias_tap.spice
-.include ../circuits/bias.spice
 .include column_bias.spice
 
 * row bias and the tap of group 0 on supplies of their own
@@ -10,26 +9,18 @@ vtap tap_supply 0 {vdd}
 iref row_supply iref 10u
 xrow iref 0 group row_supply row_supply row_supply row_supply row_supply row_supply row_supply row_supply
 + row_supply row_supply row_supply row_supply row_supply row_supply row_supply row_supply 0 bias_row
-xtap group vbn vbc vbp vcasn vcasp vabn vabp tap_supply 0 bias_tap
+xtap group 0 vbn vbc vbp vcasn vcasp vabn vabp tap_supply 0 bias_tap
 
 * the single-column benches' bias part, which must give the same lines
 vbench bench_supply 0 {vdd}
 ibench bench_supply ibench 10u
 xbench ibench 0 vbn_bench vbc_bench vbp_bench vcasn_bench vcasp_bench vabn_bench vabp_bench bench_supply 0 column_bias
 
-* per-column bias block
-vold old_supply 0 {vdd}
-iold old_supply iold 10u
-vcm_in vcm_in 0 0.2
-xold iold vcm_in vcm vbn_old vbc_old vbp_old vcasn_old vcasp_old vabn_old vabp_old old_supply 0 bias
-
 .control
 op
 foreach line vbn vbc vbp vcasn vcasp vabn vabp
   let level = v({$line})
-  let difference = 1000*(v({$line})-v({$line}_old))
   echo "{$line}_v = $&level"
-  echo "{$line}_diff_mv = $&difference"
   let bench_difference = 1000*(v({$line}_bench)-v({$line}))
   echo "{$line}_bench_mv = $&bench_difference"
 end

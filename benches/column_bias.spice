@@ -13,7 +13,7 @@ rgroup2 group_mid group_tap 50
 cgroup2 group_mid vss 100f
 cgroup3 group_tap vss 50f
 
-xtap group_tap vbn vbc vbp vcasn vcasp vabn vabp vdd vss bias_tap
+xtap group_tap lp vbn vbc vbp vcasn vcasp vabn vabp vdd vss bias_tap
 
 * The other 31 columns of the group. Each figure is one cds_column's load on
 * the line at 100 kHz in the RESET state (tt, schematic), with its 20 fF of wire,

@@ -16,9 +16,11 @@ vvcm vcm_source 0 0.2
 rvcm vcm_source vcm 10k
 rvcm_quiet vcm_source vcm_quiet 10k
 
+* Frames 0 and 1 run at full speed. lp rises during frame 1 and is latched
+* at the start of frame 2, the first low-power frame.
 vrange1 range1_in 0 {vdd}
 vrange0 range0_in 0 0
-vlp lp_in 0 0
+vlp lp_in 0 pwl(0 0 6u 0 6.001u {vdd})
 xdrive range1_in range0_in lp_in pixel_reset pixel_select az in_track cf_reset fb adc_track range1_q range0_q vh lp_q frame_drive
 
 vcolumn source 0 0.55
@@ -32,7 +34,7 @@ xadc out adc_track vdd 0 adc_load
 save col xadc.sample vcm_source az adc_track range1_q range0_q
 * Steps of at most 2 ns: with 5 ns the sequencer missed a clock edge in 4 of
 * 150 mismatch runs (doc/notes/bench-five-ns-steps.md)
-tran 2n 9.08u
+tran 2n 14.6u
 let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale

@@ -45,11 +45,18 @@ rquiet_far vcm_source quiet_b16 20
 * One sequencer drives every phase line from the b0 end, as the row's drivers
 * sit beside bias_row. The far end then sees the slowest edges of the row.
 * Both bits of every column's range code hang on one range line, so the row
-* reads code 11 (gain 4), and lp stays clear
+* reads code 11 (gain 4)
 vrange1 range1_in 0 {vdd}
 vrange0 range0_in 0 {vdd}
 vlp lp_in 0 0
-xdrive range1_in range0_in lp_in pixel_reset pixel_select az_b0 in_track_b0 cf_reset_b0 fb_b0 adc_track range_b0 range0_unused vh_b0 lp_row frame_drive
+xdrive range1_in range0_in lp_in pixel_reset pixel_select az_b0 in_track_b0 cf_reset_b0 fb_b0 adc_track range_b0 range0_unused vh_b0 lp_sequencer frame_drive
+
+* lp of bias_row and the taps is set through frame 0, which no other figure
+* reads, and cleared 2.2 us into the run, in its TRANSFER. The lp currents are
+* read in frame 0's HOLD. The change then has 2.4 us to settle before frame
+* 1's reset sample. An operating point after the run can't serve, because the
+* co-simulated sequencer can't be run a second time and leaves every phase low.
+vlp_row lp_row 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0)
 
 * Row bias
 viref vdd iref_supply 0
@@ -275,7 +282,7 @@ xrange_b8 range_255 range_b8 vss_b8 signal_segment length=10
 * tap 7 and its lines
 vtap_supply7 vdd_t7 tap_vdd7 0
 vtap_return7 tap_vss7 vss_t7 0
-xtap7 tap_group7 vbn_t7 vbc_t7 vbp_t7 vcasn_t7 vcasp_t7 vabn_t7 vabp_t7 tap_vdd7 tap_vss7 bias_tap
+xtap7 tap_group7 lp_row vbn_t7 vbc_t7 vbp_t7 vcasn_t7 vcasp_t7 vabn_t7 vabp_t7 tap_vdd7 tap_vss7 bias_tap
 xvbn_7q3 vbn_t7 vbn_7q3 vss_7q3 bias_segment length=80
 xvbn_248 vbn_7q3 vbn_248 vss_248 bias_segment length=90
 xvbn_249 vbn_248 vbn_249 vss_249 bias_segment length=20
@@ -474,7 +481,7 @@ xrange_b16 range_511 range_b16 0 signal_segment length=10
 * tap 15 and its lines
 vtap_supply15 vdd_t15 tap_vdd15 0
 vtap_return15 tap_vss15 vss_t15 0
-xtap15 tap_group15 vbn_t15 vbc_t15 vbp_t15 vcasn_t15 vcasp_t15 vabn_t15 vabp_t15 tap_vdd15 tap_vss15 bias_tap
+xtap15 tap_group15 lp_row vbn_t15 vbc_t15 vbp_t15 vcasn_t15 vcasp_t15 vabn_t15 vabp_t15 tap_vdd15 tap_vss15 bias_tap
 xvbn_15q3 vbn_t15 vbn_15q3 vss_15q3 bias_segment length=80
 xvbn_15q4 vbn_15q3 vbn_15q4 vss_15q4 bias_segment length=150
 xvbn_511 vbn_15q4 vbn_511 vss_511 bias_segment length=80
@@ -523,7 +530,7 @@ xtail511 tail511 vbp_511 vdd_511 vdd_511 sky130_fd_pr__pfet_01v8 w=3.75 l=1 nf=1
 vtail511 vdd_511 tail511 0.6
 
 .control
-save az_252 adc_track range_252 vcm_source az_b0 az_b16 vdd vdd_252 vss_252 vdd_511 vss_511
+save az_252 adc_track range_252 vcm_source az_b0 az_b16 vdd vdd_252 vss_252 vdd_511 vss_511 lp_row
 save col248 xadc248.sample vsupply248#branch vsink248#branch vtail248#branch
 save col249 xadc249.sample vsupply249#branch vsink249#branch vtail249#branch
 save col250 xadc250.sample vsupply250#branch vsink250#branch vtail250#branch
@@ -543,6 +550,7 @@ let az = v(az_252)
 let range1_q = v(range_252)
 let range0_q = v(range_252)
 let vcm = v(vcm_source)
+let lp = v(lp_row)
 let az_near = v(az_b0)
 let az_far = v(az_b16)
 let vdd_feed = v(vdd)
@@ -591,7 +599,7 @@ let tap15 = i(vtap_supply15)
 let row = i(vrow_supply) + i(viref)
 set wr_singlescale
 set wr_vecnames
-wrdata row.dat az adc_track range1_q range0_q vcm az_near az_far vdd_feed vdd_middle vss_middle vdd_edge
+wrdata row.dat az adc_track range1_q range0_q vcm lp az_near az_far vdd_feed vdd_middle vss_middle vdd_edge
 + vss_edge col248 sample248 supply248 sink248 tail248 col249 sample249 supply249 sink249 tail249
 + col250 sample250 supply250 sink250 tail250 col251 sample251 supply251 sink251 tail251 col252
 + sample252 supply252 sink252 tail252 col253 sample253 supply253 sink253 tail253 col254 sample254

@@ -26,7 +26,7 @@ Row noise at gain 4: what the shared bias and VCM lines put into every column's 
 iref vdd iref 10u
 xbias_row iref 0 vdd vdd vdd vdd vdd vdd vdd group_out vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 bias_row
 xgroup_line group_out tap_group group_line length=4800
-xtap tap_group vbn_tap vbc_tap vbp_tap vcasn_tap vcasp_tap vabn_tap vabp_tap vdd 0 bias_tap
+xtap tap_group 0 vbn_tap vbc_tap vbp_tap vcasn_tap vcasp_tap vabn_tap vabp_tap vdd 0 bias_tap
 
 * tap lines to the column, 310 um away, with the 15 columns between as
 * stand-ins along them and the 16 beyond the tap at the tap

@@ -1,6 +1,6 @@
 * Group bias tap: every column bias line of 32 columns from the group current
 
-.subckt bias_tap group vbn vbc vbp vcasn vcasp vabn vabp vdd vss
+.subckt bias_tap group lp vbn vbc vbp vcasn vcasp vabn vabp vdd vss
 
 * group current
 xgroup1 group group vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 5 uA from bias_row in two devices, four times a tail unit's gate area for less flicker noise on every line
@@ -83,9 +83,33 @@ xboostn boost timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 xboostbp boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xboostbn boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbypassp bypass timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up, switches high on the ramp
-xbypassn bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbypassn bypass timer bypassmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbypassmodep bypass change_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the mode pulse also holds the shorts on
+xbypassmoden bypassmid change_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbypassbp bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.42 ps=2.42
 xbypassbn bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* mode change pulse
+* Every line moves when lp toggles, and vbn's filter alone would take about
+* 13 us to settle. An edge of lp shorts the filters again for 0.7 to 1.3 us
+* over the corners, within the RESET in which the sequencer latches lp, so the
+* first frame in the new mode samples settled lines.
+xlpn lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrdelay lp_b lp_slow vss sky130_fd_pr__res_high_po w=0.35 l=650 $ 650 kOhm with 2 pF, 0.9 us to an inverter's threshold
+xcdelay lp_slow vss sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7
+xslown lp_late lp_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit the crossover current while its input ramps slowly
+xslowp lp_late lp_slow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ threshold near mid-supply, so both edges give the same pulse
+xlaten lp_late_b lp_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatep lp_late_b lp_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* lp XOR its late copy
+xxorsetn lp_late_b lp change vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxorsetp lp_late_b lp_b change vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xxorclearn lp_late lp_b change vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xxorclearp lp_late lp change vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xchangen change_b change vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchangep change_b change vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * filter shorts
 xshortvbn vbn_source bypass vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm when on, below the sink cells' 1/gm

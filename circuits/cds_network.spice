@@ -81,10 +81,11 @@ xcin1 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin2 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin3 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin4 sum input_plate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* Cf, one unit in both ranges, drawn 5 nm a side larger than a unit: that
+* Cf, one unit in every range, drawn 10 nm a side larger than a unit: that
 * centres the gain-4 ratio of the extracted cell with the output's share on the
-* held input, which read +0.118 % at 11.03 (model bench, tt)
-xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.035 l=11.035
+* held input. With the two range groups drawn, 11.035 left it near +0.07 %
+* (ratio deck, tt), and 11.03 read +0.118 % before (model bench, tt).
+xcf sum cfb sky130_fd_pr__cap_mim_m3_1 w=11.04 l=11.04
 * range units: r1 joins Cf at gains 2 and 1, r2 and r3 at gain 1
 xcr1 r1_top r1_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcr2 r23_top r23_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -94,17 +95,21 @@ xcr3 r23_top r23_bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * A parked group has both plates at vcm. The top switch keeps it off sum, and
 * the bottom switch keeps it off cfb, which S_fb ties to out during transfer.
 * Holding both plates at vcm also leaves the units discharged for a later frame
-* at a lower gain. Each group's bottom switch is sized for its share of the
-* 0.75 pF that one lvt 1.68 um switch carried before the split, so the gain-1
-* feedback path keeps its time constant.
+* at a lower gain. The bottom switch of r2 and r3 is sized for their share of
+* the 0.75 pF that one lvt 1.68 um switch carried before the split, so the
+* gain-1 feedback path keeps its time constant. r1's is wider because it also
+* carries the gain-2 swing.
 
 * r1: top plate to sum, only ever at 0.2 V, 3.6 kOhm at ss_cold, small junction on sum
 xr1_sum r1_top range1_bar sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * parking, no signal current, minimum
 xr1_top_vcm r1_top range1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1_bottom_vcm r1_bottom range1 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bottom plate to cfb swings with out, lvt like S_fb, a third of the old width
-xr1_cfb_n r1_bottom range1_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=0.56 l=0.15 nf=1 ad=0.1624 as=0.1624 pd=1.70 ps=1.70
+* bottom plate to cfb, lvt like S_fb. At 0.56 um the pair peaked at 386 kOhm
+* near 0.9 V at ss_cold, inside the gain-2 swing, and the lag of r1's charge
+* bent the gain-2 output range down to 0.54 V. At 5.04 um it is 2.1 kOhm at
+* 0.8 V. The switch is static, so its size costs no charge at any edge.
+xr1_cfb_n r1_bottom range1_bar cfb vss sky130_fd_pr__nfet_01v8_lvt w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 * standard Vt, minimum: an lvt pmos here leaked from out into vcm at gain 4
 * with out near VDD at fs, 85 C
 xr1_cfb_p r1_bottom range1 cfb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

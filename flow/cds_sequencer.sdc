@@ -5,9 +5,9 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Inputs
-# rst_n is released and range_in changes from registers of the sensor's
-# control block on the same clock.
-set inputs [get_ports {rst_n range_in}]
+# rst_n is released and the range code and lp change from registers of the
+# sensor's control block on the same clock.
+set inputs [get_ports {rst_n range1_in range0_in lp_in}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_input_delay -clock clk -max 3.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs

@@ -18,17 +18,18 @@ LAYERS = {
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 NETWORK_PORTS = ["col", "sum", "input_plate", "cfb", "out", "vcm", "vcm_hold", "vcm_quiet",
-                 "range", "az", "in_track", "cf_reset", "fb", "vh", "vdd", "vss"]
-CORE_PORTS = ["col", "ota_out", "out", "vcm", "vcm_quiet", "range", "az", "in_track",
+                 "range1", "range0", "az", "in_track", "cf_reset", "fb", "vh", "vdd", "vss"]
+CORE_PORTS = ["col", "ota_out", "out", "vcm", "vcm_quiet", "range1", "range0", "az", "in_track",
               "cf_reset", "fb", "vh", "vbp", "vcasp", "vcasn", "vabp", "vabn", "vdd", "vss"]
 INNER_NETS = ["sum", "input_plate", "cfb", "vcm_hold"]
 BIAS_LINES = ["vbp", "vcasp", "vcasn", "vabp", "vabn"]
 
 # MIM unit: 0.25 pF at w = l = 11.03 um
 CAP = 11.03
-# Cf 5 nm a side larger than a unit: it centres the extracted gain-4 ratio,
-# which read +0.118 % with Cf at 11.03 (model bench, tt), within 0.05 %
-CF_SIDE = 11.035
+# Cf 10 nm a side larger than a unit: it centres the extracted gain-4 ratio
+# with the output's share on the held input within 0.05 %. The two range
+# groups' cfb runs added 0.19 fF onto vcm_hold, which 11.035 no longer covered.
+CF_SIDE = 11.04
 PITCH_X = CAP + 2.4
 PITCH_Y = CAP + 2.6         # room for the via tab on the south side of each plate
 TAB = 0.8                   # met3 below the capm that carries via2 or the dummy tie
@@ -152,9 +153,9 @@ def mos(cv, x, w, l, kind, drain, gate, source, spread=0.0):
     if kind.endswith("lvt"):
         cv.rect("lvtn", gx - SD - 0.18, y - 0.18, gx + SD + 0.18, y + w + 0.18)
     return {"gate": (gate, gx, pad_y + 0.17),
+            "gate_high": (gate, gx, pad_y - 0.17),
             "source": (source, runs[0], first - 0.17),
             "drain": (drain, runs[1], first - 0.17),
-            "drain_low": (drain, runs[1], first + 0.17),
             "source_low": (source, runs[0], last + 0.17)}
 
 
@@ -252,13 +253,14 @@ def draw_array(cv, x0, y0):
     """Eight units and sixteen dummies on a 5 x 5 grid; returns exit points below it.
 
     The 3 x 3 centre holds Cf in the middle, Cin above and below it and at two
-    opposite corners, and the range units at the other two corners and on the
-    right, with a dummy on the left. Cin's centroid sits exactly on Cf, so the
-    gain-4 ratio is common-centroid. Cf with the range units has its centroid a
-    quarter pitch right of the centre. Both nets stay on met4 without crossing:
-    sum runs up the middle column and out to its two corners, range_top goes
-    round the outside. A ring of dummies gives every active unit the same
-    neighbours on all sides.
+    opposite corners, r1 left of Cf, r2 and r3 on the right, and a dummy in the
+    top left corner. Cin's centroid sits exactly on Cf, so the gain-4 ratio is
+    common-centroid. Cf with r1 (gain 2) has its centroid half a pitch left of
+    the centre, and Cf with all three (gain 1) a quarter pitch right and down.
+    The three top-plate nets stay on met4 without crossing: sum runs up the
+    middle column and out to its two corners, r1_top leaves down the gap on the
+    left of its unit and r23_top down the gap on the right of its two. A ring of
+    dummies gives every active unit the same neighbours on all sides.
     """
     def corner(i, j):
         return x0 + (i + 2) * PITCH_X, y0 + (j + 2) * PITCH_Y
@@ -269,11 +271,11 @@ def draw_array(cv, x0, y0):
 
     roles = {(0, 0): "cfb", (0, 1): "input_plate", (0, -1): "input_plate",
              (1, 1): "input_plate", (-1, -1): "input_plate",
-             (-1, 1): "range_bottom", (1, 0): "range_bottom", (1, -1): "range_bottom"}
+             (-1, 0): "r1_bottom", (1, 0): "r23_bottom", (1, -1): "r23_bottom"}
     # bottom plates reach the switches through met2 lanes under the array
-    lanes = {("input_plate", -1): "b", ("range_bottom", -1): "a",
+    lanes = {("input_plate", -1): "b", ("r1_bottom", -1): "a",
              ("input_plate", 0): "a", ("cfb", 0): "b",
-             ("input_plate", 1): "b", ("range_bottom", 1): "a"}
+             ("input_plate", 1): "b", ("r23_bottom", 1): "a"}
 
     for i in range(-2, 3):
         for j in range(-2, 3):
@@ -324,20 +326,22 @@ def draw_array(cv, x0, y0):
     cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.4, sum_x + 0.4, y + CAP / 2 + 0.4)
     cv.rect("met4", sum_x - 0.4, exit_y - 0.5, sum_x + 0.4, y + CAP / 2 + 0.4)
 
-    # range_top: the three range units joined around the outside of the centre
-    range_x = corner(1, 0)[0] + CAP + gap_x / 2
-    x, y = corner(-1, 1)
-    strap_y = y + CAP + 1.6
-    cv.rect("met4", x + CAP / 2 - 0.4, y + CAP - 1, x + CAP / 2 + 0.4, strap_y + 0.4)
-    cv.rect("met4", x + CAP / 2 - 0.4, strap_y - 0.4, range_x + 0.4, strap_y + 0.4)
+    # r23_top: both units out to the gap on their right
+    r23_x = corner(1, 0)[0] + CAP + gap_x / 2
     for j in (0, -1):
         x, y = corner(1, j)
-        cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.4, range_x + 0.4, y + CAP / 2 + 0.4)
-    cv.rect("met4", range_x - 0.4, exit_y - 0.5, range_x + 0.4, strap_y + 0.4)
+        cv.rect("met4", x + CAP - 1, y + CAP / 2 - 0.4, r23_x + 0.4, y + CAP / 2 + 0.4)
+    cv.rect("met4", r23_x - 0.4, exit_y - 0.5, r23_x + 0.4, corner(1, 0)[1] + CAP / 2 + 0.4)
+
+    # r1_top: out to the gap on its left
+    x, y = corner(-1, 0)
+    r1_x = x - gap_x / 2
+    cv.rect("met4", r1_x - 0.4, y + CAP / 2 - 0.4, x + 1, y + CAP / 2 + 0.4)
+    cv.rect("met4", r1_x - 0.4, exit_y - 0.5, r1_x + 0.4, y + CAP / 2 + 0.4)
 
     # met4 exits down to met2
     exits = []
-    for net, x in (("sum", sum_x), ("range_top", range_x)):
+    for net, x in (("sum", sum_x), ("r1_top", r1_x), ("r23_top", r23_x)):
         via_array(cv, "via3", x - 0.4, exit_y - 0.4, x + 0.4, exit_y + 0.4, 0.2, 0.2)
         cv.rect("met3", x - 0.45, exit_y - 0.45, x + 0.45, exit_y + 0.45)
         via_array(cv, "via2", x - 0.4, exit_y - 0.4, x + 0.4, exit_y + 0.4, 0.2, 0.2)
@@ -381,24 +385,40 @@ CLUSTERS = [
      [("fb_n", "nlvt", 1.68, 0.15, "cfb", "fb_local", "out", 0)],
      [("fb_p", "plvt", 6.0, 0.35, "cfb", "fb_bar", "out", 0)]),
     ([],
-     [("range_inv_n", "n", 0.42, 0.15, "range_bar", "range", "vss", 0),
-      ("range_sum", "n", 0.42, 0.15, "range_top", "range_bar", "sum", 0),
-      ("range_top_vcm", "n", 0.42, 0.15, "range_top", "range", "vcm", 0),
-      ("range_bottom_vcm", "n", 0.42, 0.15, "range_bottom", "range", "vcm", 0),
-      ("range_cfb_n", "nlvt", 1.68, 0.15, "range_bottom", "range_bar", "cfb", 0)],
-     [("range_inv_p", "p", 0.84, 0.15, "range_bar", "range", "vdd", 0),
-      ("range_cfb_p", "p", 0.42, 0.15, "range_bottom", "range", "cfb", 0)]),
+     [("range1_inv_n", "n", 0.42, 0.15, "range1_bar", "range1", "vss", 0),
+      ("range_nor_n1", "n", 0.42, 0.15, "range23_bar", "range1", "vss", 0),
+      ("range_nor_n0", "n", 0.42, 0.15, "range23_bar", "range0", "vss", 0),
+      ("range23_inv_n", "n", 0.42, 0.15, "range23", "range23_bar", "vss", 0),
+      ("r1_sum", "n", 0.42, 0.15, "r1_top", "range1_bar", "sum", 0),
+      ("r1_top_vcm", "n", 0.42, 0.15, "r1_top", "range1", "vcm", 0),
+      ("r1_bottom_vcm", "n", 0.42, 0.15, "r1_bottom", "range1", "vcm", 0),
+      ("r1_cfb_n", "nlvt", 5.04, 0.15, "r1_bottom", "range1_bar", "cfb", 0),
+      ("r23_sum", "n", 0.42, 0.15, "r23_top", "range23_bar", "sum", 0),
+      ("r23_top_vcm", "n", 0.42, 0.15, "r23_top", "range23", "vcm", 0),
+      ("r23_bottom_vcm", "n", 0.42, 0.15, "r23_bottom", "range23", "vcm", 0),
+      ("r23_cfb_n", "nlvt", 1.12, 0.15, "r23_bottom", "range23_bar", "cfb", 0)],
+     [("range1_inv_p", "p", 0.84, 0.15, "range1_bar", "range1", "vdd", 0),
+      ("range_nor_p1", "p", 0.84, 0.15, "range_nor_mid", "range1", "vdd", 0),
+      ("range_nor_p0", "p", 0.84, 0.15, "range23_bar", "range0", "range_nor_mid", 0),
+      ("range23_inv_p", "p", 0.84, 0.15, "range23", "range23_bar", "vdd", 0),
+      ("r1_cfb_p", "p", 0.42, 0.15, "r1_bottom", "range1", "cfb", 0),
+      ("r23_cfb_p", "p", 0.42, 0.15, "r23_bottom", "range23", "cfb", 0)]),
 ]
 
+# The range code and its decode are static, so their gates run up to the upper
+# tracks with the sources and drains, and the tracks below stay for the phases.
+STATIC_GATES = {"range1", "range0", "range1_bar", "range23", "range23_bar"}
+
 # Track rows, nearest the devices first. Phase lines run below the devices and
-# everything else above. sum lies between vss and range_top, which is at vcm or
-# joined to sum.
-LOWER_ROWS = [["in_track_local", "vh_local", "cf_reset_local", "az_local", "fb_local", "range"],
-              ["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar", "range_bar"]]
+# everything else above. sum lies between vss and the range units' top
+# plates, which are at vcm or joined to sum.
+LOWER_ROWS = [["in_track_local", "vh_local", "cf_reset_local", "az_local", "fb_local"],
+              ["in_track_bar", "cf_reset_bar", "az_bar", "fb_bar"]]
 # The held node's track has vdd below it and vcm above it along its whole run. A
 # track of out, col or a phase beside it would move it after the offset is stored.
-UPPER_ROWS = [["range_bar"], ["vdd"], ["vcm_hold"], ["col", "vcm"], ["input_plate"], ["cfb"],
-              ["range_bottom"], ["vss"], ["sum"], ["range_top"]]
+UPPER_ROWS = [["range1_bar"], ["range23_bar"], ["range23"], ["range1"], ["range0"],
+              ["range_nor_mid"], ["vdd"], ["vcm_hold"], ["col", "vcm"], ["input_plate"], ["cfb"],
+              ["r1_bottom"], ["r23_bottom"], ["vss"], ["sum"], ["r1_top"], ["r23_top"]]
 
 # out leaves S_az and S_fb downwards to a track under the substrate tap, so no
 # sum run ever crosses it. Crossing an out track above the row, the sum runs
@@ -426,15 +446,15 @@ def device_group(cv, x, devices, implant, keepout):
             x += 0.3 if kind.endswith("lvt") == previous.endswith("lvt") else 0.7
         x = clear_of(x, 2 * (SD + spread), keepout)
         terminals = mos(cv, x, w, l, kind, drain, gate, source, spread)
-        low.append(terminals["gate"])
+        if gate in STATIC_GATES:
+            high.append(terminals["gate_high"])
+        else:
+            low.append(terminals["gate"])
         high.append(terminals["drain"])
         if source == "out":
             out.append(terminals["source_low"])
         else:
             high.append(terminals["source"])
-        # an inverter's output also meets the gate it drives below the row
-        if name.endswith("_inv_n"):
-            low.append(terminals["drain_low"])
         x += 2 * (SD + spread)
         tallest = max(tallest, w)
         previous = kind
@@ -1112,6 +1132,9 @@ def build(network_only):
     probe = Canvas("probe")
     exits, array_width, array_height = draw_array(probe, 0.2, 0.0)
     keepout = [(x - 0.6, x + 0.6) for _, x, _ in exits]
+    # C_vh's top plate drops beside its left edge, past the range switches
+    hold_x = array_width + 1.8
+    keepout.append((hold_x + 0.9, hold_x + 2.3))
     strip_y = OUT_Y - 0.15 - 0.25 - STRIP_NTAP - TAP_HEIGHT
     low, high, out, pins, row_right = draw_switches(cv, 0.0, keepout, strip_y)
 
@@ -1145,7 +1168,6 @@ def build(network_only):
 
     # C_vh beside the array, 1.34 um from the units' bottom plates (capm.11), its
     # top plate dropped where no other run comes up
-    hold_x = array_width + 1.8
     drop_y = (upper_y_of["vcm_hold"] - 0.16, array_y + TAB - 1.55)
     taken = [(left, right) for net, left, right, bottom, top in cv.verticals
              if net != "vcm_hold" and bottom < drop_y[1] and top > drop_y[0]]

@@ -9,9 +9,10 @@ from model import terms
 VCM = 0.2
 FULL_SCALE = 0.3
 TRANSFER_TIME = 1.0e-6
+LP_TRANSFER_TIME = 2.0e-6
 
 # column steps of the gain bench, by range
-GAIN_STEPS = {1: (0.1, 0.2, 0.3), 4: (0.075, 0.175, 0.3)}
+GAIN_STEPS = {1: (0.1, 0.2, 0.3), 2: (0.1, 0.2, 0.3), 4: (0.075, 0.175, 0.3)}
 
 
 @dataclass
@@ -106,9 +107,22 @@ def charge_from_dark(column, gain, dark):
 
 def with_charges(column, darks):
     """The column with each range's fixed charge taken from its dark output."""
+    missing = sorted(set(column.ranges) - set(darks))
+    if missing:
+        raise terms.ModelError(f"no dark output for gain {missing}")
     ranges = {gain: replace(stage, charge=charge_from_dark(column, gain, darks[gain]))
               for gain, stage in column.ranges.items()}
     return replace(column, ranges=ranges)
+
+
+def at_low_power(column, levels, a0, vos, gbw, slew_rise, slew_fall):
+    """The column with the OTA's low-power figures and the longer TRANSFER.
+
+    The capacitors, the charges that the switches leave on sum and the ADC
+    sample step do not depend on the bias, so they are kept.
+    """
+    return replace(column, levels=levels, a0=a0, vos=vos, gbw=gbw, slew_rise=slew_rise,
+                   slew_fall=slew_fall, transfer_time=LP_TRANSFER_TIME)
 
 
 def gain_error(column, gain, steps=None):

@@ -93,7 +93,7 @@ def column_sizes(network_text, ota_text):
     sizes = Sizes(
         cin=group(network, "xcin"),
         cf=group(network, "xcf")[0],
-        range_units=group(network, "xcr"),
+        range_units=sorted(group(network, "xcr"), key=lambda device: device.name),
         az=network.get("xaz_n"),
         az_pmos=network.get("xaz_p"),
         az_dummy=network.get("xaz_dummy"),

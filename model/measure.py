@@ -16,6 +16,8 @@ LEVEL_TOLERANCE = 0.01
 # column levels are read this long before az and adc_track fall, away from their kicks
 QUIET = 20e-9
 
+GAINS = (1, 2, 4)
+
 
 def open_loop(log):
     """A0 over the output range, the OTA offset at VCM and the unity-gain frequency.
@@ -52,7 +54,7 @@ def slew(log):
 def capacitances(log):
     """Cin, Cf and the total on sum of each range, F, and the output's share on the held input."""
     found = {}
-    for gain in (1, 4):
+    for gain in GAINS:
         cin, cf, ctot = (printed(log, f"{name}_g{gain}_ff") * 1e-15 for name in ("cin", "cf", "ctot"))
         if cin <= 0 or cf <= 0 or ctot <= cin + cf:
             raise SimulationError(f"gain {gain}: Cin {cin}, Cf {cf} and Ctot {ctot} do not add up")
@@ -77,7 +79,7 @@ def frame(log):
     fixed, proportional = sample_parts(
         printed(log, "sample_dark_level_v"), printed(log, "sample_dark_step_mv") * 1e-3,
         printed(log, "sample_lit_level_v"), printed(log, "sample_lit_step_mv") * 1e-3)
-    darks = {gain: printed(log, f"dark_g{gain}_mv") * 1e-3 for gain in (1, 4)}
+    darks = {gain: printed(log, f"dark_g{gain}_mv") * 1e-3 for gain in GAINS}
     return {"darks": darks, "sample_fixed": fixed, "sample_proportional": proportional}
 
 
@@ -90,12 +92,12 @@ def noise_terms(log):
 
 
 def column_readings(record, skip=1):
-    """(gain, column step, sample - VCM) of every frame after the warm-up ones."""
+    """(gain, lp, column step, sample - VCM) of every frame after the warm-up ones."""
     time = waves.column(record, "time")
     col = waves.column(record, "col")
     readings = []
-    for found in frames.find(record)[skip:]:
+    for found in frames.find(record, lp_pin="lp_q")[skip:]:
         step = (waves.at(time, col, found.reset_sample - QUIET)
                 - waves.at(time, col, found.adc_sample - QUIET))
-        readings.append((found.gain, step, found.output))
+        readings.append((found.gain, found.lp, step, found.output))
     return readings

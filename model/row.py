@@ -64,7 +64,10 @@ def apply(column, mismatch):
         unit = column.range(4).cin / 4
         cin = unit * np.sum(mismatch.cin_units)
         cf = unit * mismatch.cf_unit
-        if gain == 1:
+        # r1 joins Cf at gains 2 and 1, r2 and r3 at gain 1
+        if gain == 2:
+            cf += unit * mismatch.range_units[0]
+        elif gain == 1:
             cf += unit * np.sum(mismatch.range_units)
         ranges[gain] = replace(stage, cin=stage.cin + cin, cf=stage.cf + cf,
                                ctot=stage.ctot + cin + cf, charge=stage.charge + mismatch.az_charge)
@@ -72,7 +75,7 @@ def apply(column, mismatch):
 
 
 def judge(column):
-    """Gain errors and output offsets of a column in both ranges, and whether it passes."""
+    """Gain errors and output offsets of a column in every range, and whether it passes."""
     result = {}
     for gain in sorted(column.ranges):
         result[f"gain_error_g{gain}_pct"] = gain_error(column, gain)

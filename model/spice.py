@@ -12,8 +12,9 @@ from readout import waves
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 
-# ngspice runs single-threaded, and at most this many run at once
-PARALLEL = 3
+# ngspice runs single-threaded, and at most this many run at once. MODEL_PARALLEL
+# lowers it on a machine that other jobs share.
+PARALLEL = int(os.environ.get("MODEL_PARALLEL", "3"))
 
 # Lines of an ngspice log that void a run
 FAILURE = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|no convergence|"

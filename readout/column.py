@@ -68,15 +68,37 @@ def bright_name(light):
     return "bright_out_v" if light == 10 else f"bright{light:g}_out_v"
 
 
+def mode_changes(found, readings_at):
+    """Judged frames that are the first after lp was set, and after it was cleared."""
+    changes = [k for k in frames.speed_changes(found) if k in readings_at]
+    if not any(found[k].lp for k in changes):
+        raise waves.WaveError("no judged frame is the first after lp was set")
+    if not any(not found[k].lp for k in changes):
+        raise waves.WaveError("no judged frame is the first after lp was cleared")
+    return [found[k] for k in changes]
+
+
+def steady_frame(found, readings_at, lp, gain=None):
+    """First judged frame at one speed whose neighbours run at the same speed."""
+    for k in readings_at:
+        if 0 < k < len(found) - 1 and all(found[j].lp == lp for j in (k - 1, k, k + 1)) \
+                and gain in (None, found[k].gain):
+            return k
+    speed = "low-power" if lp else "full-speed"
+    raise waves.WaveError(f"no judged {speed} frame between two frames at its speed")
+
+
 def report(record, readings_at, bright_at):
-    found = frames.find(record)
+    found = frames.find(record, lp_pin="lp_q")
     readings = frames.pick(found, readings_at)
     waves.figure("error_pct", frames.worst_error(readings, FULL_SCALE))
+    waves.figure("error_lp_pct", frames.worst_error([f for f in readings if f.lp], FULL_SCALE))
+    waves.figure("mode_change_pct", frames.worst_error(mode_changes(found, readings_at), FULL_SCALE))
 
-    gain4 = [k for k in readings_at if found[k].gain == 4 and k + 1 < len(found)]
-    if not gain4:
-        raise waves.WaveError("no gain-4 reading with a frame after it")
-    waves.figure("idd_ua", supply_current(record, found[gain4[0]], found[gain4[0] + 1]) * 1e6)
+    full = steady_frame(found, readings_at, lp=False, gain=4)
+    waves.figure("idd_ua", supply_current(record, found[full], found[full + 1]) * 1e6)
+    low = steady_frame(found, readings_at, lp=True)
+    waves.figure("idd_lp_ua", supply_current(record, found[low], found[low + 1]) * 1e6)
 
     lit = max(readings, key=lambda f: f.col_reset - f.col_signal)
     waves.figure("col_reset_v", lit.col_reset)
@@ -84,11 +106,15 @@ def report(record, readings_at, bright_at):
     waves.figure("sink_margin_mv", sink_margin(record, readings) * 1e3)
 
     # a lit gain-4 frame leaves the most charge on Cf for the next RESET
-    lit4 = max((f for f in readings if f.gain == 4), key=lambda f: f.col_reset - f.col_signal)
+    full4 = [f for f in readings if f.gain == 4 and not f.lp]
+    if not full4:
+        raise waves.WaveError("no full-speed gain-4 reading")
+    lit4 = max(full4, key=lambda f: f.col_reset - f.col_signal)
     waves.figure("vcm_kick_mv", vcm_kick(record, lit4) * 1e3)
     waves.figure("cf_residue_mv", plate_residue(record, lit4) * 1e3)
     for k, frame in zip(readings_at, readings):
-        waves.figure(f"frame{k}_g{frame.gain}_error_pct", frame.error_pct(FULL_SCALE))
+        speed = "_lp" if frame.lp else ""
+        waves.figure(f"frame{k}_g{frame.gain}{speed}_error_pct", frame.error_pct(FULL_SCALE))
     for k, light in sorted(bright_at.items()):
         waves.figure(bright_name(light), frames.pick(found, [k])[0].output)
 
@@ -96,7 +122,7 @@ def report(record, readings_at, bright_at):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default="column.dat")
-    parser.add_argument("--readings", type=indices, default=[1, 2, 3, 4],
+    parser.add_argument("--readings", type=indices, default=[1, 2, 3, 4, 8, 9, 10, 11],
                         help="frames judged, counted from 0")
     parser.add_argument("--bright", type=bright_frames, default={5: 10.0, 6: 4.0, 7: 100.0},
                         help="frames under continuous light, FRAME=LIGHT in multiples of full scale")

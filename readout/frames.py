@@ -9,6 +9,11 @@ from readout import waves
 # The ADC value is read this long after adc_track falls, once its switch is off
 READ_DELAY = 5e-9
 
+# TRANSFER at full speed and with lp, and how far a record's may stray
+TRANSFER = 1.0e-6
+LP_TRANSFER = 2.0e-6
+TRANSFER_TOLERANCE = 0.05e-6
+
 
 @dataclass
 class Frame:
@@ -20,6 +25,7 @@ class Frame:
     col_signal: float
     out: float
     vcm: float
+    lp: bool = False
 
     @property
     def expected(self):
@@ -38,13 +44,18 @@ def logic_level(signal):
 
 
 def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track",
-         code_pins=("range1_q", "range0_q")):
-    """Every complete frame: reset sample at az falling, ADC sample at adc_track falling."""
+         code_pins=("range1_q", "range0_q"), lp_pin=None):
+    """Every complete frame: reset sample at az falling, ADC sample at adc_track falling.
+
+    With lp_pin, each frame's speed is read from that pin at the reset sample,
+    and its TRANSFER must last as long as that speed gives.
+    """
     time = waves.column(record, "time")
     az_wave = waves.column(record, az)
     adc_wave = waves.column(record, adc)
     range1_wave = waves.column(record, code_pins[0])
     range0_wave = waves.column(record, code_pins[1])
+    lp_wave = waves.column(record, lp_pin) if lp_pin else None
     if np.ptp(az_wave) < 0.5 or np.ptp(adc_wave) < 0.5:
         raise waves.WaveError("az or adc_track never switches")
     # az swings rail to rail in every record, so it sets the threshold of every
@@ -68,12 +79,21 @@ def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track",
             gain = 2
         else:
             gain = 1
+        lp = False
+        if lp_wave is not None:
+            lp = waves.at(time, lp_wave, reset) > threshold
+            length = LP_TRANSFER if lp else TRANSFER
+            if abs(sample - transfer - length) > TRANSFER_TOLERANCE:
+                raise waves.WaveError(
+                    f"frame at {reset:.4g} s: {lp_pin} {'high' if lp else 'low'}, "
+                    f"but TRANSFER lasts {(sample - transfer) * 1e6:.3g} us")
         frames.append(Frame(
             reset_sample=reset, transfer=transfer, adc_sample=sample, gain=gain,
             col_reset=waves.at(time, waves.column(record, col), reset),
             col_signal=waves.at(time, waves.column(record, col), sample),
             out=waves.at(time, waves.column(record, out), sample + READ_DELAY),
             vcm=waves.at(time, waves.column(record, vcm), sample),
+            lp=lp,
         ))
     return frames
 
@@ -88,3 +108,8 @@ def worst_error(frames, full_scale):
     if not frames:
         raise waves.WaveError("no frames to judge")
     return max(frame.error_pct(full_scale) for frame in frames)
+
+
+def speed_changes(frames):
+    """Indices of the frames whose speed differs from the frame before."""
+    return [k for k in range(1, len(frames)) if frames[k].lp != frames[k - 1].lp]

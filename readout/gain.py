@@ -27,7 +27,7 @@ def main(argv=None):
     parser.add_argument("--data", default="gain.dat")
     parser.add_argument("--skip", type=int, default=1, help="warm-up frames")
     parser.add_argument("--gains", type=lambda text: [int(g) for g in text.split(",")],
-                        default=[1, 4])
+                        default=[1, 2, 4])
     args = parser.parse_args(argv)
 
     def measure():

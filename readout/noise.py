@@ -16,24 +16,24 @@ TERMS = ("az_charge_uv", "transfer_out_uv")
 CONVERGED = 0.01
 
 
-def read_series(log_text, name):
-    """One term's integrals, (stop in Hz, uV rms), ordered by stop."""
+def read_series(log_text, name, mode=""):
+    """One term's integrals, (stop in Hz, uV rms), ordered by stop. mode is "_lp" for lp."""
     series = []
     for suffix, stop in STOPS.items():
-        values = re.findall(rf"^{name}_{suffix}\s*=\s*(\S+)\s*$", log_text, flags=re.M)
+        values = re.findall(rf"^{name}_{suffix}{mode}\s*=\s*(\S+)\s*$", log_text, flags=re.M)
         if not values:
             continue
         if len(values) > 1:
-            raise waves.WaveError(f"{name}_{suffix}: printed {len(values)} times")
+            raise waves.WaveError(f"{name}_{suffix}{mode}: printed {len(values)} times")
         try:
             value = float(values[0])
         except ValueError:
-            raise waves.WaveError(f"{name}_{suffix}: '{values[0]}' is not a number") from None
+            raise waves.WaveError(f"{name}_{suffix}{mode}: '{values[0]}' is not a number") from None
         if not np.isfinite(value) or value <= 0:
-            raise waves.WaveError(f"{name}_{suffix}: {value} is not a noise level")
+            raise waves.WaveError(f"{name}_{suffix}{mode}: {value} is not a noise level")
         series.append((stop, value))
     if len(series) < 2:
-        raise waves.WaveError(f"{name}: {len(series)} integration stops, need two to judge convergence")
+        raise waves.WaveError(f"{name}{mode}: {len(series)} integration stops, need two to judge convergence")
     return sorted(series)
 
 
@@ -58,9 +58,21 @@ def input_referred(az_uv, transfer_uv, gain):
     return float(np.hypot(parts["auto_zero"], parts["transfer"])), parts
 
 
+def report(text, gain, mode=""):
+    widest = {}
+    for name in TERMS:
+        widest[name], growth = converged(read_series(text, name, mode), name + mode)
+        waves.figure(f"{name}_last_decade_pct{mode}", 100 * growth)
+    total, parts = input_referred(widest["az_charge_uv"], widest["transfer_out_uv"], gain)
+    for name, value in parts.items():
+        waves.figure(f"{name}_input_uv{mode}", value)
+    waves.figure(f"input_uv{mode}", total)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain", type=float, default=4)
+    parser.add_argument("--lp", action="store_true", help="read the lp integrals as well")
     args = parser.parse_args(argv)
 
     def measure():
@@ -68,14 +80,9 @@ def main(argv=None):
         if not log.is_file():
             raise waves.WaveError(f"no {log}")
         text = log.read_text()
-        widest = {}
-        for name in TERMS:
-            widest[name], growth = converged(read_series(text, name), name)
-            waves.figure(f"{name}_last_decade_pct", 100 * growth)
-        total, parts = input_referred(widest["az_charge_uv"], widest["transfer_out_uv"], args.gain)
-        for name, value in parts.items():
-            waves.figure(f"{name}_input_uv", value)
-        waves.figure("input_uv", total)
+        report(text, args.gain)
+        if args.lp:
+            report(text, args.gain, "_lp")
 
     return waves.post("noise", measure)
 

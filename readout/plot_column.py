@@ -21,7 +21,9 @@ def draw(record, png, title):
     axes[1].set_ylabel("V")
     axes[2].plot(time, waves.column(record, "az"), label="az")
     axes[2].plot(time, waves.column(record, "adc_track"), label="adc_track")
-    axes[2].plot(time, waves.column(record, "range1_q"), ":", label="range1 (1: gain 4)")
+    axes[2].plot(time, waves.column(record, "range1_q"), ":", label="range1_q")
+    axes[2].plot(time, waves.column(record, "range0_q"), ":", label="range0_q")
+    axes[2].plot(time, waves.column(record, "lp_q"), "-.", label="lp_q")
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
@@ -36,7 +38,8 @@ def main(argv=None):
     parser.add_argument("data")
     parser.add_argument("png")
     parser.add_argument("--title", default="Column bench at tt, extracted core: a calibrating frame, dark and "
-                        "lit frames at gain 1, then gain 4, then frames at 10, 4 and 100 times full scale")
+                        "lit frames at gain 1, then gain 4, frames at 10, 4 and 100 times full scale, "
+                        "then gain 2 dark and lit and gain 4 lit at low power and gain 4 lit at full speed")
     args = parser.parse_args(argv)
 
     def measure():

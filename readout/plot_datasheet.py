@@ -208,6 +208,43 @@ def row_yield(model_csv, png):
     finish(figure, png)
 
 
+def lit_gain4_frames(record, full_scale=0.3):
+    """The gain-4 frame whose column swing is nearest full scale, at full speed and at low power."""
+    found = frames.find(record, lp_pin="lp_q")
+    picked = []
+    for lp in (False, True):
+        candidates = [f for f in found if f.gain == 4 and f.lp == lp]
+        if not candidates:
+            raise waves.WaveError(f"no gain-4 frame {'at low power' if lp else 'at full speed'}")
+        picked.append(min(candidates, key=lambda f: abs(f.col_reset - f.col_signal - full_scale)))
+    return picked
+
+
+def transfer_speeds(spec, png):
+    plt = pyplot()
+    record = waves.load(run_folder(spec, "column", "tt") / "column.dat")
+    time, sample = waves.column(record, "time"), waves.column(record, "sample")
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    for frame, label in zip(lit_gain4_frames(record), ("full speed, 1.0 us", "low power, 2.0 us")):
+        # read before adc_track's falling edge, which kicks the sample
+        end = frame.adc_sample - 20e-9
+        window = (time >= frame.transfer) & (time <= end)
+        after = (time[window] - frame.transfer) * 1e6
+        final = waves.at(time, sample, end)
+        start = waves.at(time, sample, frame.transfer)
+        axes[0].plot(after, sample[window] - frame.vcm, label=label)
+        error = np.abs(sample[window] - final) / abs(final - start) * 100
+        axes[1].semilogy(after, np.maximum(error, 1e-4), label=label)
+    axes[0].set_xlabel("time after transfer starts (us)")
+    axes[0].set_ylabel("ADC sample above VCM (V)")
+    axes[1].axhline(0.1, color="k", lw=0.8, ls="--")
+    axes[1].set_ylim(1e-3, 200)
+    axes[1].set_xlabel("time after transfer starts (us)")
+    axes[1].set_ylabel("distance from the end (% of step)")
+    axes[1].legend(fontsize=7)
+    finish(figure, png)
+
+
 def timing(spec, png, frame_index=4):
     plt = pyplot()
     record = waves.load(run_folder(spec, "column", "tt") / "column.dat")
@@ -245,6 +282,7 @@ def main(argv=None):
         model_csv = run_folder(spec, "model", "tt_vdd_1.62") / "model_columns.csv"
         timing(spec, out / "timing.png")
         settling(spec, out / "settling.png")
+        transfer_speeds(spec, out / "transfer_speeds.png")
         incremental_gain(spec, out / "incremental_gain.png")
         loop_gains(spec, out / "loop_gain.png")
         noise(spec, out / "noise.png")

@@ -17,7 +17,8 @@ TAP_OF = {**{column: "tap7" for column in MIDDLE}, EDGE: "tap15"}
 COLUMNS_PER_TAP = 32
 COLUMNS_PER_SIDE = 512
 
-# Frames of the record: 0 settles, 1 is dark, 2 has the lit neighbours
+# Frames of the record: 0 settles with lp set, 1 is dark, 2 has the lit neighbours
+LP_FRAME_INDEX = 0
 DARK_FRAME = 1
 LIT_FRAME = 2
 
@@ -31,6 +32,10 @@ DARK_SWING = 0.01
 # is what the column draws from vdd in HOLD less seventeen replica units.
 TAIL_UNITS = 9
 VBP_UNITS = 17
+
+# The product's frame with lp set, 551 counts of 10 ns. The switching part of
+# a column's current is charge per frame, so it is spread over this in lp.
+LP_FRAME = 5.51e-6
 
 # HOLD window, clear of the edges at its ends
 HOLD_START = 0.3e-6
@@ -108,6 +113,25 @@ def column_share(record, column, window):
     return own + mean(TAP_OF[column]) / COLUMNS_PER_TAP + mean("row") / COLUMNS_PER_SIDE
 
 
+def check_lp(record, lp_frame, following):
+    """lp set through the lp frame's HOLD and clear from the next frame's RESET on."""
+    time = waves.column(record, "time")
+    lp = waves.column(record, "lp")
+    threshold = frames.logic_level(waves.column(record, "az"))
+    window = hold_window(lp_frame)
+    if np.any(lp[(time >= window[0]) & (time <= window[1])] < threshold):
+        raise waves.WaveError("lp is not set in the lp frame's HOLD")
+    if np.any(lp[time >= following.reset_sample - 1.0e-6] > threshold):
+        raise waves.WaveError("lp is still set in the frames read at full speed")
+
+
+def lp_share(record, column, lp_window, frame_window, hold, frame_length):
+    """A column's share in lp: its mean in the lp frame's HOLD plus the switching charge
+    of a full-speed frame (frame mean less HOLD mean) spread over an lp frame, in A."""
+    switching = column_share(record, column, frame_window) - column_share(record, column, hold)
+    return column_share(record, column, lp_window) + switching * frame_length / LP_FRAME
+
+
 def rail_drops(record, window):
     """Drop of each rail from its feed at the middle and edge columns in HOLD, in V."""
     time = waves.column(record, "time")
@@ -159,6 +183,18 @@ def report(record):
     frame_window = (found[DARK][DARK_FRAME].adc_sample, found[DARK][LIT_FRAME].adc_sample)
     shares = [column_share(record, column, frame_window) for column in MIDDLE + (EDGE,)]
     waves.figure("idd_column_ua", max(shares) * 1e6)
+
+    lp_frame = found[DARK][LP_FRAME_INDEX]
+    check_lp(record, lp_frame, found[DARK][DARK_FRAME])
+    lp_window = hold_window(lp_frame)
+    frame_length = frame_window[1] - frame_window[0]
+    lp_shares = [lp_share(record, column, lp_window, frame_window, window, frame_length)
+                 for column in MIDDLE + (EDGE,)]
+    waves.figure("idd_lp_column_ua", max(lp_shares) * 1e6)
+    lp_currents = bias_currents(record, DARK, lp_window)
+    full = bias_currents(record, DARK, window)
+    for name, value in lp_currents.items():
+        waves.figure(f"lp_{name}_ratio", value / full[name])
 
     for place, (vdd_drop, vss_rise) in rail_drops(record, window).items():
         waves.figure(f"vdd_drop_{place}_mv", vdd_drop * 1e3)

@@ -1,4 +1,4 @@
-"""Settling error of a held transfer: output 1.0 us after transfer starts against 5 us."""
+"""Settling error of a held transfer: output 1.0 us (2.0 us with lp) after transfer starts against 5 us."""
 
 import argparse
 import sys
@@ -9,14 +9,16 @@ EARLY = 1.0e-6
 LATE = 5.0e-6
 
 
-def settling_error(record, frame_index):
+def settling_error(record, frame_index, read_at=EARLY):
     time = waves.column(record, "time")
     out = waves.column(record, "sample")
     frame = frames.pick(frames.find(record), [frame_index])[0]
     if frame.adc_sample - frame.transfer < LATE:
         raise waves.WaveError("transfer is shorter than the late read")
     start = waves.at(time, out, frame.transfer)
-    early = waves.at(time, out, frame.transfer + EARLY)
+    if not 0 < read_at < LATE:
+        raise waves.WaveError(f"read at {read_at * 1e6:.3g} us is not before the late one")
+    early = waves.at(time, out, frame.transfer + read_at)
     final = waves.at(time, out, frame.transfer + LATE)
     step = final - start
     if abs(step) < 0.1:
@@ -28,10 +30,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default="settle.dat")
     parser.add_argument("--frame", type=int, default=1)
+    parser.add_argument("--early", type=float, default=EARLY, help="read time after transfer starts, s")
     args = parser.parse_args(argv)
 
     def measure():
-        error, step = settling_error(waves.load(waves.run_dir() / args.data), args.frame)
+        error, step = settling_error(waves.load(waves.run_dir() / args.data), args.frame,
+                                     args.early)
         waves.figure("error_pct", error)
         waves.figure("step_v", step)
 

@@ -38,32 +38,68 @@ def span(col, out, vcm, gain, tolerance=TOLERANCE):
     return top - vcm
 
 
-def ramp(record, start=0.5e-6, stop=19.2e-6):
-    """Column, output and mean VCM over the one transfer's ramp, from start to stop after it begins."""
+def transfers(record):
+    """Times at which adc_track rises, each with the gain of the range code then."""
     time = waves.column(record, "time")
     adc = waves.column(record, "adc_track")
-    starts = waves.crossings(time, adc, 0.5 * (adc.max() + adc.min()), 1)
-    if len(starts) != 1 or starts[0] + stop > time[-1]:
-        raise waves.WaveError(f"expected one transfer of {stop * 1e6:.1f} us, found {len(starts)}")
-    window = (time >= starts[0] + start) & (time <= starts[0] + stop)
+    range1 = waves.column(record, "range1_q")
+    range0 = waves.column(record, "range0_q")
+    threshold = 0.5 * (adc.max() + adc.min())
+    found = []
+    for start in waves.crossings(time, adc, threshold, 1):
+        if waves.at(time, range1, start) > threshold:
+            gain = 4
+        elif waves.at(time, range0, start) > threshold:
+            gain = 2
+        else:
+            gain = 1
+        found.append((start, gain))
+    return found
+
+
+def ramp(record, start_at, start=0.5e-6, stop=19.2e-6):
+    """Column, output and mean VCM over one transfer's ramp, from start to stop after it begins."""
+    time = waves.column(record, "time")
+    if start_at + stop > time[-1]:
+        raise waves.WaveError(f"the record ends before {stop * 1e6:.1f} us of the transfer")
+    window = (time >= start_at + start) & (time <= start_at + stop)
     vcm = float(np.mean(waves.column(record, "vcm")[window]))
     return waves.column(record, "col")[window], waves.column(record, "out")[window], vcm, time[window]
+
+
+def parse_ramp(text):
+    gain, _, stop = text.partition(":")
+    return int(gain), float(stop) * 1e-6
+
+
+def suffix(gain):
+    """Gain 4 keeps the figure names it had before the other ranges were added."""
+    return "" if gain == 4 else f"_g{gain}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default="range.dat")
-    parser.add_argument("--gain", type=int, default=4)
-    parser.add_argument("--start", type=float, default=0.5e-6, help="ramp read from, after transfer starts")
-    parser.add_argument("--stop", type=float, default=19.2e-6, help="ramp read until, after transfer starts")
+    parser.add_argument("--ramp", type=parse_ramp, action="append",
+                        help="GAIN:STOP_US for each transfer in order, read until STOP_US after it "
+                             "starts (default 4:19.2 and 2:8.2)")
+    parser.add_argument("--start", type=float, default=0.5e-6, help="ramps read from, after transfer starts")
     args = parser.parse_args(argv)
+    ramps = args.ramp or [(4, 19.2e-6), (2, 8.2e-6)]
 
     def measure():
         record = waves.load(waves.run_dir() / args.data)
-        col, out, vcm, time = ramp(record, args.start, args.stop)
-        waves.figure("span_v", span(col, out, vcm, args.gain))
-        waves.figure("out_max_v", float(np.max(out)))
-        waves.figure("ramp_us", float(np.ptp(time) * 1e6))
+        found = transfers(record)
+        if len(found) != len(ramps):
+            raise waves.WaveError(f"expected {len(ramps)} transfers, found {len(found)}")
+        for (start_at, code_gain), (gain, stop) in zip(found, ramps):
+            if code_gain != gain:
+                raise waves.WaveError(f"a transfer read at gain {gain} ran at gain {code_gain}")
+            col, out, vcm, time = ramp(record, start_at, args.start, stop)
+            name = suffix(gain)
+            waves.figure(f"span{name}_v", span(col, out, vcm, gain))
+            waves.figure(f"out_max{name}_v", float(np.max(out)))
+            waves.figure(f"ramp{name}_us", float(np.ptp(time) * 1e6))
 
     return waves.post("range", measure)
 

@@ -2,9 +2,10 @@
 // A frame counter running from the 100 MHz bench clock steps through RESET,
 // SAMPLE, HOLD and TRANSFER and decodes every switch phase from the count, so
 // each edge lands on a fixed count and the ordering never depends on driver skew.
-// The range code and lp are latched at the start of RESET and only take effect
-// from that frame on. With lp set TRANSFER is stretched to LP_TRANSFER_COUNTS. vh holds the OTA's VCM input from the start of RESET until five
-// counts before az falls, so the held node has settled when the offset is stored. A frame ends on the count where adc_track falls, and fb stays on
+// The range code and lp are latched at the start of RESET and take effect from
+// that frame on, and a frame with lp set has a TRANSFER of LP_TRANSFER_COUNTS.
+// vh holds the OTA's VCM input from the start of RESET until five counts before
+// az falls. A frame ends on the count where adc_track falls, and fb stays on
 // into the next RESET so the OTA clears the feedback capacitor inside its own
 // loop before cf_reset ties its plate to VCM. Outputs are registered and the
 // asynchronous reset parks them in the RESET state.
@@ -12,10 +13,10 @@
 `timescale 1ns / 1ps
 
 module cds_sequencer #(
-    parameter int RESET_COUNTS    = 100,
-    parameter int SAMPLE_COUNTS   = 50,
-    parameter int HOLD_COUNTS     = 200,
-    parameter int TRANSFER_COUNTS = 100,
+    parameter int RESET_COUNTS       = 100,
+    parameter int SAMPLE_COUNTS      = 50,
+    parameter int HOLD_COUNTS        = 200,
+    parameter int TRANSFER_COUNTS    = 100,
     parameter int LP_TRANSFER_COUNTS = 200
 ) (
     input  logic clk,
@@ -52,7 +53,9 @@ module cds_sequencer #(
     logic [WIDTH-1:0] last_count;
     logic [WIDTH-1:0] transfer_end;
 
-    // The running frame's length follows its own latched lp
+    // A frame's length follows the lp latched at its own start. An unknown
+    // lp_q would make the count unknown, so lp_in must be driven by the first
+    // frame start.
     assign last_count   = lp_q ? WIDTH'(LP_FRAME - 1) : WIDTH'(FRAME - 1);
     assign transfer_end = lp_q ? WIDTH'(LP_N) : WIDTH'(N);
     assign next_count   = (count == last_count) ? '0 : count + 1'b1;

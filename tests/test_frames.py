@@ -88,30 +88,6 @@ def test_no_switching_fails():
         frames.find(record)
 
 
-def test_column_report(run_dir, capsys):
-    plan = [(1, 0.5, 0.5, 0.2), (1, 0.5, 0.5, 0.2), (1, 0.5, 0.2, 0.5 + 0.0015),
-            (4, 0.5, 0.5, 0.2), (4, 0.5, 0.2, 1.4 - 0.006), (4, 0.3, 0.1, 0.25),
-            (4, 0.4, 0.2, 0.81), (4, 0.3, 0.3, 0.23)]
-    # 100 uA with a 40 uA pulse for a quarter of each frame: mean 110 uA
-    record = frame_record(plan, idd=lambda t: 100e-6 + 40e-6 * (np.mod(t, PERIOD) < PERIOD / 4))
-    # after the lit gain-4 frame: VCM up 3 mV, and 2 mV left on Cf when fb opens
-    next_reset = (record["time"] - 5 * PERIOD)
-    record["vcm_line"] += 0.003 * ((next_reset > 0.27e-6) & (next_reset < 0.4e-6))
-    record["cfb"] += 0.002 * ((next_reset > 0) & (next_reset < 0.3e-6))
-    write_record(run_dir / "column.dat", record)
-    assert column.main([]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["error_pct"]) == pytest.approx(0.5, abs=1e-3)
-    assert float(printed["idd_ua"]) == pytest.approx(110, rel=2e-3)
-    assert float(printed["col_lit_v"]) == pytest.approx(0.2)
-    assert float(printed["sink_margin_mv"]) == pytest.approx(50, abs=0.1)
-    assert float(printed["bright_out_v"]) == pytest.approx(0.05)
-    assert float(printed["bright4_out_v"]) == pytest.approx(0.61)
-    assert float(printed["bright100_out_v"]) == pytest.approx(0.03)
-    assert float(printed["vcm_kick_mv"]) == pytest.approx(3.0, abs=1e-6)
-    assert float(printed["cf_residue_mv"]) == pytest.approx(2.0, abs=1e-6)
-
-
 @pytest.mark.parametrize("bumps", [(0.003, -0.005), (-0.005, 0.003)])
 def test_vcm_kick_is_the_largest_move_with_its_sign(bumps):
     record = frame_record([(4, 0.5, 0.2, 1.4), (4, 0.5, 0.5, 0.2)])

@@ -145,7 +145,7 @@ def test_mismatch_sigmas():
 
 def test_agreement_uses_the_measured_step():
     model = ideal_column()
-    rows = bench.agreement(model, [(0.3, 0.29, 1.16), (0.1, 0.104, 0.416)])
+    rows = bench.agreement(model, [(4, 0.3, 0.29, 1.16), (4, 0.1, 0.104, 0.416)])
     # the model reads the measured 0.29 V step, so it agrees exactly
     assert [r[0] for r in rows] == [0.3, 0.1]
     assert rows[0][2] == pytest.approx(1.16, rel=1e-9)
@@ -355,24 +355,32 @@ def test_garbled_open_loop_fails(log):
         measure.open_loop(log)
 
 
+G2 = "cin_g2_ff = 1020\ncf_g2_ff = 510\nctot_g2_ff = 1600\nhold_g2_ppm = 500\n"
+
+
 @pytest.mark.parametrize("log", [
-    "cin_g4_ff = 1021\ncf_g4_ff = 256\nctot_g4_ff = 1350\ncin_g1_ff = 1022\ncf_g1_ff = 1023\n",
-    "cin_g4_ff = 1021\ncf_g4_ff = 256\nctot_g4_ff = 1200\ncin_g1_ff = 1022\ncf_g1_ff = 1023\nctot_g1_ff = 2130\n",
-    "cin_g4_ff = 1021\ncf_g4_ff = -256\nctot_g4_ff = 1350\ncin_g1_ff = 1022\ncf_g1_ff = 1023\nctot_g1_ff = 2130\n",
-], ids=["missing", "too small a total", "negative"])
+    "cin_g4_ff = 1021\ncf_g4_ff = 256\nctot_g4_ff = 1350\ncin_g1_ff = 1022\ncf_g1_ff = 1023\n" + G2,
+    "cin_g4_ff = 1021\ncf_g4_ff = 256\nctot_g4_ff = 1200\ncin_g1_ff = 1022\ncf_g1_ff = 1023\nctot_g1_ff = 2130\n" + G2,
+    "cin_g4_ff = 1021\ncf_g4_ff = -256\nctot_g4_ff = 1350\ncin_g1_ff = 1022\ncf_g1_ff = 1023\nctot_g1_ff = 2130\n" + G2,
+    "cin_g4_ff = 1021\ncf_g4_ff = 256\nctot_g4_ff = 1350\ncin_g1_ff = 1022\ncf_g1_ff = 1023\nctot_g1_ff = 2130\n"
+    "hold_g4_ppm = 630\nhold_g1_ppm = 410\n",
+], ids=["missing", "too small a total", "negative", "no gain 2"])
 def test_capacitances_that_do_not_add_up_fail(log):
     with pytest.raises(spice.SimulationError):
         measure.capacitances(log)
 
 
-HOLD = "hold_g4_ppm = 630\nhold_g1_ppm = 410\n"
+HOLD = "hold_g4_ppm = 630\nhold_g1_ppm = 410\nhold_g2_ppm = 500\n"
 
 
 def test_capacitances_make_the_ratio():
     log = ("cin_g4_ff = 1020\ncf_g4_ff = 255\nctot_g4_ff = 1345\n"
+           "cin_g2_ff = 1020\ncf_g2_ff = 510\nctot_g2_ff = 1600\n"
            "cin_g1_ff = 1020\ncf_g1_ff = 1020\nctot_g1_ff = 2110\n" + HOLD)
     ranges = measure.capacitances(log)
     assert ranges[4].ratio == pytest.approx(4.0)
+    assert ranges[2].ratio == pytest.approx(2.0)
+    assert ranges[2].beta == pytest.approx(510 / 1600)
     assert ranges[4].beta == pytest.approx(255 / 1345)
     assert ranges[1].ratio == pytest.approx(1.0)
     assert ranges[4].hold_coupling == pytest.approx(630e-6)
@@ -383,6 +391,7 @@ def test_capacitances_make_the_ratio():
                                   HOLD.replace("630", "20000")], ids=["missing", "negative", "large"])
 def test_held_input_share_must_be_read_and_small(hold):
     log = ("cin_g4_ff = 1020\ncf_g4_ff = 255\nctot_g4_ff = 1345\n"
+           "cin_g2_ff = 1020\ncf_g2_ff = 510\nctot_g2_ff = 1600\n"
            "cin_g1_ff = 1020\ncf_g1_ff = 1020\nctot_g1_ff = 2110\n" + hold)
     with pytest.raises(spice.SimulationError):
         measure.capacitances(log)
@@ -401,10 +410,10 @@ def test_held_input_coupling_raises_the_gain(coupling):
 
 
 def test_frame_gives_dark_outputs_and_sample_parts():
-    log = ("dark_g4_mv = 0.25\ndark_g1_mv = 0.08\nsample_dark_level_v = 0.0\n"
+    log = ("dark_g4_mv = 0.25\ndark_g2_mv = 0.15\ndark_g1_mv = 0.08\nsample_dark_level_v = 0.0\n"
            "sample_lit_level_v = 1.0\nsample_dark_step_mv = -0.06\nsample_lit_step_mv = 0.01\n")
     found = measure.frame(log)
-    assert found["darks"] == pytest.approx({4: 0.25e-3, 1: 0.08e-3})
+    assert found["darks"] == pytest.approx({4: 0.25e-3, 2: 0.15e-3, 1: 0.08e-3})
     assert found["sample_fixed"] == pytest.approx(-0.06e-3)
     assert found["sample_proportional"] == pytest.approx(0.07e-3)
     with pytest.raises(spice.SimulationError):
@@ -489,24 +498,30 @@ def test_corner_needs_signoff():
 
 # transistor readings
 
+def full_speed(record):
+    record["lp_q"] = np.zeros_like(record["time"])
+    return record
+
+
 def test_column_readings_skip_the_warm_up_and_read_the_step():
-    record = frame_record([(4, 0.55, 0.55, 0.2001), (4, 0.55, 0.45, 0.599), (4, 0.55, 0.25, 1.397)])
+    record = full_speed(frame_record([(4, 0.55, 0.55, 0.2001), (4, 0.55, 0.45, 0.599),
+                                      (4, 0.55, 0.25, 1.397)]))
     readings = measure.column_readings(record)
-    assert [r[0] for r in readings] == [4, 4]
-    assert readings[0][1] == pytest.approx(0.1)
-    assert readings[0][2] == pytest.approx(0.399)
-    assert readings[1][1] == pytest.approx(0.3)
-    assert readings[1][2] == pytest.approx(1.197)
+    assert [r[:2] for r in readings] == [(4, False), (4, False)]
+    assert readings[0][2] == pytest.approx(0.1)
+    assert readings[0][3] == pytest.approx(0.399)
+    assert readings[1][2] == pytest.approx(0.3)
+    assert readings[1][3] == pytest.approx(1.197)
 
 
 def test_transistor_readings_need_every_frame(tmp_path):
     for name in bench.COLUMN_RUNS:
         (tmp_path / name).mkdir()
-        write_record(tmp_path / name / "column.dat",
-                     frame_record([(4, 0.55, 0.55, 0.2), (4, 0.55, 0.45, 0.6), (4, 0.55, 0.35, 1.0)]))
-    assert [r[0] for r in bench.transistor_readings(tmp_path)] == [0.0, 0.1, 0.2, 0.3]
+        write_record(tmp_path / name / "column.dat", full_speed(
+            frame_record([(4, 0.55, 0.55, 0.2), (4, 0.55, 0.45, 0.6), (4, 0.55, 0.35, 1.0)])))
+    assert [r[1] for r in bench.transistor_readings(tmp_path)] == [0.0, 0.1, 0.2, 0.3]
     write_record(tmp_path / "column_lit" / "column.dat",
-                 frame_record([(4, 0.55, 0.55, 0.2), (4, 0.55, 0.45, 0.6)]))
+                 full_speed(frame_record([(4, 0.55, 0.55, 0.2), (4, 0.55, 0.45, 0.6)])))
     with pytest.raises(spice.SimulationError):
         bench.transistor_readings(tmp_path)
 
@@ -514,10 +529,31 @@ def test_transistor_readings_need_every_frame(tmp_path):
 def test_transistor_readings_refuse_gain_one(tmp_path):
     for name in bench.COLUMN_RUNS:
         (tmp_path / name).mkdir()
-        write_record(tmp_path / name / "column.dat",
-                     frame_record([(1, 0.55, 0.55, 0.2), (1, 0.55, 0.45, 0.3), (1, 0.55, 0.35, 0.4)]))
+        write_record(tmp_path / name / "column.dat", full_speed(
+            frame_record([(1, 0.55, 0.55, 0.2), (1, 0.55, 0.45, 0.3), (1, 0.55, 0.35, 0.4)])))
     with pytest.raises(spice.SimulationError):
         bench.transistor_readings(tmp_path)
+
+
+def test_gain_two_run_refuses_a_gain_four_frame(tmp_path):
+    (tmp_path / "column_g2").mkdir()
+    plan = [(2, 0.55, 0.55, 0.2), (2, 0.55, 0.45, 0.4), (2, 0.55, 0.35, 0.6), (2, 0.55, 0.25, 0.8)]
+    write_record(tmp_path / "column_g2" / "column.dat", full_speed(frame_record(plan)))
+    readings = bench.transistor_readings(tmp_path, bench.G2_RUNS)
+    assert [(r[0], r[1]) for r in readings] == [(2, 0.1), (2, 0.2), (2, 0.3)]
+    assert readings[2][2] == pytest.approx(0.3)
+    plan[2] = (4, 0.55, 0.35, 1.0)
+    write_record(tmp_path / "column_g2" / "column.dat", full_speed(frame_record(plan)))
+    with pytest.raises(spice.SimulationError):
+        bench.transistor_readings(tmp_path, bench.G2_RUNS)
+
+
+def test_low_power_run_refuses_full_speed_frames(tmp_path):
+    (tmp_path / "column_lp").mkdir()
+    plan = [(4, 0.55, 0.55, 0.2), (4, 0.55, 0.45, 0.6), (4, 0.55, 0.35, 1.0), (4, 0.55, 0.25, 1.4)]
+    write_record(tmp_path / "column_lp" / "column.dat", full_speed(frame_record(plan)))
+    with pytest.raises(spice.SimulationError):
+        bench.transistor_readings(tmp_path, bench.LP_RUNS)
 
 
 def test_missing_column_record_fails(tmp_path):
@@ -537,3 +573,62 @@ def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(spice.SimulationError):
         spice.run("deck", "A title\n.end\n", tmp_path)
+
+
+# gain 2 and the low-power speed
+
+def three_range_column(**kwargs):
+    model = ideal_column(**kwargs)
+    unit = model.range(4).cin / 4
+    cp = model.range(4).ctot - 5 * unit
+    model.ranges[2] = column.Range(gain=2, cin=4 * unit, cf=2 * unit, ctot=6 * unit + cp)
+    return model
+
+
+def test_gain_two_is_cin_over_two_units():
+    model = three_range_column()
+    for step in (0.1, 0.3):
+        assert column.sample_output(model, 2, step) == pytest.approx(2 * step, rel=1e-9)
+    assert column.gain_error(model, 2) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_first_range_unit_joins_cf_at_gains_two_and_one():
+    model = three_range_column()
+    unit = model.range(4).cin / 4
+    mismatch = row.Mismatch(cin_units=np.zeros(4), cf_unit=0.0,
+                            range_units=np.array([0.01, 0.02, 0.04]), az_charge=0.0, vos=0.0)
+    moved = row.apply(model, mismatch)
+    assert moved.range(4).cf == pytest.approx(unit, rel=1e-12)
+    assert moved.range(2).cf == pytest.approx(2 * unit + 0.01 * unit, rel=1e-12)
+    assert moved.range(1).cf == pytest.approx(4 * unit + 0.07 * unit, rel=1e-12)
+
+
+def test_range_units_are_taken_in_name_order():
+    sizes = devices.project_sizes()
+    assert [d.name for d in sizes.range_units] == ["xcr1", "xcr2", "xcr3"]
+
+
+def test_row_judges_every_range():
+    results = row.row(three_range_column(a0=1e4, cp=70e-15), devices.project_sizes(), columns=4)
+    assert {"gain_error_g2_pct", "offset_g2_mv"} <= set(results[0])
+
+
+def test_low_power_settles_like_full_speed_at_half_gbw_over_twice_the_time():
+    # exp(-t / tau) is unchanged when tau and t both double
+    model = three_range_column(gbw=2e6)
+    slow = column.at_low_power(model, model.levels, model.a0, model.vos, 1e6,
+                               model.slew_rise, model.slew_fall)
+    assert slow.transfer_time == pytest.approx(2e-6)
+    assert slow.ranges == model.ranges
+    for gain in (1, 2, 4):
+        full = column.sample_output(model, gain, 0.3)
+        assert full < 0.3 * gain * 0.999
+        assert column.sample_output(slow, gain, 0.3) == pytest.approx(full, rel=1e-9)
+    halved = column.at_low_power(model, model.levels, model.a0, model.vos, 0.5e6,
+                                 model.slew_rise, model.slew_fall)
+    assert column.sample_output(halved, 4, 0.3) < column.sample_output(model, 4, 0.3)
+
+
+def test_charges_need_a_dark_output_in_every_range():
+    with pytest.raises(terms.ModelError):
+        column.with_charges(three_range_column(), {4: 0.0, 1: 0.0})

@@ -68,3 +68,23 @@ def test_model_columns_refuse_an_empty_or_garbled_file(tmp_path, text):
 def test_model_columns_fail_without_the_file(tmp_path):
     with pytest.raises(waves.WaveError):
         plot_datasheet.model_columns(tmp_path / "model_columns.csv")
+
+
+def test_lit_gain4_frames_at_each_speed():
+    from test_column_modes import bench_plan, mode_record
+    plan = bench_plan()
+    # a bright frame swings further than full scale and is not the lit frame
+    plan[6] = (4, False, 0.6, 0.1, 1.6)
+    full, low = plot_datasheet.lit_gain4_frames(mode_record(plan))
+    assert (full.gain, full.lp, low.gain, low.lp) == (4, False, 4, True)
+    # frame 4 starts at 4 x 4.52 us, frame 10 after eight full-speed and two low-power frames
+    assert full.transfer == pytest.approx(4 * 4.52e-6 + 3.5e-6, abs=5e-9)
+    assert low.transfer == pytest.approx(8 * 4.52e-6 + 2 * 5.52e-6 + 3.5e-6, abs=5e-9)
+    assert low.adc_sample - low.transfer == pytest.approx(2.0e-6, abs=5e-9)
+
+
+def test_lit_gain4_frames_need_a_low_power_frame():
+    from test_column_modes import bench_plan, mode_record
+    plan = [(gain, False, reset, signal, out) for gain, _, reset, signal, out in bench_plan()]
+    with pytest.raises(waves.WaveError):
+        plot_datasheet.lit_gain4_frames(mode_record(plan))

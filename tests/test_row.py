@@ -10,16 +10,19 @@ LEVEL = 0.55
 IN_HOLD = (1.9e-6, 3.3e-6)
 
 
-def row_record(outputs=None, swings=None, currents=None, tap=20e-6, bias_row=10.5e-6):
-    """Three gain-4 frames of every measured column.
+def row_record(outputs=None, swings=None, currents=None, tap=20e-6, bias_row=10.5e-6,
+               lp_currents=None, lp_tap=10e-6):
+    """Three gain-4 frames of every measured column, with lp set through frame 0.
 
     outputs: {column: three outputs above VCM}, dark level 0 by default
     swings: {column: three column swings}, full scale in frame 2 for the lit ones
     currents: {column: {name: A}} for supply, sink and tail
+    lp_currents: the same in frame 0, half of the defaults unless given
     """
     outputs = outputs or {}
     swings = swings or {}
     currents = currents or {}
+    lp_currents = lp_currents or {}
     record = None
     for column in row.MIDDLE + (row.EDGE,):
         lit = column in row.MIDDLE and column != row.DARK
@@ -32,11 +35,14 @@ def row_record(outputs=None, swings=None, currents=None, tap=20e-6, bias_row=10.
         record[f"col{column}"] = one["col"]
         record[f"sample{column}"] = one["sample"]
         values = {"supply": 76.5e-6, "sink": 5e-6, "tail": 2.5e-6, **currents.get(column, {})}
+        lp_values = {"supply": 38e-6, "sink": 2.5e-6, "tail": 1.25e-6, **lp_currents.get(column, {})}
+        in_lp = one["time"] < PERIOD
         for name, value in values.items():
-            record[f"{name}{column}"] = np.full_like(one["time"], value)
+            record[f"{name}{column}"] = np.where(in_lp, lp_values[name], value)
     time = record["time"]
-    record["tap7"] = np.full_like(time, tap)
-    record["tap15"] = np.full_like(time, tap)
+    record["lp"] = np.where(time < 3.6e-6, VDD, 0.0)
+    record["tap7"] = np.where(time < PERIOD, lp_tap, tap)
+    record["tap15"] = np.where(time < PERIOD, lp_tap, tap)
     record["row"] = np.full_like(time, bias_row)
     record["vdd_feed"] = np.full_like(time, VDD)
     record["vdd_middle"] = np.full_like(time, VDD - 0.012)
@@ -200,6 +206,57 @@ def test_worst_column_current_in_either_order(run_dir, capsys, first, second):
     assert row.main([]) == 0
     expected = 84e-6 + 5e-6 + 20e-6 / 32 + 10.5e-6 / 512
     assert figures(capsys)["idd_column_ua"] == pytest.approx(expected * 1e6, rel=1e-4)
+
+
+# a column's current with lp set
+
+def lp_windows(record):
+    found = row.readings(record, row.DARK)
+    frame_window = (found[1].adc_sample, found[2].adc_sample)
+    return row.hold_window(found[0]), frame_window, row.hold_window(found[row.DARK_FRAME])
+
+
+def test_lp_share_is_the_lp_hold_when_nothing_switches():
+    record = row_record()
+    share = row.lp_share(record, row.DARK, *lp_windows(record), PERIOD)
+    assert share == pytest.approx(38e-6 + 2.5e-6 + 10e-6 / 32 + 10.5e-6 / 512)
+
+
+def test_lp_share_spreads_the_switching_charge_over_an_lp_frame():
+    # 10 uA for the first 1.0 us of every frame, outside HOLD: 10 pC a frame,
+    # which over 5.51 us is 1.815 uA
+    record = row_record()
+    local = np.mod(record["time"], PERIOD)
+    record[f"supply{row.DARK}"] = record[f"supply{row.DARK}"] + 10e-6 * (local < 1.0e-6)
+    share = row.lp_share(record, row.DARK, *lp_windows(record), PERIOD)
+    static = 38e-6 + 2.5e-6 + 10e-6 / 32 + 10.5e-6 / 512
+    assert share - static == pytest.approx(10e-6 / 5.51, rel=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(40e-6, 42e-6), (42e-6, 40e-6)])
+def test_worst_lp_column_in_either_order(run_dir, capsys, first, second):
+    lp_currents = {248: {"supply": first}, row.EDGE: {"supply": second}}
+    write_record(run_dir / "row.dat", row_record(lp_currents=lp_currents))
+    assert row.main([]) == 0
+    printed = figures(capsys)
+    expected = 42e-6 + 2.5e-6 + 10e-6 / 32 + 10.5e-6 / 512
+    assert printed["idd_lp_column_ua"] == pytest.approx(expected * 1e6, rel=1e-4)
+    assert printed["lp_sink_ratio"] == pytest.approx(0.5)
+    assert printed["lp_tail_ratio"] == pytest.approx(0.5)
+
+
+def test_lp_clear_in_the_lp_frame_fails(run_dir):
+    record = row_record()
+    record["lp"] = np.zeros_like(record["time"])
+    write_record(run_dir / "row.dat", record)
+    assert row.main([]) == 1
+
+
+def test_lp_left_set_fails(run_dir):
+    record = row_record()
+    record["lp"] = np.full_like(record["time"], VDD)
+    write_record(run_dir / "row.dat", record)
+    assert row.main([]) == 1
 
 
 # rails and phase edges

@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 vhigh hi 0 {vdd}
 vlow lo 0 0
 
-* Transfer at gain 4 with the ADC tracking, OTA output strapped to out
-xol o o m hi hi lo lo hi lo hi hi lo vdd 0 open_column
+* Transfer at gain 4 with the ADC tracking, OTA output strapped to out. The
+* model bench sets lp_on to 1 for the low-power speed.
+vlp lp 0 {lp_on*vdd}
+xol o o m hi hi lp lo hi lo hi hi lo vdd 0 open_column
 
 * A servo sets the output level at the operating point. It reaches sum through
 * 1 GH and a 1 F hold, so in AC sum follows vdrive alone. The tanh keeps sum

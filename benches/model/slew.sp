@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 vhigh hi 0 {vdd}
 vlow lo 0 0
 
-* Transfer at gain 4 with the ADC tracking, OTA output strapped to out
-xol o o m hi hi lo lo hi lo hi hi lo vdd 0 open_column
+* Transfer at gain 4 with the ADC tracking, OTA output strapped to out. The
+* model bench sets lp_on to 1 for the low-power speed.
+vlp lp 0 {lp_on*vdd}
+xol o o m hi hi lp lo hi lo hi hi lo vdd 0 open_column
 
 * The servo puts out at mid-scale for the operating point and is held there by
 * 1 GH and 1 F during the transient, while sum steps 0.25 V about its level:

@@ -3,14 +3,17 @@
 `timescale 1ns / 1ps
 
 module phase_model #(
-    parameter int RESET_COUNTS    = 100,
-    parameter int SAMPLE_COUNTS   = 50,
-    parameter int HOLD_COUNTS     = 200,
-    parameter int TRANSFER_COUNTS = 100
+    parameter int RESET_COUNTS       = 100,
+    parameter int SAMPLE_COUNTS      = 50,
+    parameter int HOLD_COUNTS        = 200,
+    parameter int TRANSFER_COUNTS    = 100,
+    parameter int LP_TRANSFER_COUNTS = 200
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic range_in,
+    input  logic range1_in,
+    input  logic range0_in,
+    input  logic lp_in,
     output logic pixel_reset,
     output logic pixel_select,
     output logic az,
@@ -18,8 +21,10 @@ module phase_model #(
     output logic cf_reset,
     output logic fb,
     output logic adc_track,
-    output logic range_q,
+    output logic range1_q,
+    output logic range0_q,
     output logic vh,
+    output logic lp_q,
     output int   count
 );
 
@@ -27,14 +32,14 @@ module phase_model #(
     localparam int S = RESET_COUNTS + SAMPLE_COUNTS;
     localparam int T = S + HOLD_COUNTS;
     localparam int N = T + TRANSFER_COUNTS;
-    localparam int FRAME_COUNTS = N + 1;
+    localparam int LP_N = T + LP_TRANSFER_COUNTS;
     localparam int FB_OPEN = 25;
     localparam int CF_RESET_CLOSE = FB_OPEN + 1;
     localparam int VH_OPEN = S - 5;
 
     // Reset parks the phases as at the start of RESET, with the pixel
-    // deselected and the range cleared. count is -1 until the first edge,
-    // which opens a frame at count 0.
+    // deselected and the code and speed cleared. count is -1 until the first
+    // edge, which opens a frame at count 0.
     task automatic park();
         pixel_reset  = 1'b1;
         pixel_select = 1'b0;
@@ -43,16 +48,23 @@ module phase_model #(
         cf_reset     = 1'b0;
         fb           = 1'b1;
         adc_track    = 1'b0;
-        range_q      = 1'b0;
+        range1_q     = 1'b0;
+        range0_q     = 1'b0;
         vh           = 1'b1;
+        lp_q         = 1'b0;
         count        = -1;
     endtask
+
+    // The frame ends on the count where adc_track falls, at its own speed
+    function automatic int frame_end();
+        return lp_q ? LP_N : N;
+    endfunction
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             park();
         end else begin
-            count = (count + 1) % FRAME_COUNTS;
+            count = (count < 0 || count == frame_end()) ? 0 : count + 1;
             pixel_select = 1'b1;
 
             // RESET
@@ -60,7 +72,9 @@ module phase_model #(
                 pixel_reset = 1'b1;
                 az          = 1'b1;
                 vh          = 1'b1;
-                range_q     = range_in;
+                range1_q    = range1_in;
+                range0_q    = range0_in;
+                lp_q        = lp_in;
             end
             if (count == FB_OPEN) fb = 1'b0;
             if (count == CF_RESET_CLOSE) cf_reset = 1'b1;
@@ -80,7 +94,7 @@ module phase_model #(
                 in_track  = 1'b1;
                 adc_track = 1'b1;
             end
-            if (count == N) adc_track = 1'b0;
+            if (count == frame_end()) adc_track = 1'b0;
         end
     end
 

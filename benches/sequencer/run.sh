@@ -33,7 +33,7 @@ run() {
 
 # Self-checking bench
 # 200 is the benches' HOLD, 40 a short one and 700 a length whose frame
-# counter needs two more bits.
+# counter needs one more bit.
 failures=0
 for hold in 200 40 700; do
     run "bench_hold$hold" sequencer_tb -P "sequencer_tb.HOLD_COUNTS=$hold" \

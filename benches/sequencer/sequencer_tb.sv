@@ -9,13 +9,14 @@ module sequencer_tb #(
     localparam int RESET_COUNTS = 100;
     localparam int SAMPLE_COUNTS = 50;
     localparam int TRANSFER_COUNTS = 100;
+    localparam int LP_TRANSFER_COUNTS = 200;
     localparam int S = RESET_COUNTS + SAMPLE_COUNTS;
     localparam int T = S + HOLD_COUNTS;
     localparam int N = T + TRANSFER_COUNTS;
-    localparam int FRAME_COUNTS = N + 1;
+    localparam int LP_N = T + LP_TRANSFER_COUNTS;
     localparam int FB_OPEN = 25;
     localparam int VH_OPEN = S - 5;
-    localparam int OUTPUTS = 9;
+    localparam int OUTPUTS = 11;
     localparam realtime PERIOD = 10.0;
 
     // A reset must park the outputs without waiting for an edge. The netlist's
@@ -28,7 +29,9 @@ module sequencer_tb #(
 
     logic clk = 1'b0;
     logic rst_n = 1'bx;
-    logic range_in = 1'b0;
+    logic range1_in = 1'b0;
+    logic range0_in = 1'b0;
+    logic lp_in = 1'b0;
     logic [OUTPUTS-1:0] dut_phases;
     logic [OUTPUTS-1:0] model_phases;
     int count;
@@ -42,11 +45,13 @@ module sequencer_tb #(
     localparam int CF_RESET = 4;
     localparam int FB = 5;
     localparam int ADC_TRACK = 6;
-    localparam int RANGE_Q = 7;
+    localparam int RANGE1_Q = 7;
     localparam int VH = 8;
+    localparam int RANGE0_Q = 9;
+    localparam int LP_Q = 10;
 
     // pixel_reset, az, in_track, fb and vh on, the rest off
-    localparam logic [OUTPUTS-1:0] PARKED = 9'b1_0010_1101;
+    localparam logic [OUTPUTS-1:0] PARKED = 11'b001_0010_1101;
 
     function automatic string phase_name(int index);
         case (index)
@@ -57,8 +62,10 @@ module sequencer_tb #(
             CF_RESET:     return "cf_reset";
             FB:           return "fb";
             ADC_TRACK:    return "adc_track";
-            RANGE_Q:      return "range_q";
-            default:      return "vh";
+            RANGE1_Q:     return "range1_q";
+            VH:           return "vh";
+            RANGE0_Q:     return "range0_q";
+            default:      return "lp_q";
         endcase
     endfunction
 
@@ -72,7 +79,9 @@ module sequencer_tb #(
 `endif
         .clk         (clk),
         .rst_n       (rst_n),
-        .range_in    (range_in),
+        .range1_in   (range1_in),
+        .range0_in   (range0_in),
+        .lp_in       (lp_in),
         .pixel_reset (dut_phases[PIXEL_RESET]),
         .pixel_select(dut_phases[PIXEL_SELECT]),
         .az          (dut_phases[AZ]),
@@ -80,8 +89,10 @@ module sequencer_tb #(
         .cf_reset    (dut_phases[CF_RESET]),
         .fb          (dut_phases[FB]),
         .adc_track   (dut_phases[ADC_TRACK]),
-        .range_q     (dut_phases[RANGE_Q]),
-        .vh          (dut_phases[VH])
+        .range1_q    (dut_phases[RANGE1_Q]),
+        .range0_q    (dut_phases[RANGE0_Q]),
+        .vh          (dut_phases[VH]),
+        .lp_q        (dut_phases[LP_Q])
     );
 
     phase_model #(
@@ -89,7 +100,9 @@ module sequencer_tb #(
     ) model (
         .clk         (clk),
         .rst_n       (rst_n),
-        .range_in    (range_in),
+        .range1_in   (range1_in),
+        .range0_in   (range0_in),
+        .lp_in       (lp_in),
         .pixel_reset (model_phases[PIXEL_RESET]),
         .pixel_select(model_phases[PIXEL_SELECT]),
         .az          (model_phases[AZ]),
@@ -97,8 +110,10 @@ module sequencer_tb #(
         .cf_reset    (model_phases[CF_RESET]),
         .fb          (model_phases[FB]),
         .adc_track   (model_phases[ADC_TRACK]),
-        .range_q     (model_phases[RANGE_Q]),
+        .range1_q    (model_phases[RANGE1_Q]),
+        .range0_q    (model_phases[RANGE0_Q]),
         .vh          (model_phases[VH]),
+        .lp_q        (model_phases[LP_Q]),
         .count       (count)
     );
 
@@ -109,14 +124,20 @@ module sequencer_tb #(
         $display("FAIL %0t, count %0d: %s", $realtime, count, what);
     endtask
 
+    function automatic int frame_end(logic lp);
+        return lp === 1'b1 ? LP_N : N;
+    endfunction
+
     // Strobe
     // Every output is compared 1 ns before the next rising edge, so a
-    // gate-level netlist with unit delays has settled by then.
+    // gate-level netlist with unit delays has settled by then. The inputs seen
+    // at a strobe are the ones that the next edge takes.
     logic [OUTPUTS-1:0] current;
     logic [OUTPUTS-1:0] previous;
+    logic [2:0] inputs_before;
     int previous_count = -2;
-    bit range_watch = 1'b0;
-    logic range_expected;
+    bit whole_frame = 1'b0;
+    int frames_seen [8];
 
     function automatic bit rose(int index);
         return previous[index] === 1'b0 && current[index] === 1'b1;
@@ -128,7 +149,11 @@ module sequencer_tb #(
 
     task automatic check_edges();
         bit in_frame;
-        in_frame = previous_count >= 0 && count == (previous_count + 1) % FRAME_COUNTS;
+        bit restart;
+        int last;
+        last = frame_end(previous[LP_Q]);
+        in_frame = previous_count >= 0 && count == (previous_count == last ? 0 : previous_count + 1);
+        restart = previous_count < 0 && count == 0;
 
         // Non-overlap on every count
         if (fell(AZ) && fell(IN_TRACK))
@@ -142,17 +167,35 @@ module sequencer_tb #(
             fail("fb and cf_reset both on");
         if (current[VH] === 1'b1 && current[AZ] !== 1'b1)
             fail("vh on while az is off");
+
+        // Code and speed latched from the inputs at a frame start, and held
+        if (restart || (in_frame && count == 0)) begin
+            if ({current[RANGE1_Q], current[RANGE0_Q], current[LP_Q]} !== inputs_before)
+                fail($sformatf("range1_q, range0_q, lp_q %b%b%b at the frame start, the inputs were %b",
+                               current[RANGE1_Q], current[RANGE0_Q], current[LP_Q], inputs_before));
+            whole_frame = 1'b1;
+        end
+        if (in_frame && count != 0 && (current[RANGE1_Q] !== previous[RANGE1_Q] ||
+                current[RANGE0_Q] !== previous[RANGE0_Q] || current[LP_Q] !== previous[LP_Q]))
+            fail("range1_q, range0_q or lp_q changed inside a frame");
         if (!in_frame) return;
 
-        // End of TRANSFER and the start of the next frame
-        if (count == N && !fell(ADC_TRACK))
-            fail($sformatf("adc_track did not fall at N (%b to %b)", previous[ADC_TRACK], current[ADC_TRACK]));
-        if (count == 0 && previous_count == N) begin
-            if (!rose(AZ)) fail("az did not rise at N+1");
-            if (!rose(PIXEL_RESET)) fail("pixel_reset did not rise at N+1");
-            if (current[FB] !== 1'b1) fail("fb not on when az rose at N+1");
-            if (current[IN_TRACK] !== 1'b1) fail("in_track not on at N+1");
-            if (!rose(VH)) fail("vh did not rise at N+1");
+        // End of TRANSFER at the frame's own speed, and the start of the next frame
+        if (current[LP_Q] === 1'b1 && count == N && current[ADC_TRACK] !== 1'b1)
+            fail("adc_track off at N in a low-power frame");
+        if (count == frame_end(current[LP_Q])) begin
+            if (!fell(ADC_TRACK))
+                fail($sformatf("adc_track did not fall at the frame end %0d (%b to %b)",
+                               count, previous[ADC_TRACK], current[ADC_TRACK]));
+            if (whole_frame && (^{current[RANGE1_Q], current[RANGE0_Q], current[LP_Q]}) !== 1'bx)
+                frames_seen[{current[RANGE1_Q], current[RANGE0_Q], current[LP_Q]}]++;
+        end
+        if (count == 0) begin
+            if (!rose(AZ)) fail("az did not rise at the frame end + 1");
+            if (!rose(PIXEL_RESET)) fail("pixel_reset did not rise at the frame end + 1");
+            if (current[FB] !== 1'b1) fail("fb not on when az rose at the frame end + 1");
+            if (current[IN_TRACK] !== 1'b1) fail("in_track not on at the frame end + 1");
+            if (!rose(VH)) fail("vh did not rise at the frame end + 1");
         end
         if (count == FB_OPEN) begin
             if (!fell(FB)) fail("fb did not fall 250 ns into RESET");
@@ -180,12 +223,6 @@ module sequencer_tb #(
             fail("fb did not rise at S+3");
         if (count == T && !(rose(IN_TRACK) && rose(ADC_TRACK)))
             fail("in_track and adc_track did not rise at T");
-
-        // Range latched only at the start of a frame
-        if (range_watch && count != 0 && current[RANGE_Q] !== previous[RANGE_Q])
-            fail("range_q changed inside a frame");
-        if (range_watch && count == 0 && current[RANGE_Q] !== range_expected)
-            fail($sformatf("range_q %b at the frame start, range_in was %b", current[RANGE_Q], range_expected));
     endtask
 
     initial forever begin
@@ -196,8 +233,10 @@ module sequencer_tb #(
             if (current[i] !== model_phases[i])
                 fail($sformatf("%s is %b, the model gives %b", phase_name(i), current[i], model_phases[i]));
         if (rst_n === 1'b1) check_edges();
+        else whole_frame = 1'b0;
         previous = current;
         previous_count = rst_n === 1'b1 ? count : -2;
+        inputs_before = {range1_in, range0_in, lp_in};
     end
 
     // Stimulus
@@ -210,16 +249,16 @@ module sequencer_tb #(
         end while (count != target);
     endtask
 
-    task automatic run_frames(int frames);
-        repeat (frames) wait_count(N);
+    task automatic next_frame();
+        wait_count(0);
     endtask
 
-    task automatic change_range_in_hold(logic value);
-        wait_count(S + HOLD_COUNTS / 2);
-        range_in = value;
-        range_expected = value;
-        range_watch = 1'b1;
-        wait_count(1);
+    // New code and speed inside a frame, taken at the next frame start
+    task automatic set_inputs(int at, logic [1:0] code, logic lp);
+        wait_count(at);
+        {range1_in, range0_in} = code;
+        lp_in = lp;
+        next_frame();
     endtask
 
     // Reset asserted inside a window and released on a falling edge
@@ -227,7 +266,6 @@ module sequencer_tb #(
         logic [OUTPUTS-1:0] restart;
         wait_count(target);
         rst_n = 1'b0;
-        range_watch = 1'b0;
         #(RESET_SETTLE);
         if (dut_phases !== PARKED)
             fail($sformatf("reset in %s: outputs %b, parked state %b", window, dut_phases, PARKED));
@@ -240,15 +278,15 @@ module sequencer_tb #(
 
         restart = PARKED;
         restart[PIXEL_SELECT] = 1'b1;
-        restart[RANGE_Q] = range_in;
+        restart[RANGE1_Q] = range1_in;
+        restart[RANGE0_Q] = range0_in;
+        restart[LP_Q] = lp_in;
         @(posedge clk);
         #(PERIOD - 1.0);
         if (count != 0)
             fail($sformatf("the first count after reset is %0d", count));
         if (dut_phases !== restart)
             fail($sformatf("first count after reset: outputs %b, expected %b", dut_phases, restart));
-        range_expected = range_in;
-        range_watch = 1'b1;
     endtask
 
     initial begin
@@ -258,36 +296,65 @@ module sequencer_tb #(
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
-        run_frames(2);
-        change_range_in_hold(1'b1);
-        run_frames(1);
-        change_range_in_hold(1'b0);
+        // Every code at full speed, changed in HOLD
+        next_frame();
+        set_inputs(S + HOLD_COUNTS / 2, 2'b01, 1'b0);
+        set_inputs(S + HOLD_COUNTS / 2, 2'b10, 1'b0);
+        set_inputs(S + HOLD_COUNTS / 2, 2'b11, 1'b0);
 
-        // a pulse on range_in that is gone before the frame starts
+        // lp set in TRANSFER, then every code at low power, changed in SAMPLE,
+        // HOLD and in the part of TRANSFER that only a low-power frame has
+        set_inputs(T + TRANSFER_COUNTS / 2, 2'b00, 1'b1);
+        set_inputs(RESET_COUNTS + 20, 2'b01, 1'b1);
+        set_inputs(S + HOLD_COUNTS / 2, 2'b10, 1'b1);
+        set_inputs(N + 50, 2'b11, 1'b1);
+
+        // lp cleared with the code in the same frame
+        set_inputs(N + 50, 2'b00, 1'b0);
+
+        // Pulses on the inputs that are gone before the frame starts
         wait_count(S);
-        range_in = 1'b1;
+        {range1_in, range0_in, lp_in} = 3'b111;
         wait_count(T);
-        range_in = 1'b0;
-        run_frames(1);
+        {range1_in, range0_in, lp_in} = 3'b000;
+        next_frame();
+        next_frame();
 
+        // Reset in each window at full speed
         reset_at(T + TRANSFER_COUNTS / 2, "TRANSFER");
-        run_frames(2);
-        range_in = 1'b1;
-        range_expected = 1'b1;
+        next_frame();
+        {range1_in, range0_in} = 2'b10;
         reset_at(RESET_COUNTS + 20, "SAMPLE");
-        run_frames(2);
+        next_frame();
         reset_at(S + HOLD_COUNTS / 2, "HOLD");
-        run_frames(2);
+        next_frame();
+
+        // Reset in each window at low power
+        set_inputs(S + HOLD_COUNTS / 2, 2'b01, 1'b1);
+        reset_at(N + 50, "low-power TRANSFER");
+        next_frame();
+        reset_at(RESET_COUNTS + 20, "low-power SAMPLE");
+        next_frame();
+        reset_at(S + HOLD_COUNTS / 2, "low-power HOLD");
+        next_frame();
+        lp_in = 1'b0;
+        next_frame();
+        next_frame();
         wait_count(FB_OPEN + 5);
+
+        for (int code = 0; code < 4; code++)
+            for (int lp = 0; lp < 2; lp++)
+                if (frames_seen[2 * code + lp] == 0)
+                    fail($sformatf("no whole frame checked at code %b with lp %0d", 2'(code), lp));
 
         $display("failures = %0d", failures);
         $finish;
     end
 
-    // twice as long as the stimulus takes
+    // about twice as long as the stimulus takes
     initial begin
-        #(30 * FRAME_COUNTS * PERIOD);
-        $fatal(1, "time-out after 30 frames, the stimulus did not finish");
+        #(60 * (LP_N + 1) * PERIOD);
+        $fatal(1, "time-out after 60 frames, the stimulus did not finish");
     end
 
 endmodule

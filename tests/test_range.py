@@ -1,0 +1,96 @@
+import numpy as np
+import pytest
+
+from conftest import VDD, frame_record, write_record
+from readout import gain, span
+
+
+def printed(capsys):
+    text = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+# gain 2 beside gains 1 and 4
+
+
+def plan_with_gain_two(slope2):
+    plan = [(1, 0.55, 0.55, 0.2)]
+    plan += [(1, 0.55, 0.55 - d, 0.2 + d) for d in (0.1, 0.2, 0.3)]
+    plan += [(2, 0.55, 0.55 - d, 0.2 + 0.002 + slope2 * d) for d in (0.1, 0.3)]
+    plan += [(4, 0.55, 0.55 - d, 0.2 + 4 * d) for d in (0.075, 0.175, 0.3)]
+    return plan
+
+
+@pytest.mark.parametrize("slope2, error", [(2.016, 0.8), (1.99, 0.5)])
+def test_gain_two_error_is_its_own_slope(run_dir, capsys, slope2, error):
+    write_record(run_dir / "gain.dat", frame_record(plan_with_gain_two(slope2)))
+    assert gain.main([]) == 0
+    figures = printed(capsys)
+    assert figures["error_g2_pct"] == pytest.approx(error, abs=1e-3)
+    assert figures["error_g1_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["error_g4_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_gain_two_frames_read_as_gain_four_fail_by_far():
+    # the same outputs with the code of gain 4: a slope of 2 is 50 % off
+    plan = [(4 if g == 2 else g, r, s, o) for g, r, s, o in plan_with_gain_two(2.0)]
+    from readout import frames
+    errors = gain.gain_errors(frames.find(frame_record(plan))[1:], (1, 4))
+    assert errors[4] > 10
+
+
+def test_gain_fails_without_gain_two_frames(run_dir):
+    plan = [p for p in plan_with_gain_two(2.0) if p[0] != 2]
+    write_record(run_dir / "gain.dat", frame_record(plan))
+    assert gain.main([]) == 1
+
+
+# output span at gains 4 and 2
+
+def range_record(top4, top2, codes=(4, 2), vcm=0.2, step=5e-9):
+    """Two transfers of 20 us, one each at the gains in codes. Each column falls
+    0.47 V over its ramp, and the output keeps its gain up to top4 or top2."""
+    frame, transfer = 23.51e-6, 3.5e-6
+    time = np.arange(0, frame + transfer + 8.6e-6, step)
+    local = np.mod(time, frame)
+    index = (time // frame).astype(int)
+    adc = np.where(local >= transfer, VDD, 0.0)
+    gains = np.array(codes)[index]
+    lengths = np.array([19e-6, 8e-6])[index]
+    moving = np.clip((local - transfer - 0.3e-6) / lengths, 0, 1)
+    col = 0.57 - 0.47 * moving
+    ideal = vcm + gains * (0.55 - col)
+    tops = np.array([top4, top2])[index]
+    out = np.where(ideal <= tops, ideal, tops + 0.5 * (ideal - tops))
+    return {"time": time, "col": col, "out": out, "vcm": np.full_like(time, vcm),
+            "adc_track": adc, "range1_q": np.where(gains == 4, VDD, 0.0),
+            "range0_q": np.where(gains == 2, VDD, 0.0)}
+
+
+@pytest.mark.parametrize("top4, top2", [(1.45, 0.9), (1.3, 0.95)])
+def test_span_of_each_gain_from_its_own_transfer(run_dir, capsys, top4, top2):
+    write_record(run_dir / "range.dat", range_record(top4, top2))
+    assert span.main([]) == 0
+    figures = printed(capsys)
+    assert figures["span_v"] == pytest.approx(top4 - 0.2, abs=0.025)
+    assert figures["span_g2_v"] == pytest.approx(top2 - 0.2, abs=0.025)
+
+
+def test_span_fails_when_the_second_transfer_ran_at_gain_four(run_dir):
+    write_record(run_dir / "range.dat", range_record(1.45, 0.9, codes=(4, 4)))
+    assert span.main([]) == 1
+
+
+def test_span_fails_with_one_transfer_where_two_are_read(run_dir):
+    record = range_record(1.45, 0.9)
+    keep = record["time"] < 23.5e-6
+    write_record(run_dir / "range.dat", {name: values[keep] for name, values in record.items()})
+    assert span.main([]) == 1
+    assert span.main(["--ramp", "4:19.2"]) == 0
+
+
+def test_span_fails_without_the_range_code(run_dir):
+    record = range_record(1.45, 0.9)
+    del record["range0_q"]
+    write_record(run_dir / "range.dat", record)
+    assert span.main([]) == 1

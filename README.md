@@ -1,9 +1,9 @@
 # CDS column readout for SKY130
 
-This is the column readout of a CMOS image sensor on SKY130. One copy sits at the foot of every pixel column. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero and two gain ranges, 1 and 4, and it drives the 2 pF sampling capacitor of a column ADC. It runs from 1.62 to 1.98 V over -20 to 85 C. Alternate columns are read at the top and the bottom of the array, so a side of the row holds 512 columns at a 20 um pitch, 10.24 mm in all. The columns share one bias_row, a bias_tap for every group of 32 columns, the VCM line with its quiet reference, the supplies and the phase lines.
+This is the column readout of a CMOS image sensor on SKY130. One copy sits at the foot of every pixel column. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero, three gain ranges (1, 2 and 4) and a low-power speed for binned video, and it drives the 2 pF sampling capacitor of a column ADC. It runs from 1.62 to 1.98 V over -20 to 85 C. Alternate columns are read at the top and the bottom of the array, so a side of the row holds 512 columns at a 20 um pitch, 10.24 mm in all. The columns share one bias_row, a bias_tap for every group of 32 columns, the VCM line with its quiet reference, the supplies and the phase lines.
 
 ```
-  iref 10 uA        group0 ... group15, 5 uA each on its own line
+  iref 10 uA, lp    group0 ... group15, 5 uA each (2.5 uA with lp) on its own line
  ---> bias_row ====================================================+
  (end of a side)      |                    |                       |
                   bias_tap 0           bias_tap 1      ...     bias_tap 15     taps in a strip
@@ -12,11 +12,13 @@ This is the column readout of a CMOS image sensor on SKY130. One copy sits at th
         cds_column 0      cds_column 1  ... cds_column 31          32 columns a group
            |                |                |
   vcm, vcm_quiet ===========================================================  0.20 V, fed at both ends
-  az in_track cf_reset fb vh range =========================================  phase lines, buffered in each column
+  az in_track cf_reset fb vh range1 range0 =================================  phase lines, buffered in each column
   vdd, vss =================================================================  met5 rails, fed at both ends
 ```
 
-During RESET the OTA runs as a follower and both capacitors store its offset, with the feedback capacitor's output plate held at VCM. The OTA's non-inverting input is not the shared vcm line itself but its own hold capacitor C_vh, which S_vh joins to the line until five counts before the auto-zero switch opens, so a move of the shared line after that instant reaches no output. At the end of SAMPLE the auto-zero switch opens first, so only its own charge is kept, and the input capacitor holds the pixel's reset level. In TRANSFER the column's signal level arrives on the input capacitor and the charge difference moves to the feedback capacitor, so the output is VCM + G (reset level - signal level). The range pin switches feedback units only, so the column always sees 1 pF.
+During RESET the OTA runs as a follower and both capacitors store its offset, with the feedback capacitor's output plate held at VCM. The OTA's non-inverting input is not the shared vcm line itself but its own hold capacitor C_vh, which S_vh joins to the line until five counts before the auto-zero switch opens, so a move of the shared line after that instant reaches no output. At the end of SAMPLE the auto-zero switch opens first, so only its own charge is kept, and the input capacitor holds the pixel's reset level. In TRANSFER the column's signal level arrives on the input capacitor and the charge difference moves to the feedback capacitor, so the output is VCM + G (reset level - signal level). The range code switches feedback units only, so the column always sees 1 pF: Cf is one unit at gain 4, two at gain 2 and four at gain 1.
+
+The low-power speed is meant for binned video, where half the rows are read in a frame and each row may take twice as long. The sequencer's lp_q drives bias_row's lp pin, which halves every group current and so every current of the column, and the sequencer stretches TRANSFER from 1.0 to 2.0 us in the same frame. Both the range code and lp are latched at the start of RESET, so a change takes effect at the next frame.
 
 ```
  pixel column          Cin, 4 units           OTA
@@ -29,7 +31,7 @@ During RESET the OTA runs as a follower and both capacitors store its offset, wi
                             |                       |
                             +---||---- cfb --- S_fb +
                             Cf, 1 unit   |
-                            (4 at gain 1)+--- S_cfr --- vcm
+               (2 at gain 2, 4 at gain 1)+--- S_cfr --- vcm
 ```
 
 ## Pins
@@ -44,7 +46,7 @@ cds_column:
 | vcm_quiet | in | 0.20 V reference line beside vcm that carries no current. C_vh returns to it |
 | vbn, vbc | in | column sink gate and cascode gate, from the group's tap |
 | vbp, vcasp, vcasn, vabp, vabn | in | OTA tail and top sources, cascodes and class-AB lines, from the group's tap |
-| range | in | 1 selects gain 4, 0 gain 1. The sequencer latches it at the start of RESET |
+| range1, range0 | in | range code: 00 gain 1, 01 gain 2, 10 and 11 gain 4. The sequencer latches it at the start of RESET |
 | az, in_track, cf_reset, fb, vh | in | switch phases from the sequencer, asserted high, buffered in the column |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -61,7 +63,8 @@ bias_row, one per side of the row:
 | Pin | Direction | Function |
 |---|---|---|
 | iref | in | 10 uA reference into the pin. It is held within a diode of vdd when the reference arrives before the supply |
-| group0 to group15 | out | 5 uA sunk from each tap, one line each |
+| lp | in | low-power speed from the sequencer's lp_q: high halves every group current |
+| group0 to group15 | out | 5 uA sunk from each tap (2.5 uA with lp), one line each |
 | vdd, vss | supply | rails at the end of the side |
 
 ## Blocks
@@ -75,7 +78,7 @@ bias_row, one per side of the row:
 | cds_network | circuits/cds_network.spice | eight 0.25 pF cap_mim_m3_1 units, TG switches, the VCM hold and the phase buffers, static range switches |
 | cds_core | circuits/cds_core.spice, layout/cds_core.py | ota and cds_network, drawn |
 | cds_column | circuits/cds_column.spice | column_sink and cds_core |
-| sequencer | rtl/cds_sequencer.sv | phases from the 100 MHz clock, vh included, range latched at RESET |
+| sequencer | rtl/cds_sequencer.sv | phases from the 100 MHz clock, vh included, range code and lp latched at RESET, TRANSFER of 1.0 us or 2.0 us with lp |
 
 cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which cds_column joins to out, so the loop and noise benches can break the loop outside the drawn cell. The nets sum, input_plate, cfb and vcm_hold belong to cds_core and are labelled in the layout, so the benches reach them by the same name in the schematic and in the extraction.
 
@@ -117,6 +120,8 @@ Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), 
 | flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.38 ns |
 | flow_hold, likewise | at least 0 ns | 0.26 ns |
 
+The sequencer with the range code and lp was run again on its own (RUN_S, `signoff sim` of the sequencer and flow benches, 2026-12-21): logic_bench 0 failures, logic_reset 0 unknowns, flow_violations 0, flow_setup 1.34 ns and flow_hold 0.24 ns, with 146 cells. Its self-checking bench reads every range code at both speeds, a change of each inside a frame and a reset in each window at both speeds.
+
 The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. It prints the row yield two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit. At 1.62 V the whole-row chance is 100 % under the first and 79 % under the second, with a gain-4 mean of +0.004 % and a sigma of 0.27 % (model, RUN_F).
 
 Wiring from cfb and range_bottom onto the held VCM input (803 ppm of the output at gain 4) lifts the closed-loop gain by 0.42 %. Cf is drawn one 5 nm grid step a side larger than a unit (11.035 um), so that the extracted core's gain-4 capacitor ratio sits 0.40 % below 4 (model at tt), and the two cancel: the model's mean gain error at gain 4 is +0.030 % at tt, where it was +0.118 % with Cf at 11.03 um, and the gain bench reads 0.007 % at tt (doc/notes/gain-centre-cf-trim.md).
@@ -130,6 +135,32 @@ The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies bet
 The row bench runs a sequencer build whose HOLD is 0.6 us instead of 2 us, which shortens its three frames by a third; HOLD only lets the column lines settle, and TRANSFER, where the lit columns' outputs move, keeps its length (doc/notes/row-run-time.md).
 
 Every row of the specification and every project row is met in RUN_F. signoff/pending holds one row, ci_time, which no sign-off judges: RUN_F took 3612 s against the 30 minutes aimed at. doc/design_review.rst has the review findings with the runs that cover them.
+
+### Gain 2 and the low-power speed
+
+The column bench reads four more frames after its eight at full speed (a calibrating frame, dark and lit frames at gains 1 and 4, and three bright frames): lp is set for a gain-2 dark frame, a gain-2 lit frame and a gain-4 lit frame, and cleared again for a gain-4 lit frame. So the gain-2 frames count for both the reading error of every range (read_typical, read_corners) and the low-power reading (read_lp), and the first frame after each change of speed gives mode_change. The readout takes each frame's speed from the sequencer's lp_q and fails if the frame's TRANSFER does not last as long as that speed gives. These figures come from RUN_C, a `signoff sim` of the column bench on the schematic at the four corners (2026-12-21). The column bench was not run on the extracted core with the modes, so this section has no extracted figures.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| read_typical and read_corners, every range, both speeds | at most 1 % | 0.069 % | 0.095 % | 0.079 % | 0.060 % |
+| read_lp (project row), gain 2 dark and lit and gain 4 lit at low power | at most 1 % | 0.069 % | 0.095 % | 0.079 % | 0.048 % |
+| mode_change (project row), first frame after lp is set and after it is cleared, judged at tt and ss_cold | at most 1 % | 0.057 % | 0.077 % | 0.075 % | 0.042 % |
+| supply current of the column bench, full speed | at most 200 uA at tt | 133.2 uA | 129.8 uA | 122.7 uA | 137.9 uA |
+| supply current of the column bench, low power | | 74.9 uA | 72.7 uA | 68.6 uA | 78.0 uA |
+
+The supply current of the column bench includes the 10 uA reference, bias_row and one tap, which is why it falls by less than half with lp. The rows of the low-power speed and gain 2 are in signoff/column_modes.limits.toml.
+
+The model now covers every range and both speeds. Its block decks measure the effective capacitances of gain 2 beside those of gains 1 and 4, and the OTA's open-loop gain, GBW and slew rates with lp set as well as at full speed; the low-power model keeps the capacitors and the charges on sum and takes the OTA's low-power figures and the 2.0 us TRANSFER. Two more transistor runs of the column, at gain 2 and at low power, each at three levels up to full scale, give agree_g2_mv and agree_lp_mv. The row yield is printed in every range at each speed under both MIM figures, with the mean and sigma of each figure. RUN_M is the model bench with the extracted core at tt and 1.8 V (2026-12-21):
+
+| Row | Limit | RUN_M, model against the extracted core |
+|---|---|---|
+| model_agreement, gain 4 at full speed | at most 2 mV | 0.37 mV |
+| model_agreement_g2 (project row), 0.2, 0.4 and 0.6 V above VCM | at most 2 mV | 0.12 mV |
+| model_agreement_lp (project row), gain 4 at low power, 0.4, 0.8 and 1.2 V above VCM | at most 2 mV | 0.48 mV |
+| row_yield and row_yield_lp (stretch), every range | printed | 100 % and 100 % |
+| gain_centre_g4 (project row) | within 0.05 % | +0.070 %, missed |
+
+The OTA's GBW is 16.2 MHz at full speed and 8.9 MHz with lp, and its rising slew rate 12.6 and 6.4 V/us (model, RUN_M). gain_centre_g4 was missed in RUN_M because the core drawn in this work tree couples 973 ppm of the output onto the held VCM input at gain 4, against 803 ppm when Cf was centred, and its gain-4 capacitor ratio sits 0.45 % below 4 (model, RUN_M), so the two no longer cancel. On the schematic at 1.8 V the model misses its agreement rows, for a reason not yet found in the dark level of its block deck (doc/notes/model-schematic-dark-level.md); on the extracted core it meets them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 

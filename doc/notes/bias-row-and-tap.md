@@ -12,8 +12,10 @@ columns' currents. Nothing in either block is self-biased.
 | Block | Pin | Function |
 |---|---|---|
 | bias_row | iref | 10 uA reference, flowing in from a source at vdd |
+| bias_row | lp | low-power speed, halves every group current |
 | bias_row | group0 to group15 | sink 5 uA each from a tap |
 | bias_tap | group | sources the group current into its bias_row output |
+| bias_tap | lp | the row's lp line, for the mode-change pulse |
 | bias_tap | vbn, vbc | column sink gate and cascode gate |
 | bias_tap | vbp, vcasp, vcasn, vabp, vabn | OTA tail and top sources, cascodes and class-AB lines |
 | both | vdd, vss | local rails |
@@ -91,11 +93,62 @@ run.
 
 Figures from benches/bias_tap_check.sp (schematic).
 
+## Low-power speed
+
+With lp set, bias_row opens a series switch in the drain of the second unit
+of every group output, so each group carries 2.5 uA. Every branch of the tap
+is a copy of the group current, so every line it makes follows at half
+current, and so does every current in the columns. The gates of the output
+units stay on iref in both modes, which keeps the full-speed ratio untouched.
+
+An edge of lp at the tap starts a pulse of 0.7 to 1.3 us that shorts the vbn,
+vbp, vcasp and vcasn filters through the start-up bypass switches. The
+sequencer latches lp at the start of RESET, so the pulse ends before the reset
+sample 1.5 us later and the first frame in the new mode reads settled lines
+(doc/notes/lp-mode-change.md).
+
+| Current (tt) | lp clear | lp set | ratio |
+|---|---|---|---|
+| OTA tail | 22.18 uA | 11.16 uA | 0.503 |
+| class-AB output, quiescent | 34.64 uA | 19.39 uA | 0.560 |
+| column sink | 5.002 uA | 2.508 uA | 0.501 |
+| tap, group current included | 42.49 uA | 21.30 uA | 0.501 |
+| column with its shares of the tap and bias_row | 82.01 uA | 43.17 uA | 0.526 |
+
+Operating points of benches/bias_lp.sp (schematic), with the column in RESET
+at gain 4. The class-AB output does not halve exactly, because its loop runs
+in moderate inversion.
+
+Over the corners the currents keep their ratios, lp set against clear:
+
+| Corner | tail | class-AB output | sink | tap | column share, lp clear to set (uA) |
+|---|---|---|---|---|---|
+| tt | 0.503 | 0.560 | 0.501 | 0.501 | 82.0 to 43.2 |
+| ss_hot | 0.504 | 0.552 | 0.502 | 0.502 | 78.8 to 41.1 |
+| ss_cold | 0.504 | 0.536 | 0.501 | 0.501 | 72.0 to 37.0 |
+| ff_cold | 0.503 | 0.572 | 0.502 | 0.501 | 86.5 to 46.1 |
+
+The pulse and what it leaves on vbn, the slowest line, after each change. The
+drift runs from the reset sample to the end of an lp frame (1.5 us to 5.5 us
+after the change):
+
+| Corner | pulse after set | pulse after clear | vbn left after set | vbn drift in the next frame | vbn left after clear | vbn drift |
+|---|---|---|---|---|---|---|
+| tt | 0.91 us | 0.97 us | +1.07 mV | -0.63 mV | -0.15 mV | +0.11 mV |
+| ss_hot | 1.13 us | 1.29 us | +1.21 mV | -0.73 mV | -0.12 mV | +0.09 mV |
+| ss_cold | 1.17 us | 1.13 us | +0.42 mV | -0.25 mV | -0.08 mV | +0.06 mV |
+| ff_cold | 0.71 us | 0.73 us | +1.14 mV | -0.65 mV | -0.20 mV | +0.14 mV |
+
+The column share at ff_cold is 46.1 uA with lp set and 86.5 uA without, both
+above their rows' limits, which are judged at typical. Figures from
+benches/bias_lp.sp (schematic).
+
 ## Levels against the per-column bias block
 
-benches/bias_tap_check.sp runs the row and one tap beside the per-column
+benches/bias_tap_check.sp ran the row and one tap beside the per-column
 block, both from 10 uA (schematic). The differences are in mV, tap minus
-block.
+block. The block has since left the project, and the deck now compares the
+tap with the benches' bias part only.
 
 | Line | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -20,9 +20,9 @@ all), which timed each run from its deck to its post-processing log:
 | gain (5 ns steps) | 4 | 128 | 512 |
 | noise, row_noise, flow, range | 1, 1, 1, 4 | | 1178 |
 
-With eight runs at once each run takes about 2.8 times as long as alone (an
-offset sample: 15 s alone, 42 s in the sign-off), so the eight cores give
-about three cores' worth of simulation. The spec check of signoff/cds.toml
+An offset sample read 42 s in that sign-off against 15 s alone, which gave a
+figure of 2.8 for the slowdown under load. The later measurements below put
+it nearer 1.6 to 1.9. The spec check of signoff/cds.toml
 took 2952 s, its planted faults 275 s, and the row bench alone 30 to 35
 minutes a corner, which no ordering can hide.
 
@@ -46,3 +46,30 @@ Still open: the whole run stays near an hour. The row bench's nine columns
 at transistor level, on the extracted core and at the reltol that the
 crosstalk reading needs (doc/notes/row-reltol.md), set the floor; the 120
 offset samples come next.
+
+## Measured again (2026-12-21, after RUN_F)
+
+Probe copies of RUN_F's run folders, with `rusage all` added after the
+transient (not kept in the project):
+
+| Run | Alone (s) | In RUN_F (s) | Parse and expand (s) | Time points | Iterations |
+|---|---|---|---|---|---|
+| row, tt | 986 | 1602 to 1854 (a corner) | 151 | 6521 | 28424 |
+| offset, ff_cold sample 1 | 37 | 58 (mean of 120) | 7 | 5208 | 21860 |
+
+Seven copies of the offset sample beside one row run took 1.2 to 1.6 times as
+long as one copy beside it, so the eight cores give five to seven runs' worth,
+not three. These runs do not bear out the earlier figure of 2.8.
+
+ngspice's expansion of the kit's device subcircuits grows faster than the
+device count: 300 plain nfet_01v8 instances took 2.9 s to expand and 1500 took
+55 s, in a deck with nothing else. The row bench spends 151 s there before
+its operating point, and no option of the bench changes it.
+
+Why 30 minutes is out of reach with these benches: the spec check of RUN_F
+kept the cores busy for about 3100 s, or some 13,000 to 15,500 s of runs
+alone, which on eight cores is 1,600 to 1,900 s before the planted faults
+(462 s), which the sign-off starts only after the spec check. One corner of
+the row bench alone is 986 s. Halving the whole takes fewer runs (the 120
+offset samples and 30 gain samples are the specification's counts) or a row
+bench with fewer transistor-level columns, neither of which the plan allows.
