@@ -17,6 +17,10 @@ GAIN_LIMIT_PCT = 1.0
 OFFSET_LIMIT_MV = 6.0
 WIDEST_STOP = 1e11
 
+# Range bench ramps by gain: read time after transfer starts (s), full-scale
+# output above VCM (V) and right end of the plot (V)
+RAMPS = {4: (19.2e-6, 1.2, 1.6), 2: (8.2e-6, 0.6, 1.0)}
+
 
 def pyplot():
     import matplotlib
@@ -78,24 +82,37 @@ def model_columns(path):
 
 # curves
 
-def settling(spec, png):
+def settled_transfer(record, frame_index=1, read_at=settle.EARLY, lp_pin=None):
+    """Time after transfer starts (us), ADC sample, and its distance from the late read (% of step)."""
+    time, out = waves.column(record, "time"), waves.column(record, "sample")
+    frame = frames.pick(frames.find(record), [frame_index])[0]
+    # The lp bench holds TRANSFER for 5.1 us, longer than lp gives, so lp_q is checked here
+    # rather than by find()
+    if lp_pin:
+        high = frames.logic_level(waves.column(record, "az"))
+        if waves.at(time, waves.column(record, lp_pin), frame.reset_sample) < high:
+            raise waves.WaveError(f"{lp_pin} is low in frame {frame_index}")
+    window = (time >= frame.transfer - 0.1e-6) & (time <= frame.transfer + read_at + 1e-6)
+    final = waves.at(time, out, frame.transfer + settle.LATE)
+    start = waves.at(time, out, frame.transfer)
+    if abs(final - start) < 0.1:
+        raise waves.WaveError(f"output step of {final - start:.3f} V is too small to draw")
+    error = np.abs(out[window] - final) / abs(final - start) * 100
+    return (time - frame.transfer)[window] * 1e6, out[window], error
+
+
+def settling(spec, png, bench="settle", read_at=settle.EARLY, lp_pin=None):
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     for corner in CORNERS:
-        record = waves.load(run_folder(spec, "settle", corner) / "settle.dat")
-        time, out = waves.column(record, "time"), waves.column(record, "sample")
-        frame = frames.pick(frames.find(record), [1])[0]
-        window = (time >= frame.transfer - 0.1e-6) & (time <= frame.transfer + 2e-6)
-        final = waves.at(time, out, frame.transfer + settle.LATE)
-        start = waves.at(time, out, frame.transfer)
-        after = (time - frame.transfer)[window] * 1e6
-        axes[0].plot(after, out[window], label=corner)
-        error = np.abs(out[window] - final) / abs(final - start) * 100
+        record = waves.load(run_folder(spec, bench, corner) / f"{bench}.dat")
+        after, out, error = settled_transfer(record, read_at=read_at, lp_pin=lp_pin)
+        axes[0].plot(after, out, label=corner)
         axes[1].semilogy(after, np.maximum(error, 1e-5), label=corner)
     axes[0].set_xlabel("time after transfer starts (us)")
     axes[0].set_ylabel("ADC sample (V)")
     axes[1].axhline(0.1, color="k", lw=0.8, ls="--")
-    axes[1].axvline(settle.EARLY * 1e6, color="k", lw=0.8, ls=":")
+    axes[1].axvline(read_at * 1e6, color="k", lw=0.8, ls=":")
     axes[1].set_ylim(1e-4, 200)
     axes[1].set_xlabel("time after transfer starts (us)")
     axes[1].set_ylabel("error against 5 us (% of step)")
@@ -103,18 +120,28 @@ def settling(spec, png):
     finish(figure, png)
 
 
-def incremental_gain(spec, png):
+def gain_ramp(record, gain):
+    """Column, output and mean VCM over the ramp of the one transfer run at this gain."""
+    found = [start for start, code in span.transfers(record) if code == gain]
+    if len(found) != 1:
+        raise waves.WaveError(f"expected one transfer at gain {gain}, found {len(found)}")
+    col, out, vcm, _ = span.ramp(record, found[0], stop=RAMPS[gain][0])
+    return col, out, vcm
+
+
+def incremental_gain(spec, png, gain=4):
     plt = pyplot()
+    _, full_scale, widest = RAMPS[gain]
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=80)
     for corner in CORNERS:
         record = waves.load(run_folder(spec, "range", f"{corner}_vdd_1.62") / "range.dat")
-        col, out, vcm, _ = span.ramp(record)
+        col, out, vcm = gain_ramp(record, gain)
         levels, gains = span.incremental_gain(col, out)
         axis.plot(levels - vcm, gains, label=f"{corner}, 1.62 V")
-    axis.axhspan(4 * (1 - span.TOLERANCE), 4 * (1 + span.TOLERANCE), color="g", alpha=0.1)
-    axis.axvline(1.2, color="k", lw=0.8, ls="--")
-    axis.set_ylim(3.8, 4.1)
-    axis.set_xlim(-0.1, 1.6)
+    axis.axhspan(gain * (1 - span.TOLERANCE), gain * (1 + span.TOLERANCE), color="g", alpha=0.1)
+    axis.axvline(full_scale, color="k", lw=0.8, ls="--")
+    axis.set_ylim(0.95 * gain, 1.025 * gain)
+    axis.set_xlim(-0.1, widest)
     axis.set_xlabel("output above VCM (V)")
     axis.set_ylabel("incremental gain")
     axis.legend(fontsize=7, loc="lower left")
@@ -282,8 +309,10 @@ def main(argv=None):
         model_csv = run_folder(spec, "model", "tt_vdd_1.62") / "model_columns.csv"
         timing(spec, out / "timing.png")
         settling(spec, out / "settling.png")
+        settling(spec, out / "settling_lp.png", "settle_lp", frames.LP_TRANSFER, "lp_q")
         transfer_speeds(spec, out / "transfer_speeds.png")
         incremental_gain(spec, out / "incremental_gain.png")
+        incremental_gain(spec, out / "incremental_gain_g2.png", gain=2)
         loop_gains(spec, out / "loop_gain.png")
         noise(spec, out / "noise.png")
         offset_histogram(spec, model_csv, out / "offset_histogram.png")

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from readout import plot_datasheet, waves
+from conftest import VDD, write_record
+from readout import frames, plot_datasheet, settle, waves
 
 
 def write_sample(spec, folder, text):
@@ -88,3 +90,130 @@ def test_lit_gain4_frames_need_a_low_power_frame():
     plan = [(gain, False, reset, signal, out) for gain, _, reset, signal, out in bench_plan()]
     with pytest.raises(waves.WaveError):
         plot_datasheet.lit_gain4_frames(mode_record(plan))
+
+
+# settling at both speeds
+
+def held_step(tau, lp=None, step=1.0):
+    """A dark frame, then a frame whose 5.1 us TRANSFER settles a step with time constant tau."""
+    time = np.arange(0, 15e-6, 2e-9)
+    az = np.where((time < 1.5e-6) | ((time >= 4.5e-6) & (time < 6.0e-6)), VDD, 0.0)
+    # edges that cross mid-rail on a time step, so the transfer starts exactly at 8.0 us
+    adc = VDD * np.clip(np.maximum(np.minimum(time - 3.5e-6, 4.5e-6 - time),
+                                   np.minimum(time - 8.0e-6, 13.1e-6 - time)) / 2e-9 + 0.5, 0, 1)
+    moving = np.clip(time - 8.0e-6, 0, None)
+    record = {"time": time, "col": np.full_like(time, 0.5), "sample": 0.2 + step * (1 - np.exp(-moving / tau)),
+              "vcm": np.full_like(time, 0.2), "az": az, "adc_track": adc,
+              "range1_q": np.full_like(time, VDD), "range0_q": np.zeros_like(time)}
+    if lp is not None:
+        record["lp_q"] = np.where(time >= 4.5e-6, VDD if lp else 0.0, 0.0)
+    return record
+
+
+def left_at(read_at, tau):
+    early, late = np.exp(-read_at / tau), np.exp(-settle.LATE / tau)
+    return (early - late) / (1 - late) * 100
+
+
+@pytest.mark.parametrize("read_at, tau", [(1.0e-6, 0.15e-6), (1.0e-6, 0.3e-6), (2.0e-6, 0.3e-6)])
+def test_settled_transfer_error_at_the_read(read_at, tau):
+    after, out, error = plot_datasheet.settled_transfer(held_step(tau, lp=True), read_at=read_at, lp_pin="lp_q")
+    assert np.interp(read_at * 1e6, after, error) == pytest.approx(left_at(read_at, tau), rel=1e-3)
+    assert after[0] == pytest.approx(-0.1, abs=0.01)
+    assert after[-1] == pytest.approx(read_at * 1e6 + 1, abs=0.01)
+    assert out[-1] == pytest.approx(1.2 - np.exp(-(read_at + 1e-6) / tau), abs=1e-4)
+
+
+def test_settled_transfer_of_a_full_speed_frame_fails_as_lp():
+    with pytest.raises(waves.WaveError, match="lp_q is low"):
+        plot_datasheet.settled_transfer(held_step(0.3e-6, lp=False), read_at=2.0e-6, lp_pin="lp_q")
+
+
+def test_settled_transfer_without_lp_q_fails_as_lp():
+    with pytest.raises(waves.WaveError, match="no vector lp_q"):
+        plot_datasheet.settled_transfer(held_step(0.3e-6), read_at=2.0e-6, lp_pin="lp_q")
+
+
+def test_settled_transfer_without_a_step_fails():
+    with pytest.raises(waves.WaveError, match="too small"):
+        plot_datasheet.settled_transfer(held_step(0.3e-6, step=0.0))
+
+
+def write_corners(spec, bench, point, name, record, skip=()):
+    for corner in plot_datasheet.CORNERS:
+        if corner in skip:
+            continue
+        folder = spec / bench / point.format(corner)
+        folder.mkdir(parents=True)
+        write_record(folder / name, record)
+
+
+def test_settling_at_low_power_draws_every_corner(tmp_path):
+    write_corners(tmp_path, "settle_lp", "{}", "settle_lp.dat", held_step(0.3e-6, lp=True))
+    plot_datasheet.settling(tmp_path, tmp_path / "settling_lp.png", "settle_lp", frames.LP_TRANSFER, "lp_q")
+    assert (tmp_path / "settling_lp.png").stat().st_size > 0
+
+
+def test_settling_fails_without_a_corner(tmp_path):
+    write_corners(tmp_path, "settle_lp", "{}", "settle_lp.dat", held_step(0.3e-6, lp=True), skip=("ss_cold",))
+    with pytest.raises(waves.WaveError, match="no run folder"):
+        plot_datasheet.settling(tmp_path, tmp_path / "settling_lp.png", "settle_lp", frames.LP_TRANSFER, "lp_q")
+
+
+def test_settling_fails_without_its_record(tmp_path):
+    write_corners(tmp_path, "settle_lp", "{}", "settle.dat", held_step(0.3e-6, lp=True))
+    with pytest.raises(waves.WaveError, match="no waveform file"):
+        plot_datasheet.settling(tmp_path, tmp_path / "settling_lp.png", "settle_lp", frames.LP_TRANSFER, "lp_q")
+
+
+# incremental gain in each range
+
+def two_ramps(codes, slopes=None, vcm=0.2, step=5e-9):
+    """Two 20 us transfers at the gains in codes. Each column falls 0.47 V in 19 us and
+    the output follows it at the slope given for that transfer (its gain by default)."""
+    frame, transfer = 23.51e-6, 3.5e-6
+    slopes = slopes or codes
+    time = np.arange(0, 2 * frame, step)
+    local = np.mod(time, frame)
+    index = (time // frame).astype(int)
+    gains = np.array(codes)[index]
+    col = 0.57 - 0.47 * np.clip((local - transfer - 0.3e-6) / 19e-6, 0, 1)
+    return {"time": time, "col": col, "out": vcm + np.array(slopes)[index] * (0.55 - col),
+            "vcm": np.full_like(time, vcm), "adc_track": np.where(local >= transfer, VDD, 0.0),
+            "range1_q": np.where(gains == 4, VDD, 0.0), "range0_q": np.where(gains == 2, VDD, 0.0)}
+
+
+@pytest.mark.parametrize("codes, slopes", [((4, 2), (3.96, 2.01)), ((2, 4), (2.01, 3.96))])
+def test_gain_ramp_follows_the_range_code(codes, slopes):
+    from readout import span
+    record = two_ramps(codes, slopes)
+    for gain, slope in zip(codes, slopes):
+        col, out, vcm = plot_datasheet.gain_ramp(record, gain)
+        _, gains = span.incremental_gain(col, out)
+        assert np.median(gains) == pytest.approx(slope, rel=1e-4)
+        assert vcm == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("gain, found", [(2, 0), (4, 2)])
+def test_gain_ramp_needs_exactly_one_transfer_at_its_gain(gain, found):
+    with pytest.raises(waves.WaveError, match=f"found {found}"):
+        plot_datasheet.gain_ramp(two_ramps((4, 4)), gain)
+
+
+def test_incremental_gain_draws_gain_two(tmp_path):
+    write_corners(tmp_path, "range", "{}_vdd_1.62", "range.dat", two_ramps((4, 2)))
+    plot_datasheet.incremental_gain(tmp_path, tmp_path / "incremental_gain_g2.png", gain=2)
+    assert (tmp_path / "incremental_gain_g2.png").stat().st_size > 0
+
+
+def test_incremental_gain_fails_without_a_corner(tmp_path):
+    write_corners(tmp_path, "range", "{}_vdd_1.62", "range.dat", two_ramps((4, 2)), skip=("ff_cold",))
+    with pytest.raises(waves.WaveError, match="no run folder"):
+        plot_datasheet.incremental_gain(tmp_path, tmp_path / "incremental_gain_g2.png", gain=2)
+
+
+def test_incremental_gain_fails_on_a_garbled_record(tmp_path):
+    write_corners(tmp_path, "range", "{}_vdd_1.62", "range.dat", two_ramps((4, 2)))
+    (tmp_path / "range" / "tt_vdd_1.62" / "range.dat").write_text("time col out\n0 0.5\n")
+    with pytest.raises(waves.WaveError, match="unreadable|values for"):
+        plot_datasheet.incremental_gain(tmp_path, tmp_path / "incremental_gain.png")

@@ -20,3 +20,8 @@ Attempts:
 
 One grid step of Cf's side moves the gain-4 ratio by about 0.09 % here: the
 step adds 2 x 5 nm to a side of about 10.9 um inside the kit's edge bias.
+
+3. With the two range groups of gain 2 drawn, the held input's share rose
+   from 803 to 973 ppm, and Cf is drawn one more step larger (11.04 um,
+   doc/notes/network-layout-range-groups.md). The model bench reads a mean
+   gain error at gain 4 of -0.019 % at tt on that cell.
