@@ -55,6 +55,7 @@ bias_tap, one per 32 columns:
 | Pin | Direction | Function |
 |---|---|---|
 | group | in | the group current (5 uA) that the tap sources into its bias_row output |
+| lp | in | the sequencer's lp_q, as at bias_row. Each edge briefly shorts the tap's filters, so the lines follow a change of speed within RESET |
 | vbn, vbc, vbp, vcasp, vcasn, vabp, vabn | out | the column bias lines of its 32 columns, made against the local rails |
 | vdd, vss | supply | local rails |
 
@@ -170,7 +171,7 @@ The picture shows the column bench at tt (extracted core, drawn by readout/plot_
 
 ## Layout
 
-layout/cds_core.py draws cds_core with gdstk, layer by layer, as a cell of 83.4 x 186.4 um. It is not the 20 um column cell of the row yet, which is drawn after the modes. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies, and C_vh (1 pF, 10 x 49.1 um) stands beside the array. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches are in one row under the array, with the phase buffers in a strip below them. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
+layout/cds_core.py draws cds_core with gdstk, layer by layer, as a cell of 101.45 x 190.59 um. It is not the 20 um column cell of the row yet, which is drawn after the modes. The eight capacitor units sit on a 5 x 5 grid inside a ring of dummies, and C_vh (1 pF, 10 x 49.1 um) stands beside the array. Cf is at the centre with the four Cin units placed so that their centroid is exactly on it, and the gain-1 feedback group (Cf and the three range units) has its centroid a quarter of a unit pitch from the same centre. The switches are in one row under the array, with the phase buffers in a strip below them. The OTA is below them. Its input pair is an ABBA over BAAB quad with dummies, and the top sources, cascodes and folding mirror are interdigitated with dummies at the ends.
 
 ![Layout of cds_core](doc/cds_core_layout.png)
 

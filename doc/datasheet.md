@@ -1,6 +1,6 @@
 # CDS column readout, SKY130: datasheet
 
-The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero, three gain ranges (1, 2 and 4) and a low-power speed for binned video, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws 83.4 uA at 1.8 V and 27 C with its share of the bias (row bench, RUN_F). The drawn core is 83.4 um wide and 186.4 um tall. The 20 um column cell is not drawn yet.
+The cds_column IP reads one pixel column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) amplifier with auto-zero, three gain ranges (1, 2 and 4) and a low-power speed for binned video, and it drives the 2 pF sampling capacitor of a column ADC through the ADC's own track switch. Alternate columns are read at the top and the bottom of the array, so each side of a 1024-column row holds 512 columns at a 20 um pitch. The columns of a side share one bias_row, one bias_tap for every 32 columns, the VCM line and its quiet reference, the supplies and the phase lines. The IP runs from 1.62 to 1.98 V over -20 to 85 C and a column draws 83.4 uA at 1.8 V and 27 C with its share of the bias (row bench, RUN_F). The drawn core is 101.45 um wide and 190.59 um tall. The 20 um column cell is not drawn yet.
 
 The amplifier stores the OTA's offset on both capacitors during RESET, with the output plate of the feedback capacitor held at VCM, so the offset cancels at the output instead of appearing there with gain 1. The OTA's non-inverting input sits on its own hold capacitor C_vh, which S_vh joins to the shared vcm line until 50 ns before auto-zero ends. The auto-zero switch opens two counts before the input switch, so only its own charge, which does not depend on the signal, is kept. In TRANSFER the column moves from its reset level to its signal level and the output settles to
 
@@ -68,6 +68,7 @@ bias_tap, one per 32 columns:
 | Pin | Direction | Function |
 |---|---|---|
 | group | in | the group current, 5 uA, which the tap sources into its bias_row output |
+| lp | in | the sequencer's lp_q, as at bias_row. Each edge briefly shorts the tap's filters, so the lines follow a change of speed within RESET |
 | vbn, vbc, vbp, vcasp, vcasn, vabp, vabn | out | the bias lines of its 32 columns |
 | vdd, vss | supply | the rails under the tap |
 
