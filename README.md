@@ -159,7 +159,7 @@ The model now covers every range and both speeds. Its block decks measure the ef
 | model_agreement_g2 (project row), 0.2, 0.4 and 0.6 V above VCM | at most 2 mV | 0.12 mV |
 | model_agreement_lp (project row), gain 4 at low power, 0.4, 0.8 and 1.2 V above VCM | at most 2 mV | 0.48 mV |
 | row_yield and row_yield_lp (stretch), every range | printed | 100 % and 100 % |
-| gain_centre_g4 (project row) | within 0.05 % | +0.070 %, missed |
+| gain_centre_g4 (project row) | within 0.05 % | +0.070 %, missed; -0.019 % with Cf at 11.04 um in RUN_G, the clean-clone run of b28f2dc, whose spec check met every row |
 
 The OTA's GBW is 16.2 MHz at full speed and 8.9 MHz with lp, and its rising slew rate 12.6 and 6.4 V/us (model, RUN_M). gain_centre_g4 was missed in RUN_M because the core drawn in this work tree couples 973 ppm of the output onto the held VCM input at gain 4, against 803 ppm when Cf was centred, and its gain-4 capacitor ratio sits 0.45 % below 4 (model, RUN_M), so the two no longer cancel. On the schematic at 1.8 V the model misses its agreement rows, for a reason not yet found in the dark level of its block deck (doc/notes/model-schematic-dark-level.md); on the extracted core it meets them.
 
