@@ -135,7 +135,7 @@ The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies bet
 
 The row bench runs a sequencer build whose HOLD is 0.6 us instead of 2 us, which shortens its three frames by a third; HOLD only lets the column lines settle, and TRANSFER, where the lit columns' outputs move, keeps its length (doc/notes/row-run-time.md).
 
-Every row of the specification and every project row is met in RUN_F. signoff/pending holds one row, ci_time, which no sign-off judges: RUN_F took 3612 s against the 30 minutes aimed at. doc/design_review.rst has the review findings with the runs that cover them.
+Every row of the specification and every project row is met in RUN_F. signoff/pending now holds three rows: ci_time, which no sign-off judges (RUN_F took 3612 s against the 30 minutes aimed at, and RUN_G, the clean-clone run of b28f2dc with the modes, 6844 s), the datasheet's gain-1 incremental-gain curve, and the planted lp TRANSFER fault, which stops its bench's readout instead of failing a row, so in RUN_G signoff/cds.toml ended SIGNOFF FAIL on that fault alone, with every row met. doc/design_review.rst has the review findings with the runs that cover them.
 
 ### Gain 2 and the low-power speed
 
