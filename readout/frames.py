@@ -43,6 +43,15 @@ def logic_level(signal):
     return 0.5 * (np.max(signal) + np.min(signal))
 
 
+def gain_at(time, range1_wave, range0_wave, instant, threshold):
+    """Gain that the range code (range1, range0) selects at an instant."""
+    if waves.at(time, range1_wave, instant) > threshold:
+        return 4
+    if waves.at(time, range0_wave, instant) > threshold:
+        return 2
+    return 1
+
+
 def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track",
          code_pins=("range1_q", "range0_q"), lp_pin=None):
     """Every complete frame: reset sample at az falling, ADC sample at adc_track falling.
@@ -73,12 +82,7 @@ def find(record, col="col", out="sample", vcm="vcm", az="az", adc="adc_track",
         transfer, sample = later_starts[0], later_stops[0]
         if sample < transfer or sample + READ_DELAY > time[-1]:
             break
-        if waves.at(time, range1_wave, reset) > threshold:
-            gain = 4
-        elif waves.at(time, range0_wave, reset) > threshold:
-            gain = 2
-        else:
-            gain = 1
+        gain = gain_at(time, range1_wave, range0_wave, reset, threshold)
         lp = False
         if lp_wave is not None:
             lp = waves.at(time, lp_wave, reset) > threshold

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from readout import waves
+from readout import frames, waves
 
 TOLERANCE = 0.005
 STEP = 0.005
@@ -47,13 +47,7 @@ def transfers(record):
     threshold = 0.5 * (adc.max() + adc.min())
     found = []
     for start in waves.crossings(time, adc, threshold, 1):
-        if waves.at(time, range1, start) > threshold:
-            gain = 4
-        elif waves.at(time, range0, start) > threshold:
-            gain = 2
-        else:
-            gain = 1
-        found.append((start, gain))
+        found.append((start, frames.gain_at(time, range1, range0, start, threshold)))
     return found
 
 
