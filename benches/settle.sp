@@ -38,13 +38,15 @@ xline pixel_col col column_line
 xcolumn col out vcm vcm_quiet vbn vbc vbp vcasn vcasp vabn vabp range1_q range0_q az in_track cf_reset fb vh vdd 0 cds_column
 xadc out adc_track vdd 0 adc_load
 
+* readout.settle takes the ADC's sample 1.0 us after transfer starts against the
+* column's output at 5 us, so a TRANSFER that ends early is read as its held sample
 .control
-save col xadc.sample vcm_source az adc_track range1_q range0_q
+save col out xadc.sample vcm_source az adc_track range1_q range0_q
 tran 2n 17.3u
 let sample = v(xadc.sample)
 let vcm = v(vcm_source)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat col sample vcm az adc_track range1_q range0_q
+wrdata settle.dat col out sample vcm az adc_track range1_q range0_q
 .endc
 .end

@@ -83,8 +83,12 @@ def model_columns(path):
 # curves
 
 def settled_transfer(record, frame_index=1, read_at=settle.EARLY, lp_pin=None):
-    """Time after transfer starts (us), ADC sample, and its distance from the late read (% of step)."""
+    """Time after transfer starts (us), ADC sample, and its distance from the late read (% of step).
+
+    The late read is the column's output at settle.LATE, as the settling figure takes it.
+    """
     time, out = waves.column(record, "time"), waves.column(record, "sample")
+    column_out = waves.column(record, "out")
     frame = frames.pick(frames.find(record), [frame_index])[0]
     # The lp bench holds TRANSFER for 5.1 us, longer than lp gives, so lp_q is checked here
     # rather than by find()
@@ -93,7 +97,7 @@ def settled_transfer(record, frame_index=1, read_at=settle.EARLY, lp_pin=None):
         if waves.at(time, waves.column(record, lp_pin), frame.reset_sample) < high:
             raise waves.WaveError(f"{lp_pin} is low in frame {frame_index}")
     window = (time >= frame.transfer - 0.1e-6) & (time <= frame.transfer + read_at + 1e-6)
-    final = waves.at(time, out, frame.transfer + settle.LATE)
+    final = waves.at(time, column_out, frame.transfer + settle.LATE)
     start = waves.at(time, out, frame.transfer)
     if abs(final - start) < 0.1:
         raise waves.WaveError(f"output step of {final - start:.3f} V is too small to draw")

@@ -57,10 +57,10 @@ def settle_record(tau, start=0.2, step=1.0):
     adc = 1.8 * np.clip(np.minimum((time - transfer), (end - time)) / 2e-9 + 0.5, 0, 1)
     moving = np.clip(time - transfer, 0, None)
     out = start + step * (1 - np.exp(-moving / tau))
-    out = np.where(time >= end, np.interp(end, time, out), out)
+    sample = np.where(time >= end, np.interp(end, time, out), out)
     return {"time": time, "az": az, "adc_track": adc, "range1_q": np.full_like(time, 1.8),
             "range0_q": np.zeros_like(time),
-            "col": np.full_like(time, 0.5), "sample": out, "vcm": np.full_like(time, 0.2)}
+            "col": np.full_like(time, 0.5), "out": out, "sample": sample, "vcm": np.full_like(time, 0.2)}
 
 
 @pytest.mark.parametrize("tau", [0.1e-6, 0.2e-6])

@@ -7,23 +7,31 @@ from readout import noise, offset, settle, waves
 
 # settling read 2.0 us into an lp transfer
 
-def held_transfer(tau, start=0.2, step=1.0):
+def held_transfer(tau, start=0.2, step=1.0, length=5.1e-6, next_reset=None):
+    """A TRANSFER of length from 2 us; the output settles on with tau, the ADC holds it from the end."""
     time = np.arange(0, 12e-6, 2e-9)
-    transfer, end = 2e-6, 2e-6 + 5.1e-6
+    transfer, end = 2e-6, 2e-6 + length
     adc = VDD * np.clip(np.minimum(time - transfer, end - time) / 2e-9 + 0.5, 0, 1)
+    az = np.where(time < 1e-6, VDD, 0.0)
+    if next_reset is not None:
+        az = np.where(time >= next_reset, VDD, az)
     moving = np.clip(time - transfer, 0, None)
     out = start + step * (1 - np.exp(-moving / tau))
-    out = np.where(time >= end, np.interp(end, time, out), out)
-    return {"time": time, "az": np.where(time < 1e-6, VDD, 0.0), "adc_track": adc,
+    sample = np.where(time >= end, np.interp(end, time, out), out)
+    return {"time": time, "az": az, "adc_track": adc,
             "range1_q": np.full_like(time, VDD), "range0_q": np.zeros_like(time),
-            "col": np.full_like(time, 0.5), "sample": out, "vcm": np.full_like(time, 0.2)}
+            "col": np.full_like(time, 0.5), "out": out, "sample": sample, "vcm": np.full_like(time, 0.2)}
+
+
+def left_between(tau, early, late=5.0e-6):
+    left_early, left_late = np.exp(-early / tau), np.exp(-late / tau)
+    return (left_early - left_late) / (1 - left_late) * 100
 
 
 @pytest.mark.parametrize("tau", [0.2e-6, 0.4e-6])
 def test_settling_read_at_two_microseconds(tau):
     error, _ = settle.settling_error(held_transfer(tau), 0, 2.0e-6)
-    left_early, left_late = np.exp(-2.0e-6 / tau), np.exp(-5.0e-6 / tau)
-    assert error == pytest.approx((left_early - left_late) / (1 - left_late) * 100, rel=1e-3)
+    assert error == pytest.approx(left_between(tau, 2.0e-6), rel=1e-3)
 
 
 def test_settling_read_after_the_late_one_fails():
@@ -38,11 +46,26 @@ def test_settle_post_takes_the_read_time(run_dir, capsys):
     assert float(printed["error_pct"]) == pytest.approx(np.exp(-5) * 100, rel=2e-2)
 
 
-def test_short_lp_transfer_fails(run_dir):
-    # a transfer of 1.0 us, as a full-speed frame has, can't be read at 5 us
-    record = frame_record([(4, 0.55, 0.55, 0.2), (4, 0.55, 0.3, 1.2)])
+def test_short_lp_transfer_reads_the_sample_held_at_its_end(run_dir, capsys):
+    # a 1.0 us TRANSFER, as a full-speed frame has: the ADC holds the output of
+    # 1.0 us, 8.2 % from the settled one at tau 0.4 us, where 2.0 us leaves 0.67 %
+    write_record(run_dir / "settle_lp.dat", held_transfer(0.4e-6, length=1.0e-6))
+    assert settle.main(["--data", "settle_lp.dat", "--frame", "0", "--early", "2.0e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_pct"]) == pytest.approx(left_between(0.4e-6, 1.0e-6), rel=1e-2)
+    assert float(printed["error_pct"]) > 8 * left_between(0.4e-6, 2.0e-6)
+
+
+def test_next_reset_before_the_late_read_fails():
+    with pytest.raises(waves.WaveError, match="next RESET"):
+        settle.settling_error(held_transfer(0.2e-6, length=1.0e-6, next_reset=5.0e-6), 0, 2.0e-6)
+
+
+def test_settle_without_the_output_fails(run_dir):
+    record = held_transfer(0.2e-6)
+    del record["out"]
     write_record(run_dir / "settle_lp.dat", record)
-    assert settle.main(["--data", "settle_lp.dat", "--early", "2.0e-6"]) == 1
+    assert settle.main(["--data", "settle_lp.dat", "--frame", "0", "--early", "2.0e-6"]) == 1
 
 
 # offset of the first lp frame

@@ -102,7 +102,8 @@ def held_step(tau, lp=None, step=1.0):
     adc = VDD * np.clip(np.maximum(np.minimum(time - 3.5e-6, 4.5e-6 - time),
                                    np.minimum(time - 8.0e-6, 13.1e-6 - time)) / 2e-9 + 0.5, 0, 1)
     moving = np.clip(time - 8.0e-6, 0, None)
-    record = {"time": time, "col": np.full_like(time, 0.5), "sample": 0.2 + step * (1 - np.exp(-moving / tau)),
+    settling = 0.2 + step * (1 - np.exp(-moving / tau))
+    record = {"time": time, "col": np.full_like(time, 0.5), "sample": settling, "out": settling,
               "vcm": np.full_like(time, 0.2), "az": az, "adc_track": adc,
               "range1_q": np.full_like(time, VDD), "range0_q": np.zeros_like(time)}
     if lp is not None:
@@ -132,6 +133,13 @@ def test_settled_transfer_of_a_full_speed_frame_fails_as_lp():
 def test_settled_transfer_without_lp_q_fails_as_lp():
     with pytest.raises(waves.WaveError, match="no vector lp_q"):
         plot_datasheet.settled_transfer(held_step(0.3e-6), read_at=2.0e-6, lp_pin="lp_q")
+
+
+def test_settled_transfer_without_the_output_fails():
+    record = held_step(0.3e-6)
+    del record["out"]
+    with pytest.raises(waves.WaveError, match="no vector out"):
+        plot_datasheet.settled_transfer(record)
 
 
 def test_settled_transfer_without_a_step_fails():
