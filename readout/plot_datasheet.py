@@ -19,7 +19,7 @@ WIDEST_STOP = 1e11
 
 # Range bench ramps by gain: read time after transfer starts (s), full-scale
 # output above VCM (V) and right end of the plot (V)
-RAMPS = {4: (19.2e-6, 1.2, 1.6), 2: (8.2e-6, 0.6, 1.0)}
+RAMPS = {4: (19.2e-6, 1.2, 1.6), 2: (8.2e-6, 0.6, 1.0), 1: (4.2e-6, 0.3, 0.5)}
 
 
 def pyplot():
@@ -317,6 +317,7 @@ def main(argv=None):
         transfer_speeds(spec, out / "transfer_speeds.png")
         incremental_gain(spec, out / "incremental_gain.png")
         incremental_gain(spec, out / "incremental_gain_g2.png", gain=2)
+        incremental_gain(spec, out / "incremental_gain_g1.png", gain=1)
         loop_gains(spec, out / "loop_gain.png")
         noise(spec, out / "noise.png")
         offset_histogram(spec, model_csv, out / "offset_histogram.png")

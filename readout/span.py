@@ -76,10 +76,10 @@ def main(argv=None):
     parser.add_argument("--data", default="range.dat")
     parser.add_argument("--ramp", type=parse_ramp, action="append",
                         help="GAIN:STOP_US for each transfer in order, read until STOP_US after it "
-                             "starts (default 4:19.2 and 2:8.2)")
+                             "starts (default 4:19.2, 2:8.2 and 1:4.2)")
     parser.add_argument("--start", type=float, default=0.5e-6, help="ramps read from, after transfer starts")
     args = parser.parse_args(argv)
-    ramps = args.ramp or [(4, 19.2e-6), (2, 8.2e-6)]
+    ramps = args.ramp or [(4, 19.2e-6), (2, 8.2e-6), (1, 4.2e-6)]
 
     def measure():
         record = waves.load(waves.run_dir() / args.data)

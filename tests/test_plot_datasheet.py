@@ -191,7 +191,8 @@ def two_ramps(codes, slopes=None, vcm=0.2, step=5e-9):
             "range1_q": np.where(gains == 4, VDD, 0.0), "range0_q": np.where(gains == 2, VDD, 0.0)}
 
 
-@pytest.mark.parametrize("codes, slopes", [((4, 2), (3.96, 2.01)), ((2, 4), (2.01, 3.96))])
+@pytest.mark.parametrize("codes, slopes", [((4, 2), (3.96, 2.01)), ((2, 4), (2.01, 3.96)),
+                                            ((1, 2), (0.995, 2.01)), ((2, 1), (2.01, 0.995))])
 def test_gain_ramp_follows_the_range_code(codes, slopes):
     from readout import span
     record = two_ramps(codes, slopes)
@@ -212,6 +213,12 @@ def test_incremental_gain_draws_gain_two(tmp_path):
     write_corners(tmp_path, "range", "{}_vdd_1.62", "range.dat", two_ramps((4, 2)))
     plot_datasheet.incremental_gain(tmp_path, tmp_path / "incremental_gain_g2.png", gain=2)
     assert (tmp_path / "incremental_gain_g2.png").stat().st_size > 0
+
+
+def test_incremental_gain_draws_gain_one(tmp_path):
+    write_corners(tmp_path, "range", "{}_vdd_1.62", "range.dat", two_ramps((4, 1)))
+    plot_datasheet.incremental_gain(tmp_path, tmp_path / "incremental_gain_g1.png", gain=1)
+    assert (tmp_path / "incremental_gain_g1.png").stat().st_size > 0
 
 
 def test_incremental_gain_fails_without_a_corner(tmp_path):
