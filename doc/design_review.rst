@@ -334,10 +334,14 @@ was), and the bench or test that now covers it.
      - The model counts the share of the output that wiring puts on the
        held VCM input (803 ppm at gain 4, +0.42 % of gain), which the
        capacitor ratio alone missed, and prints the mean gain error of each
-       range. Cf is drawn one 5 nm grid step a side larger than a unit
-       (11.035 um, doc/notes/gain-centre-cf-trim.md), which moves the
-       gain-4 mean from +0.118 % to +0.030 % at tt. At 1.62 V under the
-       2.8 %.um figure the gain-4 mean is +0.004 % with a sigma of 0.27 %,
-       and the whole-row chance rises from 63 % to 79 % (model bench in the
-       clean-clone .ci/run of commit fda7908, 2026-12-21).
+       range. Cf drawn one 5 nm grid step a side larger than a unit
+       (11.035 um, doc/notes/gain-centre-cf-trim.md) moved the gain-4 mean
+       from +0.118 % to +0.030 % at tt (clean-clone .ci/run of commit
+       fda7908). With the gain-2 range group drawn the held share rose to
+       973 ppm, and Cf is drawn one step larger again (11.04 um): the
+       gain-4 mean is -0.019 % at tt. At 1.62 V under the 2.8 %.um figure
+       the gain-4 mean is -0.045 % with a sigma of 0.27 %, and the chance
+       that a whole row passes in every range is 72.6 % at either speed
+       (model bench in the clean-clone .ci/run of commit deb1567,
+       2026-12-21).
      - model bench (gain_centre_g4, project row)

@@ -85,89 +85,100 @@ cds_core is the drawn cell. Its OTA output is a pin of its own (ota_out), which 
 
 ## Results
 
-Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Every figure below comes from one run, RUN_F: `.ci/run` in a clean clone of commit fda7908 on 2026-12-21, with an empty HOME. cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every transistor figure is "extracted core"; the model's figures are marked "model", and its parameters come from block simulations of the same extracted core. The schematic was not run at every corner after the row's changes, so no schematic column is given. In RUN_F, signoff/cds.toml ended SIGNOFF PASS.
+Every row is judged at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -20 C) and ff_cold (1.98 V, -20 C). Every figure in this section comes from one run, RUN_H: `.ci/run` in a clean clone of commit deb1567 on 2026-12-21, with an empty HOME, which took 5579 s. cds_core is simulated from its C-only extraction, and bias_row, bias_tap and column_sink from their netlists, so every transistor figure is "extracted core"; the model's figures are marked "model", and its parameters come from block simulations of the same extracted core at the same corner. The schematic was not run at every corner with the modes, so no schematic column is given here (the datasheet names the schematic runs it has). In RUN_H signoff/cds.toml ended SIGNOFF PASS, signoff/cds_core.toml SIGNOFF PASS and signoff/crossed.toml SIGNOFF PASS.
 
-| Row | Limit | RUN_F, extracted core, worst |
-|---|---|---|
-| read_typical, column reading the bench pixel | at most 1 % | 0.096 % |
-| read_corners | at most 1 % | 0.117 % (ff_cold) |
-| settle_g4, 1.0 us after transfer starts | at most 0.1 % | 0.0046 % (ss_hot) |
-| gain_error_g1 | at most 1 % | 0.122 % (ff_cold) |
-| gain_error_g4 | at most 1 % | 0.029 % (ss_cold) |
-| output_range at 1.62 V | at least 1.2 V | 1.29 V (ss_hot) |
-| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.100 mV (ff_cold, sigma of 30 samples) |
-| phase_margin_g1 | at least 55 deg | 69.8 deg (ss_cold) |
-| phase_margin_az | at least 45 deg | 73.1 deg (ss_cold) |
-| supply_current, column bench with bias_row and one tap | at most 200 uA | 133 uA |
-| noise_g4, estimate | at most 400 uV (stretch 250) | 210 uV |
-| start_up (project row), reference on time, 5 us late or before the supply | at most 5 us | 2.83 us (ss_cold) |
-| reference_clamp (project row), iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
-| gain_error_g4_mismatch (project row), 30 samples at ss_cold | at most 1 % | 0.104 % |
-| edge_offset (project row), dark level with 30 ns against 1 ns phase edges | within 0.1 mV | +0.007 mV (ss_cold) |
-| crosstalk (project row, row bench) | at most 1.2 mV | 0.124 mV (tt) |
-| bias_spread (project row, row bench) | within 5 % | 4.12 % (ss_hot) |
-| idd_column (project row, row bench, tt) | at most 85 uA | 83.4 uA |
-| row_noise (project row, row noise deck, tt) | at most 25 uV | 21.0 uV |
+The specification's rows:
 
-| Row | Limit | RUN_F |
+| Row | Limit | RUN_H, extracted core, worst |
 |---|---|---|
-| model_agreement, model against the extracted core, settled gain-4 output | at most 2 mV | 0.40 mV |
-| model_inl_g1 (stretch), model | at most 0.05 % of full scale | 0.0002 % |
-| row_yield (stretch), 1024 columns of the model at 1.62 V | printed | 100 % |
-| gain_centre_g4 (project row), mean gain error at gain 4 of the model's columns, tt | within 0.05 % | +0.030 % |
+| read_typical, column reading the bench pixel, every range and both speeds, tt | at most 1 % | 0.280 % |
+| read_corners | at most 1 % | 0.306 % (ff_cold) |
+| settle_g4, the ADC's sample 1.0 us after transfer starts | at most 0.1 % | 0.0062 % (ss_hot) |
+| gain_error_g1 | at most 1 % | 0.113 % (ff_cold) |
+| gain_error_g4 | at most 1 % | 0.077 % (ss_cold) |
+| output_range at 1.62 V | at least 1.2 V | 1.27 V (ss_hot) |
+| offset_sigma, 30 samples at 1.62 V | at most 2 mV | 0.131 mV (ff_cold, sigma of 30 samples) |
+| phase_margin_g1 | at least 55 deg | 69.4 deg (ss_cold) |
+| phase_margin_az | at least 45 deg | 72.8 deg (ss_cold) |
+| supply_current, column bench with bias_row and one tap, tt | at most 200 uA | 133.3 uA |
+| noise_g4, estimate, tt | at most 400 uV (stretch 250) | 213 uV |
+| model_agreement, model against the extracted core, settled gain-4 output, tt | at most 2 mV | 0.37 mV (model) |
+| model_inl_g1 (stretch), tt | at most 0.05 % of full scale | 0.0002 % (model) |
+| row_yield (stretch), 1024 columns at 1.62 V | printed | 100 % (model) |
 | logic_bench, failures of the sequencer's self-checking bench | 0 | 0 |
 | logic_reset, unknown outputs after reset | 0 | 0 |
 | flow_violations, after the stock OpenROAD flow | 0 | 0 |
-| flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.38 ns |
-| flow_hold, likewise | at least 0 ns | 0.26 ns |
+| flow_setup, worse of the slow and fast Liberty, 5 % derate | at least 0 ns | 1.34 ns |
+| flow_hold, likewise | at least 0 ns | 0.24 ns |
 
-The sequencer with the range code and lp was run again on its own (RUN_S, `signoff sim` of the sequencer and flow benches, 2026-12-21): logic_bench 0 failures, logic_reset 0 unknowns, flow_violations 0, flow_setup 1.34 ns and flow_hold 0.24 ns, with 146 cells. Its self-checking bench reads every range code at both speeds, a change of each inside a frame and a reset in each window at both speeds.
+The project's own rows, held like the specification's:
 
-The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. It prints the row yield two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit. At 1.62 V the whole-row chance is 100 % under the first and 79 % under the second, with a gain-4 mean of +0.004 % and a sigma of 0.27 % (model, RUN_F).
-
-Wiring from cfb and range_bottom onto the held VCM input (803 ppm of the output at gain 4) lifts the closed-loop gain by 0.42 %. Cf is drawn one 5 nm grid step a side larger than a unit (11.035 um), so that the extracted core's gain-4 capacitor ratio sits 0.40 % below 4 (model at tt), and the two cancel: the model's mean gain error at gain 4 is +0.030 % at tt, where it was +0.118 % with Cf at 11.03 um, and the gain bench reads 0.007 % at tt (doc/notes/gain-centre-cf-trim.md).
-
-The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` in RUN_F ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match, settle_g4_extracted at 0.0046 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
-
-The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core (output_range_crossed and read_crossed). Their `signoff run` in RUN_F ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing from the column before the row's changes (`make crossed`, outside CI, not rerun).
-
-The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.68 and -0.52 mV over the four corners (RUN_F). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv reads 25 to 45 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.58 and 0.89 V after reset and 0.28 to 0.58 V when lit, which leaves the sink at least 127 mV above its 0.15 V compliance (ss_cold).
-
-The row bench runs a sequencer build whose HOLD is 0.6 us instead of 2 us, which shortens its three frames by a third; HOLD only lets the column lines settle, and TRANSFER, where the lit columns' outputs move, keeps its length (doc/notes/row-run-time.md).
-
-Every row of the specification and every project row is met in RUN_F. signoff/pending now holds three rows: ci_time, which no sign-off judges (RUN_F took 3612 s against the 30 minutes aimed at, and RUN_G, the clean-clone run of b28f2dc with the modes, 6844 s), the datasheet's gain-1 incremental-gain curve, and the planted lp TRANSFER fault, which stops its bench's readout instead of failing a row, so in RUN_G signoff/cds.toml ended SIGNOFF FAIL on that fault alone, with every row met. doc/design_review.rst has the review findings with the runs that cover them.
+| Row | Limit | RUN_H, extracted core, worst |
+|---|---|---|
+| start_up, reference on time, 5 us late or before the supply | at most 5 us | 2.83 us (ss_cold) |
+| reference_clamp, iref above vdd with the reference before the supply | at most 0.8 V | 0.61 V (ss_cold) |
+| gain_error_g4_mismatch, 30 samples at ss_cold | at most 1 % | 0.176 % (ss_cold, sample 4) |
+| edge_offset, dark level with 30 ns against 1 ns phase edges | within 0.1 mV | +0.008 mV (ff_cold) |
+| crosstalk, row bench | at most 1.2 mV | 0.149 mV (ss_cold) |
+| bias_spread, row bench | within 5 % | 4.05 % (ss_hot) |
+| idd_column, row bench, tt | at most 85 uA | 83.4 uA |
+| row_noise, row noise deck, tt | at most 25 uV | 21.1 uV |
+| gain_centre_g4, mean gain error at gain 4 of the model's 1024 columns, tt | within 0.05 % | -0.019 % (model) |
 
 ### Gain 2 and the low-power speed
 
-The column bench reads four more frames after its eight at full speed (a calibrating frame, dark and lit frames at gains 1 and 4, and three bright frames): lp is set for a gain-2 dark frame, a gain-2 lit frame and a gain-4 lit frame, and cleared again for a gain-4 lit frame. So the gain-2 frames count for both the reading error of every range (read_typical, read_corners) and the low-power reading (read_lp), and the first frame after each change of speed gives mode_change. The readout takes each frame's speed from the sequencer's lp_q and fails if the frame's TRANSFER does not last as long as that speed gives. These figures come from RUN_C, a `signoff sim` of the column bench on the schematic at the four corners (2026-12-21). The column bench was not run on the extracted core with the modes, so this section has no extracted figures.
+The column bench reads four more frames after its eight at full speed (a calibrating frame, dark and lit frames at gains 1 and 4, and three bright frames): lp is set for a gain-2 dark frame, a gain-2 lit frame and a gain-4 lit frame, and cleared again for a gain-4 lit frame. So the gain-2 frames count for both the reading error of every range (read_typical, read_corners) and the low-power reading (read_lp), and the first frame after each change of speed gives mode_change. The readout takes each frame's speed from the sequencer's lp_q and fails if the frame's TRANSFER does not last as long as that speed gives. The rows of the two modes are in signoff/range.limits.toml, signoff/lowpower.limits.toml and signoff/column_modes.limits.toml.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| read_typical and read_corners, every range, both speeds | at most 1 % | 0.069 % | 0.095 % | 0.079 % | 0.060 % |
-| read_lp (project row), gain 2 dark and lit and gain 4 lit at low power | at most 1 % | 0.069 % | 0.095 % | 0.079 % | 0.048 % |
-| mode_change (project row), first frame after lp is set and after it is cleared, judged at tt and ss_cold | at most 1 % | 0.057 % | 0.077 % | 0.075 % | 0.042 % |
-| supply current of the column bench, full speed | at most 200 uA at tt | 133.2 uA | 129.8 uA | 122.7 uA | 137.9 uA |
-| supply current of the column bench, low power | | 74.9 uA | 72.7 uA | 68.6 uA | 78.0 uA |
-
-The supply current of the column bench includes the 10 uA reference, bias_row and one tap, which is why it falls by less than half with lp. The rows of the low-power speed and gain 2 are in signoff/column_modes.limits.toml.
-
-The model now covers every range and both speeds. Its block decks measure the effective capacitances of gain 2 beside those of gains 1 and 4, and the OTA's open-loop gain, GBW and slew rates with lp set as well as at full speed; the low-power model keeps the capacitors and the charges on sum and takes the OTA's low-power figures and the 2.0 us TRANSFER. Two more transistor runs of the column, at gain 2 and at low power, each at three levels up to full scale, give agree_g2_mv and agree_lp_mv. The row yield is printed in every range at each speed under both MIM figures, with the mean and sigma of each figure. RUN_M is the model bench with the extracted core at tt and 1.8 V (2026-12-21):
-
-| Row | Limit | RUN_M, model against the extracted core |
+| Row | Limit | RUN_H, extracted core, worst |
 |---|---|---|
-| model_agreement, gain 4 at full speed | at most 2 mV | 0.37 mV |
-| model_agreement_g2 (project row), 0.2, 0.4 and 0.6 V above VCM | at most 2 mV | 0.12 mV |
-| model_agreement_lp (project row), gain 4 at low power, 0.4, 0.8 and 1.2 V above VCM | at most 2 mV | 0.48 mV |
-| row_yield and row_yield_lp (stretch), every range | printed | 100 % and 100 % |
-| gain_centre_g4 (project row) | within 0.05 % | +0.070 %, missed; -0.019 % with Cf at 11.04 um in RUN_G, the clean-clone run of b28f2dc, whose spec check met every row |
+| gain_error_g2 | at most 1 % | 0.197 % (ff_cold) |
+| phase_margin_g2, the gain-2 loop into 2 pF | at least 55 deg | 91.4 deg (ff_cold) |
+| output_range_g2 at 1.62 V | at least 0.6 V | 0.697 V (ss_cold) |
+| read_lp, gain 2 dark and lit and gain 4 lit at low power | at most 1 % | 0.306 % (ff_cold) |
+| mode_change, first frame after lp is set and after it is cleared, tt and ss_cold | at most 1 % | 0.139 % (ss_cold) |
+| settle_g4_lp, the ADC's sample 2.0 us after transfer starts | at most 0.1 % | 0.026 % (ss_hot) |
+| phase_margin_g1_lp | at least 55 deg | 74.2 deg (ss_cold) |
+| phase_margin_az_lp | at least 45 deg | 77.3 deg (ss_cold) |
+| idd_lp_column, row bench with lp set, tt | at most 45 uA | 43.6 uA |
+| noise_g4_lp, estimate, tt | at most 400 uV | 244 uV |
+| offset_sigma_lp, 30 samples at 1.62 V, ss_cold and ss_hot | at most 2 mV | 0.099 mV (ss_hot, sigma of 30 samples) |
+| model_agreement_g2, 0.2, 0.4 and 0.6 V above VCM, tt | at most 2 mV | 0.12 mV (model) |
+| model_agreement_lp, gain 4 at low power, 0.4, 0.8 and 1.2 V above VCM, tt | at most 2 mV | 0.48 mV (model) |
+| row_yield_lp (stretch), every range at low power, 1.62 V | printed | 100 % (model) |
 
-The OTA's GBW is 16.2 MHz at full speed and 8.9 MHz with lp, and its rising slew rate 12.6 and 6.4 V/us (model, RUN_M). gain_centre_g4 was missed in RUN_M because the core drawn in this work tree couples 973 ppm of the output onto the held VCM input at gain 4, against 803 ppm when Cf was centred, and its gain-4 capacitor ratio sits 0.45 % below 4 (model, RUN_M), so the two no longer cancel. On the schematic at 1.8 V the model misses its agreement rows, for a reason not yet found in the dark level of its block deck (doc/notes/model-schematic-dark-level.md); on the extracted core it meets them.
+The column bench at each corner (RUN_H, extracted core):
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| reading error, every range, both speeds | at most 1 % | 0.280 % | 0.268 % | 0.240 % | 0.306 % |
+| reading error at low power | at most 1 % | 0.280 % | 0.268 % | 0.240 % | 0.306 % |
+| first frame after a change of speed | at most 1 % at tt and ss_cold | 0.130 % | 0.141 % | 0.139 % | 0.128 % |
+| supply current, full speed | at most 200 uA at tt | 133.3 uA | 129.8 uA | 122.8 uA | 138.0 uA |
+| supply current, low power | | 74.9 uA | 72.7 uA | 68.6 uA | 78.1 uA |
+
+The supply current of the column bench includes the 10 uA reference, bias_row and one tap, which is why it falls by less than half with lp.
+
+The model (model/, doc/notes/column-model.md) computes a column's output from the effective capacitances of each range, the share of the output that wiring couples onto the held VCM input, the OTA's open-loop gain across the output range, its offset, slew rates and GBW at each speed, the charge left on sum and the ADC switch's step, each measured by a block simulation of the extracted core at the same corner. The low-power model keeps the capacitors and the charges on sum and takes the OTA's low-power figures and the 2.0 us TRANSFER. It prints the row yield in every range at each speed two ways, the share of passing columns and the chance that a whole 1024-column row passes, under the combined models' MIM figure (0.47 %.um) and under the 2.8 %.um of the kit's libs.ref subcircuit, with the mean and sigma of each figure. At 1.62 V the whole-row chance is 100 % under the first and 72.6 % under the second, with a gain-4 mean of -0.045 % and a sigma of 0.27 % under the second (model, RUN_H). The OTA's GBW is 16.2 MHz at full speed and 8.9 MHz with lp, and its rising slew rate 12.6 and 6.4 V/us (model, RUN_H, tt).
+
+Wiring from cfb and range_bottom onto the held VCM input (973 ppm of the output at gain 4 with both range groups drawn) lifts the closed-loop gain, and Cf is drawn two 5 nm grid steps a side larger than a unit (11.04 um) so that the extracted core's gain-4 capacitor ratio sits below 4 by about as much (-0.54 %, model at tt): the model's mean gain error at gain 4 is -0.019 % at tt (RUN_H), and the gain bench reads 0.052 % at tt (doc/notes/gain-centre-cf-trim.md).
+
+The drawn core has its own configuration, signoff/cds_core.toml. Its `signoff run` in RUN_H ended SIGNOFF PASS: no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 178 devices and 19 ports, settle_g4_extracted at 0.0062 % (ss_hot) worst on the extracted core, and the planted fault that swaps a gate strap in the input quad failing LVS.
+
+The crossings of process, supply and temperature that once missed a row stay as the project's own rows in signoff/crossed.toml, on the extracted core: output_range_crossed at 1.25 V (fs_hot) and read_crossed at 0.293 % (sf_hot), every range and both speeds. Their `signoff run` in RUN_H ended SIGNOFF PASS. doc/crossed-corners.md has every bench at every crossing from the column before the row's changes (`make crossed`, outside CI, not rerun).
+
+The mean dark offset of the 30-sample mismatch run at gain 4 and 1.62 V lies between -0.67 and -0.52 mV over the four corners (RUN_H). The extraction couples 0.11 fF from az_bar onto sum, which the S_az dummy (0.535 um, set on the schematic) does not take back. The column bench's vcm_kick_mv reads 24 to 41 mV, because the single-column bench's vcm line has only C_vh on it behind 10 kOhm. With the hold this kick reaches no output, and the row bench shows what the real line does. The column bench scales the bench pixel's photocurrent so that its lit swing is the 0.3 V full scale at each corner (doc/notes/bench-pixel-full-scale.md). The column then sits between 0.61 and 0.92 V after reset and 0.31 to 0.62 V when lit, which leaves the sink at least 111 mV above its 0.15 V compliance (ss_cold).
+
+The row bench runs a sequencer build whose HOLD is 0.6 us instead of 2 us, which shortens its three frames by a third; HOLD only lets the column lines settle, and TRANSFER, where the lit columns' outputs move, keeps its length (doc/notes/row-run-time.md).
+
+Five faults are planted in copies of the project by `signoff run signoff/cds.toml`, each a patch in tests/faults whose first lines say that it is a deliberate test bug. In RUN_H every one of the five was caught: Cf drawn as two units fails gain_error_g4 (50.0 %, ss_hot), the feedback switch S_fb as its nmos half alone fails model_agreement (403 mV), the gain-2 group switched by the wrong bit of the range code fails gain_error_g2 (99.9 %, ff_cold), a sequencer that releases az on the same count as in_track fails logic_bench (414 failures), and a sequencer that keeps the 1.0 us TRANSFER with lp set fails logic_bench (2601 failures). That last one is caught by the sequencer's self-checking bench and not by an analog row, because with it the ADC still holds the lp output within 0.031 % of its settled value at every corner (settle_lp on the patched copy, doc/notes/lp-transfer-fault.md).
+
+Every row of the specification and every project row is met in RUN_H. signoff/pending holds one row, ci_time, which no sign-off judges: RUN_H took 5579 s against the 30 minutes aimed at (doc/notes/ci-run-time.md). doc/design_review.rst has the review findings with the runs that cover them.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for the designer who places the IP, with its typical curves.
 
 ![Column bench at tt](doc/column_tt.png)
 
-The picture shows the column bench at tt (extracted core, drawn by readout/plot_column.py from the column bench's record in RUN_F): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, and frames under continuous light at 10, 4 and 100 times full scale. At tt the 10 and 100 times frames read near dark and the 4 times frame above full scale (see doc/notes/eclipse.md).
+The picture shows the column bench at tt (extracted core, drawn by readout/plot_column.py from the column bench's record in RUN_H): a frame under the calibrating light, a dark and a lit frame at gain 1, a dark and a lit frame at gain 4, frames under continuous light at 10, 4 and 100 times full scale, then with lp set a dark and a lit frame at gain 2 and a lit frame at gain 4, and a last lit gain-4 frame with lp cleared. At tt the 10 and 100 times frames read near dark and the 4 times frame above full scale (see doc/notes/eclipse.md). The picture's title is cut at its right edge.
 
 ## Layout
 
@@ -187,7 +198,7 @@ Build everything, run the sign-off of the drawn core, of the whole column and of
 
     make check
 
-RUN_F took 3612 s on this machine's 8 cores, against the 30 minutes aimed at. With eight simulations at once each one runs about 2.8 times slower than alone, and in RUN_F the row bench took 27 to 31 minutes a corner on the extracted core and the 120 offset samples 6974 s of CPU time, so the run stays near an hour (doc/notes/ci-run-time.md). `make check` runs the drawn core's and the crossed corners' sign-offs and the tests beside the column's sign-off, whose row bench starts first. Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
+RUN_H took 5579 s on this machine's 8 cores, against the 30 minutes aimed at: 4556 s for the spec check of signoff/cds.toml, whose row bench took 33 to 40 minutes a corner on the extracted core, and 991 s for its planted faults, which the sign-off starts only after the spec check (doc/notes/ci-run-time.md). `make check` runs the drawn core's and the crossed corners' sign-offs and the tests beside the column's sign-off, whose row bench starts first. Both commands first make a venv in build/ with the pinned packages of requirements.txt. `make gmid` rebuilds the gm/ID tables (build/gmid/gmid.csv) from ngspice sweeps of the four core devices at every corner. `make layout` writes build/layout/cds_core.gds. `make crossed` runs the transistor benches at the crossed corners of benches/crossed_corners.toml, and `make schematic` runs them on the schematic at the four corners, both outside CI. `make sequencer` runs the sequencer's self-checking bench and reset test in Icarus, and `make flow` takes it through the stock OpenROAD flow of $FLOW_HOME on sky130hd. `make plots` refreshes the committed pictures in doc/, which are generated (doc/gmid.png by readout/gmid.py, doc/column_tt.png by readout/plot_column.py, doc/cds_core_layout.png by layout/cds_core.py, and doc/figures/ by readout/plot_datasheet.py from the folders of the last `signoff run signoff/cds.toml`).
 
 ## Layout of the repository
 

@@ -73,3 +73,13 @@ alone, which on eight cores is 1,600 to 1,900 s before the planted faults
 the row bench alone is 986 s. Halving the whole takes fewer runs (the 120
 offset samples and 30 gain samples are the specification's counts) or a row
 bench with fewer transistor-level columns, neither of which the plan allows.
+
+## With the two modes (RUN_H, 2026-12-21)
+
+The clean-clone .ci/run of deb1567 took 5579 s: 4556 s for the spec check of
+signoff/cds.toml, 991 s for its five planted faults after it, with the drawn
+core's and the crossed corners' sign-offs and the tests beside it. The row
+bench took 1996 to 2380 s a corner (run folder times). The modes added the
+column bench's four lp frames, the lp settling bench, four more loops, the
+lp noise and offset reads and the model's gain-2 and lp decks, and the range
+bench's gain-1 ramp. ci_time stays in signoff/pending for the reasons above.
